@@ -1,0 +1,123 @@
+* For each entry of the deck's vectors levels (mV), rows (0 reads pixel A, 1 pixel B), ripples (V peak-to-peak)
+* and phases (deg), a first pass with the clock off finds the trip from the preamp crossing, and a second pass
+* runs the clock and counter in a 32-code window placed 16 codes before it. Each vector ends in one unused entry
+* because ngspice cannot index a vector of length one.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+setplot const
+let conversions = length(levels) - 1
+let index = 0
+while index < conversions
+  setplot const
+  let level = levels[index]
+  let current = level * iph_per_mv
+  let ripple = ripples[index]
+  let phase = phases[index]
+  alterparam ripple_pp = $&ripple
+  alterparam ripple_phase = $&phase
+  if rows[index] = 0
+    alterparam iph_a = $&current
+    alterparam iph_b = 0
+    alterparam sel_a = 1
+    alterparam sel_b = 0
+  else
+    alterparam iph_a = 0
+    alterparam iph_b = $&current
+    alterparam sel_a = 0
+    alterparam sel_b = 1
+  end
+
+  * FIRST PASS, CLOCK OFF
+  alterparam t_clock = 1
+  alterparam clocks = 1
+  alterparam t_load_on = 1
+  alterparam t_load_off = 1.1
+  reset
+  save v(xcol.xcore.outp) v(xcol.xcore.outn)
+  tran 2n 16.6u 0 20n
+  let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
+  meas tran crossing when pre=0 rise=1 from=$&t_ramp_v
+  let trip = (crossing - t_ramp_v) / period_v
+  if trip < 0
+    echo "error: no preamp crossing in conversion $&index"
+    quit 1
+  end
+  set trip_found = "$&trip"
+  destroy all
+
+  * WINDOW
+  setplot const
+  let start = floor($trip_found) - 16
+  if start < 3
+    let start = 3
+  end
+  let t_clock_new = t_ramp_v + (start - 3) * period_v - 50p
+  let t_load_on_new = t_clock_new - 5n
+  let t_load_off_new = t_ramp_v + start * period_v + 3n
+  let t_stop = t_ramp_v + (start + 35) * period_v
+  alterparam t_clock = $&t_clock_new
+  alterparam clocks = 40
+  alterparam t_load_on = $&t_load_on_new
+  alterparam t_load_off = $&t_load_off_new
+  let rest = start
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b0 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b1 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b2 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b3 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b4 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b5 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b6 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b7 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b8 = $&value
+  let rest = floor(rest / 2)
+  let value = rest - 2 * floor(rest / 2)
+  alterparam b9 = $&value
+  set window_start = "$&start"
+  set window_clock = "$&t_clock_new"
+  set window_stop = "$&t_stop"
+
+  * SECOND PASS, WINDOW CLOCKED
+  reset
+  save v(clk) v(load) v(dec) v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)
+  save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vvdda) i(vvddpix)
+  tran 1n $window_stop 0 20n
+  let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
+  let ianalog = -i(vvdda)
+  let ipixel = -i(vvddpix)
+  meas tran ianalog_avg avg ianalog from=$window_clock to=$window_stop
+  meas tran ipixel_avg avg ipixel from=$window_clock to=$window_stop
+  let power = 1e6 * (ianalog_avg * vdd_v + ipixel_avg * vddpix_v)
+  wrdata wave_$&index clk load dec col az col_en pre done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
+  echo "vdd = $&vdd_v" > values_$&index
+  echo "vddpix = $&vddpix_v" >> values_$&index
+  echo "ramp_start = $&t_ramp_v" >> values_$&index
+  echo "period = $&period_v" >> values_$&index
+  echo "preset = $window_start" >> values_$&index
+  echo "pedestal_mv = $&pedestal_v" >> values_$&index
+  echo "first_pass_trip = $trip_found" >> values_$&index
+  echo "power_uw = $&power" >> values_$&index
+  echo "level_mv = $&level" >> values_$&index
+  destroy all
+  setplot const
+  let index = index + 1
+end
+.endc

@@ -1,0 +1,82 @@
+* The deck that includes it gives the counter's d_cosim model, whose path needs $ROOT.
+
+.include cells/column.spice
+
+* TIMING
+.param period=10n
+.param t_reset=0.5u t_sample=4.5u t_step=4.6u t_reset2=4.7u t_reset2_end=5.0u
+.param t_hold=5.7u t_restore=5.8u t_ramp=6.2u
+.param ramp_top=1.6 ramp_step=0.2 ramp_slope=0.1e6
+.param vref_level=1.0 vtrip_level=1.032
+
+* SETTINGS CHANGED BETWEEN PASSES
+.param iph_a=0 iph_b=0 sel_a=1 sel_b=0 ripple_pp=0 ripple_phase=0
+.param t_clock=1 clocks=1 t_load_on=1 t_load_off=1.1
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0
+
+* SUPPLIES
+vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple_pp/2} 100meg 0 0 {ripple_phase})
+rvdda vdda_src vdda 1
+vvddpix vddpix_src 0 dc {vddpix}
+rvddpix vddpix_src vddpix 1
+
+* PIXELS
+* Two rows share the reset line; SEL picks the row that is read.
+xpix_a vddpix rst sel_a pd_a col 0 pixel3t
+xpix_b vddpix rst sel_b pd_b col 0 pixel3t
+.include benches/photodiode.spice
+xpd_a pd_a 0 photodiode iph={iph_a}
+xpd_b pd_b 0 photodiode iph={iph_b}
+
+* ROW AND COLUMN DRIVERS
+vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vddpix} {t_reset2} {vddpix} {t_reset2+1n} 0 {t_reset2_end} 0 {t_reset2_end+1n} {vddpix})
+rrst rst_src rst 2k
+vsel_a sel_a_src 0 {sel_a*vddpix}
+rsel_a sel_a_src sel_a 2k
+vsel_b sel_b_src 0 {sel_b*vddpix}
+rsel_b sel_b_src sel_b 2k
+vcol_en col_en_src 0 pwl(0 {vddpix} {t_hold} {vddpix} {t_hold+1n} 0)
+rcol_en col_en_src col_en 1k
+vaz az_src 0 pwl(0 {vdd} {t_sample} {vdd} {t_sample+200p} 0)
+raz az_src az 500
+
+* RAMP
+* The ramp steps down while the column is reset, so the ota stays linear when COL_EN falls, and is restored before it runs.
+vramp ramp_src 0 pwl(0 {ramp_top} {t_step} {ramp_top} {t_step+50n} {ramp_top-ramp_step} {t_restore} {ramp_top-ramp_step} {t_restore+50n} {ramp_top} {t_ramp} {ramp_top} {t_ramp+10.3u} {ramp_top-ramp_slope*10.3u})
+rramp ramp_src ramp 200
+
+* REFERENCES
+vvref vref_src 0 {vref_level}
+rvref vref_src vref 1k
+vvtrip vtrip_src 0 {vtrip_level}
+rvtrip vtrip_src vtrip 1k
+
+* CLOCK AND LOAD
+vclk clk_src 0 pulse(0 {vdd} {t_clock} 100p 100p 4.9n {period} {clocks})
+rclk clk_src clk 50
+vload load_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 {t_load_on} 0 {t_load_on+200p} {vdd} {t_load_off} {vdd} {t_load_off+200p} 0)
+rload load_src load 500
+
+* COLUMN
+xcol vdda vddpix 0 col col_en ramp vref vtrip az load clk dec column
+
+* COUNTER
+vrst_n rst_n 0 pwl(0 0 5n 0 5.2n {vdd})
+vpre9 pre9 0 {b9*vdd}
+vpre8 pre8 0 {b8*vdd}
+vpre7 pre7 0 {b7*vdd}
+vpre6 pre6 0 {b6*vdd}
+vpre5 pre5 0 {b5*vdd}
+vpre4 pre4 0 {b4*vdd}
+vpre3 pre3 0 {b3*vdd}
+vpre2 pre2 0 {b2*vdd}
+vpre1 pre1 0 {b1*vdd}
+vpre0 pre0 0 {b0*vdd}
+acounter_in [clk rst_n load dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0]
++ [d_clk d_rst_n d_load d_dec d_pre9 d_pre8 d_pre7 d_pre6 d_pre5 d_pre4 d_pre3 d_pre2 d_pre1 d_pre0] counter_in
+.model counter_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+acounter [d_clk d_rst_n d_load d_dec d_pre9 d_pre8 d_pre7 d_pre6 d_pre5 d_pre4 d_pre3 d_pre2 d_pre1 d_pre0]
++ [d_done d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] counter
+acounter_out [d_done d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [done c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] counter_out
+.model counter_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p

@@ -1,0 +1,19 @@
+.subckt preamp VDDA VSS INP INN OUTP OUTN IB
+
+* BIAS
+xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA reference diode
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8x the diode, 18 uA with its higher drain voltage
+
+* INPUT PAIR
+xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ WL = 10 um2 for 1.5 mV offset sigma
+xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinp
+
+* LOADS
+xloadn VDDA OUTN VSS sky130_fd_pr__res_high_po w=1 l=140 $ about 46 kohm, gain above 5 at ff_hot
+xloadp VDDA OUTP VSS sky130_fd_pr__res_high_po w=1 l=140 $ matched to xloadn
+
+* KICKBACK FILTER
+* The latch pulls its inputs down by several hundred mV when it fires. These caps cut that kick and set the bandwidth near 30 MHz.
+xfiltn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+xfiltp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xfiltn
+.ends preamp

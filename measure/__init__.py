@@ -1,0 +1,1 @@
+"""Measurements of the column readout, read by the benches' post scripts."""

@@ -1,0 +1,109 @@
+"""Figures of the conversion benches, printed as `name = number` after each run."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .conversion import Setup, windowed
+from .linearity import endpoint_inl, gain, worst_shift
+from .waveform import MeasurementError, read_values, read_wrdata
+
+
+def conversions(folder):
+    """Every windowed conversion that a deck left in its run folder, in order."""
+    results = []
+    index = 0
+    while (folder / f"values_{index}").exists():
+        values = read_values(folder / f"values_{index}")
+        try:
+            setup = Setup(
+                vdd=values["vdd"],
+                vddpix=values["vddpix"],
+                ramp_start=values["ramp_start"],
+                period=values["period"],
+                preset=int(round(values["preset"])),
+                pedestal_mv=values["pedestal_mv"],
+            )
+        except KeyError as missing:
+            raise MeasurementError(f"values_{index} lacks {missing}") from None
+        wave = read_wrdata(folder / f"wave_{index}")
+        results.append((windowed(wave, setup), values))
+        index += 1
+    if not results:
+        raise MeasurementError(f"{folder} holds no conversion")
+    return results
+
+
+def convert(results):
+    (result, values), = results
+    pedestal = values["pedestal_mv"]
+    return {
+        "code": result.code,
+        "signal_mv": result.signal_mv,
+        "code_error_lsb": result.error_lsb(pedestal),
+        "power_uw": values["power_uw"],
+    }
+
+
+def gain5(results):
+    levels = [result.signal_mv for result, _ in results]
+    codes = [result.code for result, _ in results]
+    return {"gain_code_per_mv": gain(levels, codes)}
+
+
+def inl8(results):
+    levels = [result.signal_mv for result, _ in results]
+    codes = [result.code for result, _ in results]
+    return {"inl_lsb": endpoint_inl(levels, codes), "gain_code_per_mv": gain(levels, codes)}
+
+
+def ripple(results):
+    """Quiet rail first, then 30 mV at two phases, then 100 mV at two phases."""
+    if len(results) != 5:
+        raise MeasurementError(f"the ripple bench needs 5 conversions, found {len(results)}")
+    codes = [result.code for result, _ in results]
+    return {
+        "quiet_code": codes[0],
+        "shift_30mv_lsb": worst_shift(codes[0], codes[1:3]),
+        "shift_100mv_lsb": worst_shift(codes[0], codes[3:5]),
+    }
+
+
+def dark(results):
+    """Pixel A, then pixel B, both dark."""
+    if len(results) != 2:
+        raise MeasurementError(f"the dark bench needs 2 conversions, found {len(results)}")
+    (first, values), (second, _) = results
+    pedestal = values["pedestal_mv"]
+    return {
+        "dark_code": first.code,
+        "column_trip_lsb": first.code - first.ideal_code(pedestal),
+        "pixel_spread_lsb": (second.trip_lsb - first.trip_lsb) / math.sqrt(2),
+    }
+
+
+BENCHES = {"convert": convert, "gain5": gain5, "inl8": inl8, "ripple": ripple, "dark": dark}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        print("error: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments.bench](conversions(Path(arguments.dir)))
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

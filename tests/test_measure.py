@@ -1,0 +1,179 @@
+import math
+
+import pytest
+
+from measure.conversion import Setup, windowed
+from measure.linearity import endpoint_inl, gain, worst_shift
+from measure.post import main as post_main
+from measure.waveform import MeasurementError, read_values, read_wrdata
+
+VDD = 1.8
+VDDPIX = 3.3
+PERIOD = 10e-9
+RAMP_START = 6.2e-6
+COLUMNS = ["time", "clk", "load", "dec", "col", "az", "col_en", "pre", "done"] + [f"c{bit}" for bit in range(10)]
+
+
+def clock(t, first_edge, last_edge):
+    """100 MHz clock with 0.1 ns edges whose rising 50% points sit at RAMP_START + k * PERIOD."""
+    if t < first_edge - 0.05e-9 or t > last_edge + 5.05e-9:
+        return 0.0
+    offset = (t - RAMP_START) % PERIOD
+    if offset > PERIOD - 0.05e-9:
+        offset -= PERIOD
+    if offset < -0.05e-9 or offset > 5.05e-9:
+        return 0.0
+    if offset < 0.05e-9:
+        return VDD * (0.5 + offset / 0.1e-9)
+    if offset > 4.95e-9:
+        return VDD * (0.5 - (offset - 5e-9) / 0.1e-9)
+    return VDD
+
+
+def synthetic(path, preset=516, decision_code=532, trip_lsb=531.4, signal_mv=500.0, dec_at_first=False):
+    """A windowed conversion whose answer is known: counter, clock, DEC, column and preamp output."""
+    sampled, held = 4.5e-6, 5.7e-6
+    edge = lambda k: RAMP_START + k * PERIOD
+    first_edge, last_edge = edge(preset - 3), edge(preset + 36)
+    load_off = edge(preset) + 3e-9
+    crossing = RAMP_START + trip_lsb * PERIOD
+    decision = edge(decision_code) + 2e-9
+    if dec_at_first:
+        decision = load_off
+    end = edge(preset + 37)
+    coarse = [k * 0.1e-6 for k in range(int(first_edge / 0.1e-6))]
+    step = 0.05e-9
+    fine = [first_edge - 1e-9 + k * step for k in range(int((end - first_edge + 1e-9) / step))]
+    times = sorted(set(coarse + fine + [sampled - 1e-9, sampled + 1e-9, sampled + 0.5e-6 - 1e-9, sampled + 0.5e-6, held - 1e-9, held + 1e-9]))
+    rows = []
+    for t in times:
+        load = VDD if t < 10e-9 or first_edge - 5e-9 <= t < load_off else 0.0
+        dec = VDD if t >= decision else 0.0
+        col = 1.5 if t < sampled + 0.5e-6 else 1.5 + signal_mv / 1000
+        az = VDD if t < sampled else 0.0
+        col_en = VDDPIX if t < held else 0.0
+        pre = (t - crossing) * 1e6
+        stopped = t >= edge(decision_code + 1) + 1e-9
+        code = decision_code if stopped else preset
+        rows.append([t, clock(t, first_edge, last_edge), load, dec, col, az, col_en, pre, float(stopped)]
+                    + [float(code >> bit & 1) for bit in range(10)])
+    with open(path, "w") as handle:
+        handle.write(" ".join(COLUMNS) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return Setup(vdd=VDD, vddpix=VDDPIX, ramp_start=RAMP_START, period=PERIOD, preset=preset, pedestal_mv=32.0)
+
+
+# CONVERSION
+
+def test_known_code_and_trip(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat")
+    result = windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+    assert result.code == 532
+    assert result.trip_lsb == pytest.approx(531.4, abs=1e-3)
+    assert result.signal_mv == pytest.approx(500.0, abs=1e-6)
+    assert result.error_lsb(32.0) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_factor_of_two_in_signal_shows(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", signal_mv=250.0)
+    result = windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+    assert result.error_lsb(32.0) == pytest.approx(250.0, abs=1e-6)
+
+
+def test_falling_column_reads_negative(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", signal_mv=-20.0, decision_code=50, preset=20, trip_lsb=49.5)
+    result = windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+    assert result.signal_mv == pytest.approx(-20.0, abs=1e-6)
+    assert result.code == 50
+
+
+def test_dec_on_first_counted_edge_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", dec_at_first=True)
+    with pytest.raises(MeasurementError, match="first counted edge"):
+        windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+
+
+def test_counter_that_disagrees_with_the_edges_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat")
+    setup.preset = 512
+    with pytest.raises(MeasurementError, match="clock edges give"):
+        windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+
+
+def test_dec_after_the_window_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", decision_code=516 + 40, trip_lsb=523.0)
+    with pytest.raises(MeasurementError):
+        windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+
+
+# LINEARITY
+
+def test_gain_of_point_nine_reads_point_nine():
+    levels = [50.0, 250.0, 450.0, 650.0, 850.0]
+    assert gain(levels, [32 + 0.9 * level for level in levels]) == pytest.approx(0.9, abs=1e-9)
+    assert gain(levels, [32 + level for level in levels]) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_endpoint_inl_of_a_known_bow():
+    levels = [100.0 * k for k in range(8)]
+    codes = [level + (3.0 if k == 3 else 0.0) for k, level in enumerate(levels)]
+    assert endpoint_inl(levels, codes) == pytest.approx(3.0, abs=1e-9)
+    assert endpoint_inl(list(reversed(levels)), list(reversed(codes))) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_falling_codes_are_refused():
+    with pytest.raises(MeasurementError):
+        endpoint_inl([0.0, 1.0, 2.0], [5.0, 3.0, 1.0])
+
+
+def test_worst_shift_in_both_orders():
+    assert worst_shift(100, [101, 103]) == 3
+    assert worst_shift(100, [103, 101]) == 3
+    assert worst_shift(100, [97, 101]) == 3
+    assert worst_shift(100, [101, 97]) == 3
+
+
+# INPUTS
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_wrdata(tmp_path / "absent.dat")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("time clk\n0 0\n1e-9 zz\n2e-9 1\n")
+    with pytest.raises(MeasurementError, match="not numeric"):
+        read_wrdata(path)
+    path.write_text("time clk\n0 0\n1e-9\n2e-9 1\n")
+    with pytest.raises(MeasurementError, match="fields"):
+        read_wrdata(path)
+    path.write_text("time clk\n0 0\n1e-9 nan\n2e-9 1\n")
+    with pytest.raises(MeasurementError, match="NaN"):
+        read_wrdata(path)
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("preset = 12\ncode\n")
+    with pytest.raises(MeasurementError):
+        read_values(path)
+
+
+def test_post_fails_on_an_empty_run_folder(tmp_path, capsys):
+    assert post_main(["convert", "--dir", str(tmp_path)]) == 1
+    assert "no conversion" in capsys.readouterr().err
+
+
+def test_post_prints_the_convert_figures(tmp_path, capsys):
+    synthetic(tmp_path / "wave_0", decision_code=533)
+    (tmp_path / "values_0").write_text(
+        f"vdd = {VDD}\nvddpix = {VDDPIX}\nramp_start = {RAMP_START}\nperiod = {PERIOD}\n"
+        "preset = 516\npedestal_mv = 32\npower_uw = 120.5\n"
+    )
+    assert post_main(["convert", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["code_error_lsb"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(printed["power_uw"]) == pytest.approx(120.5)
+    assert not math.isnan(float(printed["signal_mv"]))
