@@ -8,6 +8,15 @@
 .param t_hold=5.7u t_restore=5.8u t_ramp=6.2u
 .param ramp_top=1.6 ramp_step=0.2 ramp_slope=0.1e6
 .param vref_level=1.0 vtrip_level=1.032
+.param iph_per_mv=3.8p $ photocurrent for 1 mV of column signal at tt
+
+* VALUES FOR THE CONTROL SCRIPT
+.csparam iph_per_mv=iph_per_mv
+.csparam vdd_v=vdd
+.csparam vddpix_v=vddpix
+.csparam t_ramp_v=t_ramp
+.csparam period_v=period
+.csparam pedestal_v={1000*(vtrip_level-vref_level)}
 
 * SETTINGS CHANGED BETWEEN PASSES
 .param iph_a=0 iph_b=0 sel_a=1 sel_b=0 ripple_pp=0 ripple_phase=0

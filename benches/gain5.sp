@@ -1,0 +1,13 @@
+gain5: whole column, five levels over 0.8 V
+
+.include benches/interface.spice
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+
+.control
+compose levels values 50 250 450 650 850 0
+compose rows values 0 0 0 0 0 0
+compose ripples values 0 0 0 0 0 0
+compose phases values 0 0 0 0 0 0
+.endc
+.include benches/conversion.ctl
+.end
