@@ -55,7 +55,8 @@ while index < conversions
   end
   let t_clock_new = t_ramp_v + (start - 3) * period_v - 50p
   let t_load_on_new = t_clock_new - 5n
-  let t_load_off_new = t_ramp_v + start * period_v + 3n
+  * LOAD falls while CLK is low. Falling while CLK is high would pass the StrongARM's held decision into DEC.
+  let t_load_off_new = t_ramp_v + start * period_v + 7n
   let t_stop = t_ramp_v + (start + 35) * period_v
   alterparam t_clock = $&t_clock_new
   alterparam clocks = 40
