@@ -177,3 +177,66 @@ def test_post_prints_the_convert_figures(tmp_path, capsys):
     assert float(printed["code_error_lsb"]) == pytest.approx(1.0, abs=1e-6)
     assert float(printed["power_uw"]) == pytest.approx(120.5)
     assert not math.isnan(float(printed["signal_mv"]))
+
+
+# NOISE
+
+from measure.noise import estimate, read_summary  # noqa: E402
+
+
+def noise_folder(tmp_path, select=1e-5, conversion_total=1e-3):
+    (tmp_path / "noise_values").write_text(
+        "temperature_c = 27\ngm_follower = 5e-05\ngmbs_follower = 5e-06\ngds_select = 6e-05\n"
+        "gds_switch = 4e-05\ngain_ramp_to_preamp = 8\n"
+    )
+    common = (
+        "onoise_total = 1e-3\n"
+        "onoise_total.m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5 = 1e-04\n"
+        "onoise_total.m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5.id = 1e-04\n"
+        f"onoise_total.m.xpix.xselect.msky130_fd_pr__nfet_g5v0d10v5 = {select}\n"
+        "onoise_total.m.xcolside.xinvn.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
+        "onoise_total.m.xcore.xota.xinp.msky130_fd_pr__nfet_01v8 = 1e-04\n"
+        "onoise_total_rvref = 0\n"
+        "onoise_total_rvref_thermal = 0\n"
+    )
+    (tmp_path / "noise_column").write_text(common)
+    (tmp_path / "noise_autozero").write_text(common)
+    (tmp_path / "noise_conversion").write_text(
+        f"onoise_total = {conversion_total}\n"
+        f"onoise_total.m.xcore.xpre.xinp.msky130_fd_pr__nfet_01v8 = {conversion_total}\n"
+        "onoise_total_r.xcore.xpre.xloadn.rbody = 0\n"
+        "onoise_total_r.xcore.xpre.xloadn.rbody_thermal = 0\n"
+    )
+    return tmp_path
+
+
+def test_noise_summary_keeps_device_totals_only(tmp_path):
+    devices = read_summary(noise_folder(tmp_path) / "noise_column")
+    assert "xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5" in devices
+    assert not any(name.endswith(".id") or name.endswith("_thermal") for name in devices)
+    assert math.isnan(devices["xcolside.xinvn.msky130_fd_pr__nfet_g5v0d10v5"])
+
+
+def test_noise_terms_of_known_values(tmp_path):
+    terms, notes = estimate(noise_folder(tmp_path))
+    assert terms["ktc_uv"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 * 3 / 0.995e-12), rel=1e-6)
+    assert terms["frozen_uv"] == pytest.approx(200.0, rel=1e-6)
+    assert terms["decision_uv"] == pytest.approx(125.0, rel=1e-6)
+    assert any("xinvn" in note for note in notes)
+    assert any("4kT/Ron" in note for note in notes)
+
+
+def test_noise_ignores_the_kit_switch_value(tmp_path):
+    low = estimate(noise_folder(tmp_path, select=-1e-3))[0]["column_uv"]
+    high = estimate(noise_folder(tmp_path, select=1e-3))[0]["column_uv"]
+    assert low == pytest.approx(high, rel=1e-9)
+
+
+def test_noise_without_a_summary_fails(tmp_path):
+    folder = noise_folder(tmp_path)
+    (folder / "noise_conversion").write_text("garbled\n")
+    with pytest.raises(MeasurementError):
+        estimate(folder)
+    (folder / "noise_conversion").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        estimate(folder)

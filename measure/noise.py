@@ -1,0 +1,137 @@
+"""Readout noise at the column line from the noise bench's .noise summaries and kT/C."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from .waveform import MeasurementError, read_values
+
+BOLTZMANN = 1.380649e-23
+SAMPLING_CAPACITOR = 0.995e-12    # each of C1, C2 and Cr
+COLUMN_CAPACITANCE = 3e-12        # column wire and C1 behind the closed switch
+PHOTODIODE_CAPACITANCE = 10e-15   # photodiode node at tt, from the pixel testbench
+ON_SWITCHES = ("xpix.xselect.", "xcolside.xswn.", "xcolside.xswp.")
+RESET_DEVICE = "xpix.xreset."
+SUFFIXES = ("_thermal", "_1overf", "_id", "_rs", "_shot")
+
+
+def read_summary(path):
+    """Integrated output noise of each device, in V rms, from `print all` of a noise2 plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    devices = {}
+    total = None
+    for line in path.read_text().splitlines():
+        name, sep, text = line.partition("=")
+        name = name.strip()
+        if not sep or not name.startswith("onoise_total"):
+            continue
+        text = text.strip().lower()
+        value = float("nan") if "nan" in text else float(text)
+        if name == "onoise_total":
+            total = value
+            continue
+        last = name.split(".")[-1]
+        if last.startswith("msky130") or (name.startswith("onoise_total_") and not last.endswith(SUFFIXES)):
+            if name.startswith("onoise_total.") and not last.startswith("msky130"):
+                continue
+            devices[re.sub(r"^onoise_total[._](m\.|d\.|r\.)?", "", name)] = value
+    if total is None or not devices:
+        raise MeasurementError(f"{path} holds no noise summary")
+    return devices
+
+
+def power(devices, keep, notes, label):
+    """Sum of squares of the kept devices; negative or NaN ones are reported and left out."""
+    total = 0.0
+    for name, value in sorted(devices.items()):
+        if not keep(name):
+            continue
+        if math.isnan(value) or value < 0:
+            notes.append(f"{label}: {name} gives {value:g} V and is left out")
+            continue
+        total += value * value
+    return total
+
+
+def estimate(folder):
+    folder = Path(folder)
+    values = read_values(folder / "noise_values")
+    column = read_summary(folder / "noise_column")
+    autozero = read_summary(folder / "noise_autozero")
+    conversion = read_summary(folder / "noise_conversion")
+    notes = []
+    try:
+        kelvin = values["temperature_c"] + 273.15
+        gain = values["gain_ramp_to_preamp"]
+        gm = values["gm_follower"]
+        on_conductance = {"xpix.xselect.": values["gds_select"], "xcolside.xsw": values["gds_switch"]}
+    except KeyError as missing:
+        raise MeasurementError(f"noise_values lacks {missing}") from None
+    if gain <= 0:
+        raise MeasurementError("no gain from the ramp to the preamp output")
+
+    # COLUMN, SAMPLED AT AZ AND AT COL_EN
+    def column_device(name):
+        return name.startswith(("xpix.", "xcolside.", "xbias.")) and not name.startswith(RESET_DEVICE) \
+            and not name.startswith(ON_SWITCHES)
+    column_power = power(column, column_device, notes, "column")
+    bandwidth = math.pi / 2 * gm / (2 * math.pi * COLUMN_CAPACITANCE)
+    for prefix, conductance in on_conductance.items():
+        column_power += 4 * BOLTZMANN * kelvin / conductance * bandwidth
+        notes.append(f"column: {prefix}* replaced by 4kT/Ron with Ron {1 / conductance:.4g} ohm")
+    column_uv = 1e6 * math.sqrt(2 * column_power)
+
+    # OTA AND REFERENCE FROZEN WHEN AZ OPENS
+    def core_device(name):
+        return name.startswith("xcore.") or name in ("rvref", "rramp")
+    frozen_uv = 2e6 * math.sqrt(power(autozero, core_device, notes, "auto-zero"))
+
+    # OTA, PREAMP AND REFERENCES AT THE DECISION
+    def decision_device(name):
+        return name.startswith(("xcore.", "xbias.")) or name in ("rvref", "rvtrip", "rramp")
+    decision_uv = 1e6 * math.sqrt(power(conversion, decision_device, notes, "conversion")) / gain
+
+    # AUTO-ZERO SAMPLE ON C1 + C2 + CR
+    ktc_uv = 1e6 * math.sqrt(BOLTZMANN * kelvin * 3 * SAMPLING_CAPACITOR) / SAMPLING_CAPACITOR
+
+    # The kit's fully-on reset pfet reads far below kT/C in .noise, so the hard-reset noise is kT/C of the
+    # photodiode node carried through the follower's gain.
+    follower_gain = gm / (gm + values.get("gmbs_follower", 0.0))
+    reset = math.sqrt(BOLTZMANN * kelvin / PHOTODIODE_CAPACITANCE) * follower_gain
+    notes.append(f"photodiode reset noise is kT/C of {PHOTODIODE_CAPACITANCE * 1e15:g} fF times the follower gain {follower_gain:.3f}")
+    terms = {"ktc_uv": ktc_uv, "frozen_uv": frozen_uv, "decision_uv": decision_uv, "column_uv": column_uv}
+    readout = math.sqrt(sum(term * term for term in terms.values()))
+    if math.isnan(readout) or readout <= 0:
+        raise MeasurementError("the readout noise total is not a positive number")
+    terms["readout_uv"] = readout
+    terms["pd_reset_uv"] = 1e6 * reset
+    return terms, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        print("error: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
+        return 2
+    try:
+        terms, notes = estimate(arguments.dir)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("note: an estimate from .noise plus kT/C; the latch's own noise is not included")
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in terms.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
