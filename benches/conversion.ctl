@@ -29,11 +29,32 @@ while index < conversions
     alterparam sel_b = 1
   end
 
-  * FIRST PASS, CLOCK OFF
+  * CALIBRATION, CLOCK OFF
+  * The photodiode capacitance moves with the corner, so the photocurrent is scaled once from the column
+  * signal that a short run gives.
   alterparam t_clock = 1
   alterparam clocks = 1
   alterparam t_load_on = 1
   alterparam t_load_off = 1.1
+  if level > 0
+    reset
+    save v(col)
+    tran 2n $&t_calibrate_v 0 20n
+    meas tran col_sampled find v(col) at=$&t_sample_v
+    meas tran col_held find v(col) at=$&t_hold_v
+    let measured = 1000 * (col_held - col_sampled)
+    set measured_value = "$&measured"
+    destroy all
+    setplot const
+    let current = current * level / $measured_value
+    if rows[index] = 0
+      alterparam iph_a = $&current
+    else
+      alterparam iph_b = $&current
+    end
+  end
+
+  * FIRST PASS, CLOCK OFF
   reset
   save v(xcol.xcore.outp) v(xcol.xcore.outn)
   tran 2n 16.6u 0 20n

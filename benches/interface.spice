@@ -15,6 +15,9 @@
 .csparam vdd_v=vdd
 .csparam vddpix_v=vddpix
 .csparam t_ramp_v=t_ramp
+.csparam t_sample_v=t_sample
+.csparam t_hold_v=t_hold
+.csparam t_calibrate_v={t_hold+0.1u}
 .csparam period_v=period
 .csparam pedestal_v={1000*(vtrip_level-vref_level)}
 

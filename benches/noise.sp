@@ -38,6 +38,8 @@ btemp temperature 0 v=temper
 .control
 set num_threads=1
 
+* Noise below 10 kHz is taken out by the double sampling, whose two samples lie about 10 us apart.
+
 * SAMPLING PHASE, COLUMN AND OTA AT THE SAMPLED NODES
 op
 let gm_follower = @m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5[gm]
@@ -52,11 +54,11 @@ echo "gmbs_follower = $&gmbs_follower" >> noise_values
 echo "gds_select = $&gds_select" >> noise_values
 echo "gds_switch = $&gds_switch" >> noise_values
 echo "aout_sampling_v = $&aout" >> noise_values
-noise v(cin) vramp dec 20 1k 1g 1
+noise v(cin) vramp dec 20 10k 1g 1
 setplot noise2
 print all > noise_column
 destroy all
-noise v(xcore.aout) vramp dec 20 1k 1g 1
+noise v(xcore.aout) vramp dec 20 10k 1g 1
 setplot noise2
 print all > noise_autozero
 destroy all

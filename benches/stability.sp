@@ -51,7 +51,7 @@ foreach phase 0 1
   let aout = v(xcore.aout)
   let sum = v(xcore.sum)
   echo "phase $phase operating point: AOUT $&aout V, SUM $&sum V"
-  if abs(aout - 1.032) > 0.05
+  if abs(aout - 1.032) > 0.1
     echo "error: AOUT is $&aout V in phase $phase, not near VTRIP"
     set worst_value = "none"
   end

@@ -14,7 +14,9 @@ xinvp enable_n COL_EN VDDPIX VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.
 * COLUMN SWITCH
 * The nfet is long because a bright pixel can take COL to ground during the ramp. At L = 0.5
 * its leakage at 125 C is then several hundred pA and CIN droops by about 1 mV.
-xswn COL COL_EN CIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 15 pA at 125 C with COL at ground
-xswp COL enable_n CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ settles CIN at the reset level, injection within 0.3 mV of the nfet
+* The photodiode keeps integrating while CIN is sampled, so CIN lags the column by Ron C1. The lag differs
+* between the two samples because Ron depends on the level, which bows the transfer, so Ron is kept low.
+xswn COL COL_EN CIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 30 pA at 125 C with COL at ground
+xswp COL enable_n CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ carries the reset level, low resistance so CIN tracks a moving column
 
 .ends colside

@@ -13,7 +13,8 @@ xloadn VDDA OUTN VSS sky130_fd_pr__res_high_po w=1 l=140 $ about 46 kohm, gain a
 xloadp VDDA OUTP VSS sky130_fd_pr__res_high_po w=1 l=140 $ matched to xloadn
 
 * KICKBACK FILTER
-* The latch pulls its inputs down by several hundred mV when it fires. These caps cut that kick and set the bandwidth near 30 MHz.
-xfiltn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
-xfiltp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xfiltn
+* The latch pulls its inputs down by several hundred mV when it fires. These caps cut that kick and set the
+* bandwidth near 15 MHz, which also halves the noise bandwidth that the decision sees.
+xfiltn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+xfiltp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xfiltn
 .ends preamp

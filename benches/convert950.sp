@@ -1,0 +1,13 @@
+convert950: whole column, one level at 950 mV, near the top of the range
+
+.include benches/interface.spice
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+
+.control
+compose levels values 950 0
+compose rows values 0 0
+compose ripples values 0 0
+compose phases values 0 0
+.endc
+.include benches/conversion.ctl
+.end

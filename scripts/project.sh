@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# Set-up and the two project jobs: `convert` (one conversion at 500 mV, typical corner) and `check` (tests and sign-off).
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+job=${1:-}
+case $job in
+  convert|check) ;;
+  *) echo "usage: scripts/project.sh convert|check" >&2; exit 2 ;;
+esac
+
+# SET-UP
+export HOME=${HOME:-$(mktemp -d)}
+mkdir -p "$HOME"
+missing=()
+for tool in make g++ perl; do
+  command -v "$tool" > /dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -qq
+  apt-get install -y -qq make g++ perl > /dev/null
+fi
+python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
+for tool in ngspice verilator signoff; do
+  if ! command -v "$tool" > /dev/null; then
+    echo "error: $tool is not installed; the project needs it (see README.md)" >&2
+    exit 1
+  fi
+done
+
+# BUILD
+make rtl
+
+# JOBS
+if [ "$job" = convert ]; then
+  signoff sim signoff/column.toml convert --corner tt
+  exit 0
+fi
+
+python3 -m pytest -q tests
+
+status=0
+signoff run signoff/column.toml | tee build/signoff.log || status=$?
+echo
+echo "Open items (signoff/pending):"
+cat signoff/pending
+verdict=$(tail -n 1 build/signoff.log)
+case $verdict in
+  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+  *) echo "error: sign-off verdict is '$verdict'" >&2; exit 1 ;;
+esac
+exit $status
