@@ -18,7 +18,7 @@ vcol_en col_en_src 0 {vddpix}
 rcol_en col_en_src col_en 1k
 
 * CORE
-xcore vdda 0 cin ramp vref vtrip az 0 0 dec ib_ota ib_pre core
+xcore vdda 0 cin ramp vref vtrip az vdda 0 dec ib_ota ib_pre core
 vramp ramp_src 0 dc 1.6 ac 1
 rramp ramp_src ramp 200
 vvref vref_src 0 1.0

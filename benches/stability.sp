@@ -18,7 +18,7 @@ rcol_en col_en_src col_en 1k
 * In the conversion phase AZ is held at the lowest DC level at which the gate's subthreshold conduction
 * holds AOUT within 30 mV of SUM against the junction leakage. That gives the ota DC feedback through
 * megohms, whose pole lies decades below the crossover.
-xcore vdda 0 cin ramp vref vtrip az 0 0 dec ib_ota ib_pre core
+xcore vdda 0 cin ramp vref vtrip az vdda 0 dec ib_ota ib_pre core
 vramp ramp_src 0 1.6
 rramp ramp_src ramp 200
 vvref vref_src 0 dc 1.0 ac 1

@@ -4,29 +4,29 @@
 * xmn2 is lvt, so the threshold difference between it and xmn1 appears across xr1
 * and cancels most of the PTAT drift. A plain beta multiplier here would move
 * from -28% at ss_cold to +43% at ff_hot.
-xmn1a nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode in two halves, long for matching
-xmn1b nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; diode in two halves, long for matching
-xmn2 pbias nbias source VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; half the width of xmn1
-xr1 source VSS VSS sky130_fd_pr__res_high_po w=1 l=196 ; 64 kohm, 1.1 uA at tt
-xmp1 nbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA, same unit as the outputs
-xmp2 pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA diode
+xmn1a nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode in two halves, long for matching
+xmn1b nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode in two halves, long for matching
+xmn2 pbias nbias source VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the width of xmn1
+xr1 source VSS VSS sky130_fd_pr__res_high_po w=1 l=196 $ 64 kohm, 1.1 uA at tt
+xmp1 nbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA, same unit as the outputs
+xmp2 pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA diode
 
 * pbias hold
-xc1 VDDA pbias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, pbias follows VDDA on supply steps
+xc1 VDDA pbias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, pbias follows VDDA on supply steps
 
 * START-UP
 * The pull-up is gated from nbias, so its static current falls to 0.2 uA or less
 * once the core runs. xms2 then holds start near VSS and nbias turns xms1 off.
-xms3a pull nbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; two in series, 0.05 to 0.2 uA running
-xms3b start nbias pull VDDA sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; two in series, 0.05 to 0.2 uA running
-xms2 start nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sinks 2 uA, ten times the pull-up
-xms1 pbias start nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls pbias down and nbias up while start is high
+xms3a pull nbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ two in series, 0.05 to 0.2 uA running
+xms3b start nbias pull VDDA sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ two in series, 0.05 to 0.2 uA running
+xms2 start nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sinks 2 uA, ten times the pull-up
+xms1 pbias start nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias down and nbias up while start is high
 
 * OUTPUTS
-xmota1 IB_OTA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA unit at tt
-xmota2 IB_OTA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA unit at tt
-xmpre1 IB_PRE pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA unit at tt
-xmpre2 IB_PRE pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA unit at tt
-xmcol IB_COL pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.1 uA unit, holds to 1.3 V at VDDA 1.62 V
+xmota1 IB_OTA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA unit at tt
+xmota2 IB_OTA pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA unit at tt
+xmpre1 IB_PRE pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA unit at tt
+xmpre2 IB_PRE pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA unit at tt
+xmcol IB_COL pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 uA unit, holds to 1.3 V at VDDA 1.62 V
 
 .ends bias

@@ -1,0 +1,102 @@
+# phalanx-ramp
+
+phalanx-ramp is one column of a single-slope readout for an automotive surround-view image sensor, built at
+transistor level on SKY130. A 3T pixel drives the column line. A switched-capacitor amplifier takes the
+difference between the integrated level and the reset level (delta double sampling), the ramp enters at its
+summing node, and a resistively loaded preamp with a StrongARM latch holds the amplifier output against a
+fixed VTRIP. A 10-bit counter on the 100 MHz comparator clock stops on the decision, so one code is 1 mV at the
+column line and a full ramp is 10.24 us. Because the comparator always decides at the same input voltages,
+its trip point holds while the counter beside it switches.
+
+## Block diagram
+
+```
+ VDDPIX                                                          VDDA
+ RST  SEL             COL_EN             AZ                       CLK      LOAD
+  |    |                 |               |                         |         |
+[pixel3t]--COL--+--[colside]--CIN--||C1--+--SUM--(-)                |         |
+   PD           |  load, switch          |          [ota]--AOUT--[preamp]--[latch]--DEC--[counter]--code
+ (bench)     2 pF wire        RAMP--||Cr-+   VREF--(+)   |  VTRIP--^                  (SystemVerilog)
+                                         +-----||C2------+
+                                         +---[AZ gate]---+
+[bias] beta multiplier with start-up: IB_OTA, IB_PRE, IB_COL
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| pixel3t | cells/pixel3t.spice | hard-reset pfet, follower and select, all g5v0d10v5 |
+| colside | cells/colside.spice | 4 uA column load mirrored from IB_COL, g5v0d10v5 column switch and its inverter |
+| bias | cells/bias.spice | beta multiplier on res_high_po with an lvt degenerated device, start-up branch, mirror outputs |
+| core | cells/core.spice | C1, C2 and Cr (four 11 um MIM units each), AZ gate, VREF and VTRIP decoupling, ota, preamp, latch |
+| ota | cells/ota.spice | folded cascode, NMOS input pair, 19 uA |
+| preamp | cells/preamp.spice | NMOS pair on res_high_po loads, gain 5 to 10 |
+| latch | cells/latch.spice | StrongARM on CLK high, NAND set-reset stage cleared by LOAD |
+| column | cells/column.spice | colside, core and bias with the estimated wire loads |
+| counter | rtl/counter.sv | 10-bit counter with preload, stops on DEC, saturates at 1023 |
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no
+layout yet), from one `signoff run signoff/column.toml` of the committed sources. Nothing here comes from a
+model or an extracted layout. Rows that are not met or not built stand in signoff/pending.
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine and run the project:
+
+```
+bash scripts/project.sh convert    # one conversion of a 500 mV column signal at typical, prints the code
+bash scripts/project.sh check      # measurement tests, then signoff run on signoff/column.toml
+```
+
+Both install what is missing (make, g++ and perl from Debian's packages, pytest from PyPI) and build the
+counter from source. CI runs the second one.
+
+The project needs these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 with XSPICE d_cosim and its vlnggen script | every bench, and the counter in co-simulation |
+| Verilator | the counter's d_cosim library, built by vlnggen |
+| Python 3 with pytest | the measurements and their tests |
+| SKY130 (sky130A under PDK_ROOT) | device models |
+
+The counter runs in ngspice through d_cosim as a Verilator library rather than under Icarus, because
+Icarus's engine runs only once in an ngspice process and each conversion bench runs the circuit several
+times.
+
+Each block also has a short testbench in benches/block, run at one corner with
+`scripts/block_bench.sh benches/block/ota.sp tt` (also ss_cold, ff_hot, ss_hot_low and ff_hot_low).
+
+## Conversion benches
+
+A conversion bench resets the pixel, lets it integrate for 4 us, samples the integrated level when AZ falls,
+resets the pixel again and holds the reset level when COL_EN falls 1 us later. The ramp steps down by 0.2 V
+between the two samples, so the ota stays in range when COL_EN falls, and is restored before it runs at
+0.1 V/us. A first pass with the clock off finds the trip from the preamp's zero crossing. The second pass
+clocks the latch and the counter only in a 32-code window placed 16 codes before it, with the counter
+preloaded through LOAD. A conversion counts only if DEC is low at the first counted edge, rises inside the
+window and agrees with the clock edges. The photocurrent stays on to the end, and is scaled once per level
+from a short run so that the levels hold at every corner.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| convert | one level at 500 mV | code_error_lsb, power_uw |
+| convert950 | one level at 950 mV | code_error_lsb |
+| gain5 | five levels, 50 to 850 mV | gain_code_per_mv |
+| inl8 | eight levels, 50 to 850 mV | inl_lsb |
+| ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz in two phases | shift_30mv_lsb, shift_100mv_lsb |
+| dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb |
+| latch | core in auto-zero, VTRIP 0.5 mV either side of AOUT | resolve_ns |
+| noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
+| stability | closed-loop response at VREF in both phases | phase_margin_deg |
+| startup | VDDA ramps of 1 us and 1 ms, both power-up orders | settle_us |
+
+The readout noise is an estimate. ngspice has no periodic noise analysis, so it adds the .noise of each
+phase, integrated from 10 kHz to 1 GHz, to the kT/C of the auto-zero sample. The latch's own noise is not in
+it. The column switches' noise is replaced by 4kT/Ron from their operating point, and the photodiode reset
+noise is kT/C of 10 fF through the follower gain, because the kit gives its fully-on g5v0d10v5 devices
+negative, NaN or far too low noise. The bench prints which values it replaced or left out.
