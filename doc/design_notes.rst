@@ -20,16 +20,31 @@ Comparator and window
   StrongARM's held decision from that clock passed into the set-reset stage at once. LOAD now falls 7 ns
   after the edge, while CLK is low, in every bench.
 * The StrongARM pulled the preamp outputs down by about 600 mV when it fired, and at ff_hot the kick reached
-  the preamp inputs unevenly and set DEC for the wrong sign. 100 fF on each preamp output fixed it.
+  the preamp inputs unevenly and set DEC for the wrong sign. A capacitor on each preamp output fixed it. It
+  was raised from 100 fF to 200 fF when the noise estimate came out at 616 uV at ff_hot, because the preamp's
+  own noise bandwidth dominated the decision term. The estimate is now 591 uV there.
+
+* The auto-zero loop had not settled when AZ fell at ss_cold: AOUT sat 9 mV above SUM. With SUM at 1 V and
+  VDDA at 1.62 V the regular nfet and pfet of the AZ gate had about their own threshold of gate drive at -40 C.
+  The gate's resistance also put a pole in the auto-zero loop, whose phase margin was 45 deg at ss_cold.
+  Both devices are lvt now. The residual is 0.6 mV and the margin 78 deg.
+* The code at ss_cold runs about 4 LSB above the column signal plus the pedestal. The sum is a fixed delay
+  of the preamp (AOUT crosses 1.25 mV above VTRIP at 0.1 V/us), the ota's tracking error at the summing node
+  (0.5 mV, counted three times through C1, C2 and Cr) and the column switch's lag. It is inside the 8 LSB of
+  the conversion rows and was left as it is.
 
 Pixel and column
 ----------------
 
 * A forced photocurrent drove a saturated photodiode negative during the ramp and stopped the transient.
   The bench photodiode's current now fades out below 0.1 V on PD.
+* The photodiode keeps integrating while C1 samples, so CIN lags the column by Ron C1, and Ron differs
+  between the integrated and the reset level. With the first switch (pfet 0.7/0.5, nfet 0.42/2) the
+  transfer bowed and the INL at tt was 2.4 LSB. The pfet is now 2.8/0.5 and the nfet 0.84/2, and the INL
+  is 1.6 LSB.
 * A bright pixel takes COL to ground during the ramp, so the column switch nfet sees no gate overdrive
   against its source and leaked several hundred pA at ff_hot (about 1 mV droop on CIN). The nfet is now
-  2 um long, about 15 pA at 125 C, which costs CIN settling at ss_cold (608 ns of the 1 us).
+  2 um long, about 15 pA a micron of width at 125 C.
 
 Bias
 ----
