@@ -34,6 +34,7 @@ vrst rst 0 0
 
 btemp temperature 0 v=temper
 .csparam vdd_v=vdd
+.csparam az_floor={0.4*vdd}
 
 .control
 set num_threads=1
@@ -65,9 +66,9 @@ destroy all
 
 * CONVERSION PHASE, AZ HELD IN DEEP SUBTHRESHOLD
 alter vcol_en dc = 0
-dc vaz 0 $&vdd_v 2m
+dc vaz $&vdd_v $&az_floor -2m
 let gap = abs(v(xcore.aout) - v(xcore.sum))
-meas dc az_level when gap=0.03 fall=1
+meas dc az_level when gap=0.03 rise=1
 let az_hold = az_level + 2m
 alter vaz dc = $&az_hold
 set az_value = "$&az_hold"

@@ -29,6 +29,7 @@ vaz az_src 0 {vdd}
 raz az_src az 500
 
 .csparam vdd_v=vdd
+.csparam az_floor={0.4*vdd}
 
 .control
 set num_threads=1
@@ -39,9 +40,9 @@ let worst = 180
 foreach phase 0 1
   if $phase = 1
     alter vcol_en dc = 0
-    dc vaz 0 $&vdd_v 2m
+    dc vaz $&vdd_v $&az_floor -2m
     let gap = abs(v(xcore.aout) - v(xcore.sum))
-    meas dc az_level when gap=0.03 fall=1
+    meas dc az_level when gap=0.03 rise=1
     let az_hold = az_level + 2m
     echo "phase 1: AZ held at $&az_hold V"
     alter vaz dc = $&az_hold

@@ -66,6 +66,9 @@ Benches
 * The stability and noise benches first held AZ at 0 V. The open gate's conduction was then below the
   junction leakage and AOUT sat at 1.66 V. The benches now search the lowest AZ level at which AOUT stays
   within 30 mV of SUM.
+* Some points of the AZ-level search in the stability and noise benches converge only through ngspice's
+  transient fallback, so signoff notes it for those benches. The operating point that the analyses use,
+  taken after the search, converges directly (checked in the ss_cold log).
 * The kit's fully-on reset pfet reads far below kT/C in .noise (13 uV at the column against about 570 uV
   expected), like the fully-on nfet_g5v0d10v5. The photodiode reset noise is therefore kT/C of the
   photodiode node through the follower gain.
