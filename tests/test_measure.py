@@ -240,3 +240,19 @@ def test_noise_without_a_summary_fails(tmp_path):
     (folder / "noise_conversion").unlink()
     with pytest.raises(MeasurementError, match="missing"):
         estimate(folder)
+
+
+def test_swapped_preamp_sign_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "wave")
+    wave = read_wrdata(tmp_path / "wave")
+    wave.columns["pre"] = [-level for level in wave.columns["pre"]]
+    with pytest.raises(MeasurementError, match="never crosses"):
+        windowed(wave, setup)
+
+
+def test_swapped_sampling_edge_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "wave")
+    wave = read_wrdata(tmp_path / "wave")
+    wave.columns["az"] = [VDD - level for level in wave.columns["az"]]
+    with pytest.raises(MeasurementError, match="never crosses"):
+        windowed(wave, setup)
