@@ -9,6 +9,8 @@ set wr_vecnames
 setplot const
 let conversions = length(levels) - 1
 let index = 0
+let last_level = -1
+let last_current = 0
 while index < conversions
   setplot const
   let level = levels[index]
@@ -31,12 +33,21 @@ while index < conversions
 
   * CALIBRATION, CLOCK OFF
   * The photodiode capacitance moves with the corner, so the photocurrent is scaled once from the column
-  * signal that a short run gives.
+  * signal that a short run gives. A level repeated from the conversion before keeps its photocurrent, so
+  * runs that differ only in ripple see the same signal.
   alterparam t_clock = 1
   alterparam clocks = 1
   alterparam t_load_on = 1
   alterparam t_load_off = 1.1
-  if level > 0
+  if level = last_level
+    let current = last_current
+    if rows[index] = 0
+      alterparam iph_a = $&current
+    else
+      alterparam iph_b = $&current
+    end
+  end
+  if level > 0 & level <> last_level
     reset
     save v(col)
     tran 2n $&t_calibrate_v 0 20n
@@ -140,6 +151,8 @@ while index < conversions
   echo "level_mv = $&level" >> values_$&index
   destroy all
   setplot const
+  let last_level = level
+  let last_current = current
   let index = index + 1
 end
 .endc

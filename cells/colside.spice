@@ -19,4 +19,12 @@ xinvp enable_n COL_EN VDDPIX VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xswn COL COL_EN CIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 30 pA at 125 C with COL at ground
 xswp COL enable_n CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ carries the reset level, low resistance so CIN tracks a moving column
 
+
+* INJECTION DUMMY
+* The wide pfet dumps its channel charge onto CIN when it opens (3 mV at ff_hot). A small pfet with its
+* drain and source on CIN turns on just after it, from a second inverter, and takes most of it back.
+xinv2n enable_d enable_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one small gate
+xinv2p enable_d enable_n VDDPIX VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one small gate
+xdummy CIN enable_d CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ a quarter of xswp, which leaves under 0.6 mV at tt, ss_cold and ff_hot
+
 .ends colside

@@ -19,7 +19,7 @@ xcrd SUM RAMP sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * Both devices are lvt. With SUM at 1 V and VDDA at 1.62 V, regular devices at ss_cold see about their own
 * threshold of gate drive, and the auto-zero loop had not settled (9 mV) when AZ fell.
 xaz_n AOUT AZ SUM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm at tt
-xaz_p AOUT AZ_B SUM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss_cold
+xaz_p AOUT AZ_B SUM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the switch at ss_cold, gate area near the nfet for injection
 xazi_n AZ_B AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two small gates
 xazi_p AZ_B AZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -27,7 +27,8 @@ Comparator and window
 * The auto-zero loop had not settled when AZ fell at ss_cold: AOUT sat 9 mV above SUM. With SUM at 1 V and
   VDDA at 1.62 V the regular nfet and pfet of the AZ gate had about their own threshold of gate drive at -40 C.
   The gate's resistance also put a pole in the auto-zero loop, whose phase margin was 45 deg at ss_cold.
-  Both devices are lvt now. The residual is 0.6 mV and the margin 78 deg.
+  Both devices are lvt now, with the pfet at 2/0.35 to keep its channel charge near the nfet's. The
+  residual is 0.6 mV and the margin 65 deg at ss_cold.
 * The code at ss_cold runs about 4 LSB above the column signal plus the pedestal. The sum is a fixed delay
   of the preamp (AOUT crosses 1.25 mV above VTRIP at 0.1 V/us), the ota's tracking error at the summing node
   (0.5 mV, counted three times through C1, C2 and Cr) and the column switch's lag. It is inside the 8 LSB of
@@ -42,6 +43,14 @@ Pixel and column
   between the integrated and the reset level. With the first switch (pfet 0.7/0.5, nfet 0.42/2) the
   transfer bowed and the INL at tt was 2.4 LSB. The pfet is now 2.8/0.5 and the nfet 0.84/2, and the INL
   is 1.6 LSB.
+* The wider column switch put its channel charge on CIN when COL_EN fell (+3.1 mV at ff_hot, +1.5 mV at tt),
+  and with the lvt AZ gate the 500 mV code at ff_hot was 9.3 LSB off. A pfet of a quarter of the switch's
+  width, with drain and source on CIN, now turns on from a second inverter just after the switch opens and
+  takes most of that charge back. The step is under 0.6 mV at the three corners and the code error at
+  ff_hot is 4.4 LSB.
+* The ripple bench calibrated the photocurrent in every run, so the rippled runs saw a slightly different
+  signal from the quiet one and the code moved by 2 LSB at tt with no ripple effect behind it. A repeated
+  level now keeps the photocurrent of the run before.
 * A bright pixel takes COL to ground during the ramp, so the column switch nfet sees no gate overdrive
   against its source and leaked several hundred pA at ff_hot (about 1 mV droop on CIN). The nfet is now
   2 um long, about 15 pA a micron of width at 125 C.
