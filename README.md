@@ -25,7 +25,7 @@ its trip point holds while the counter beside it switches.
 | Cell | File | Contents |
 |---|---|---|
 | pixel3t | cells/pixel3t.spice | hard-reset pfet, follower and select, all g5v0d10v5 |
-| colside | cells/colside.spice | 4 uA column load mirrored from IB_COL, g5v0d10v5 column switch and its inverter |
+| colside | cells/colside.spice | 4 uA column load mirrored from IB_COL, g5v0d10v5 column switch, its inverters and an injection dummy |
 | bias | cells/bias.spice | beta multiplier on res_high_po with an lvt degenerated device, start-up branch, mirror outputs |
 | core | cells/core.spice | C1, C2 and Cr (four 11 um MIM units each), AZ gate, VREF and VTRIP decoupling, ota, preamp, latch |
 | ota | cells/ota.spice | folded cascode, NMOS input pair, 19 uA |
@@ -37,10 +37,32 @@ its trip point holds while the counter beside it switches.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no
-layout yet), from one `signoff run signoff/column.toml` of the committed sources. Nothing here comes from a
+layout yet), from one `signoff run signoff/column.toml` of the committed sources, run by
+`bash scripts/project.sh check` on a fresh clone. Nothing here comes from a
 model or an extracted layout. Rows that are not met or not built stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| function: code error at 500 mV | at most 8 LSB | 2.61 | 3.02 | 4.35 | schematic |
+| power, both supplies, counter excluded | at most 180 uW | 116.7 | | | schematic |
+| INL, end-point, eight levels over 0.8 V | at most 2 LSB | 1.60 | | | schematic |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.992 | 1.005 | 0.996 | schematic |
+| code shift, 30 mV ripple at 100 MHz | at most 1 LSB | 0 | 0 | 1 | schematic |
+| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.378 | 0.535 | 0.310 | schematic (the row binds after extraction) |
+| pixel spread, sigma of 30 samples | at most 1 LSB | 0.49 | | | schematic |
+| column offset, sigma of 30 samples | at most 4 LSB | 2.40 | | | schematic |
+| readout noise, estimate | at most 600 uV rms | 472 | 419 | 573 | schematic, .noise plus kT/C |
+| ota phase margin, worse phase | at least 60 deg | 80.3 | 65.2 | 80.5 | schematic |
+| bias start-up settling | at most 20 us | 1.77 | 4.16 | 1.27 | schematic |
+| code error at 950 mV (project row) | at most 8 LSB | 1.26 | 8.61 (missed) | 0.58 | schematic |
+| stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 7 (missed) | 0 | schematic |
+| stretch: readout noise | at most 400 uV rms | 472 (missed) | 419 (missed) | 573 (missed) | schematic |
+| model agreement, logic bench, reset test, flow | | not built | | | |
+
+Beside the readout noise the noise bench reports the photodiode's hard-reset noise at the column line:
+572 uV at tt, 499 uV at ss_cold and 663 uV at ff_hot (kT/C of 10 fF through the follower gain).
+At 500 mV the column signal measured 499.4 mV at tt and the counter read 534, against 531.4 for the
+signal plus the 32 mV pedestal.
 
 ## Set-up and use
 
