@@ -1,7 +1,5 @@
-* For each entry of the deck's vectors levels (mV), rows (0 reads pixel A, 1 pixel B), ripples (V peak-to-peak)
-* and phases (deg), a first pass with the clock off finds the trip from the preamp crossing, and a second pass
-* runs the clock and counter in a 32-code window placed 16 codes before it. Each vector ends in one unused entry
-* because ngspice cannot index a vector of length one.
+* The deck sets the vectors levels (mV), rows (0 reads pixel A, 1 pixel B), ripples (V peak-to-peak) and
+* phases (deg). Each ends in one unused entry, because ngspice cannot index a vector of length one.
 .control
 set num_threads=1
 set wr_singlescale

@@ -66,10 +66,10 @@ destroy all
 
 * CONVERSION PHASE, AZ HELD IN DEEP SUBTHRESHOLD
 alter vcol_en dc = 0
-dc vaz $&vdd_v $&az_floor -2m
+dc vaz $&vdd_v $&az_floor -5m
 let gap = abs(v(xcore.aout) - v(xcore.sum))
 meas dc az_level when gap=0.03 rise=1
-let az_hold = az_level + 2m
+let az_hold = az_level + 5m
 alter vaz dc = $&az_hold
 set az_value = "$&az_hold"
 destroy all

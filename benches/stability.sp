@@ -40,10 +40,10 @@ let worst = 180
 foreach phase 0 1
   if $phase = 1
     alter vcol_en dc = 0
-    dc vaz $&vdd_v $&az_floor -2m
+    dc vaz $&vdd_v $&az_floor -5m
     let gap = abs(v(xcore.aout) - v(xcore.sum))
     meas dc az_level when gap=0.03 rise=1
-    let az_hold = az_level + 2m
+    let az_hold = az_level + 5m
     echo "phase 1: AZ held at $&az_hold V"
     alter vaz dc = $&az_hold
     destroy all

@@ -1,12 +1,11 @@
 """Readout noise at the column line from the noise bench's .noise summaries and kT/C."""
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+from .figures import parser, report
 from .waveform import MeasurementError, read_values
 
 BOLTZMANN = 1.380649e-23
@@ -114,23 +113,13 @@ def estimate(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
-    if not arguments.dir:
-        print("error: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
-        return 2
-    try:
-        terms, notes = estimate(arguments.dir)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("note: an estimate from .noise plus kT/C; the latch's own noise is not included")
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in terms.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    arguments = parser(__doc__).parse_args(argv)
+
+    def measure(folder):
+        terms, notes = estimate(folder)
+        return terms, ["an estimate from .noise plus kT/C; the latch's own noise is not included"] + notes
+
+    return report(arguments, measure)
 
 
 if __name__ == "__main__":

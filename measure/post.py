@@ -1,12 +1,11 @@
 """Figures of the conversion benches, printed as `name = number` after each run."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from .conversion import Setup, windowed
+from .figures import parser, report
 from .linearity import endpoint_inl, gain, worst_shift
 from .waveform import MeasurementError, read_values, read_wrdata
 
@@ -88,21 +87,10 @@ BENCHES = {"convert": convert, "gain5": gain5, "inl8": inl8, "ripple": ripple, "
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
-    if not arguments.dir:
-        print("error: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[arguments.bench](conversions(Path(arguments.dir)))
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    arguments_parser = parser(__doc__)
+    arguments_parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = arguments_parser.parse_args(argv)
+    return report(arguments, lambda folder: (BENCHES[arguments.bench](conversions(folder)), []))
 
 
 if __name__ == "__main__":
