@@ -33,7 +33,7 @@ vvddpix vddpix_src 0 dc {vddpix}
 rvddpix vddpix_src vddpix 1
 
 * PIXELS
-* Two rows share the reset line; SEL picks the row that is read.
+* Two rows share the reset line, and SEL picks the row that is read.
 xpix_a vddpix rst sel_a pd_a col 0 pixel3t
 xpix_b vddpix rst sel_b pd_b col 0 pixel3t
 .include benches/photodiode.spice
