@@ -22,7 +22,7 @@ Comparator and window
 * The StrongARM pulled the preamp outputs down by about 600 mV when it fired, and at ff_hot the kick reached
   the preamp inputs unevenly and set DEC for the wrong sign. A capacitor on each preamp output fixed it. It
   was raised from 100 fF to 200 fF when the noise estimate came out at 616 uV at ff_hot, because the preamp's
-  own noise bandwidth dominated the decision term. The estimate is now 591 uV there.
+  own noise bandwidth dominated the decision term. The estimate then came to 591 uV there.
 
 * The auto-zero loop had not settled when AZ fell at ss_cold: AOUT sat 9 mV above SUM. With SUM at 1 V and
   VDDA at 1.62 V the regular nfet and pfet of the AZ gate had about their own threshold of gate drive at -40 C.
