@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test signoff clean
+.PHONY: all rtl convert test clean
 
 all: rtl
 
@@ -23,11 +23,8 @@ build/rtl/counter_cosim.so: rtl/counter.sv rtl/counter_cosim.sv
 convert: rtl
 	signoff sim $(CONFIG) convert --corner tt
 
-test: rtl
+test:
 	$(PYTHON) -m pytest -q tests
-
-signoff: rtl
-	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -13,37 +13,35 @@ while index < conversions
   setplot const
   let level = levels[index]
   let current = level * iph_per_mv
+  if level = last_level
+    let current = last_current
+  end
   let ripple = ripples[index]
   let phase = phases[index]
   alterparam ripple_pp = $&ripple
   alterparam ripple_phase = $&phase
-  if rows[index] = 0
-    alterparam iph_a = $&current
-    alterparam iph_b = 0
-    alterparam sel_a = 1
-    alterparam sel_b = 0
-  else
-    alterparam iph_a = 0
-    alterparam iph_b = $&current
-    alterparam sel_a = 0
-    alterparam sel_b = 1
-  end
-
-  * CALIBRATION, CLOCK OFF
-  * The photodiode capacitance moves with the corner, so the photocurrent is scaled once from the column
-  * signal that a short run gives. A level repeated from the conversion before keeps its photocurrent, so
-  * runs that differ only in ripple see the same signal.
   alterparam t_clock = 1
   alterparam clocks = 1
   alterparam t_load_on = 1
   alterparam t_load_off = 1.1
-  if level = last_level
-    let current = last_current
-    if rows[index] = 0
-      alterparam iph_a = $&current
-    else
-      alterparam iph_b = $&current
-    end
+  if rows[index] = 0
+    alterparam sel_a = 1
+    alterparam sel_b = 0
+    alterparam iph_b = 0
+  else
+    alterparam sel_a = 0
+    alterparam sel_b = 1
+    alterparam iph_a = 0
+  end
+
+  * CALIBRATION, CLOCK OFF
+  * The photodiode capacitance moves with the corner, so the photocurrent of a new level is scaled once from
+  * the column signal that a short run gives. A level repeated from the conversion before keeps its
+  * photocurrent, so runs that differ only in ripple see the same signal.
+  if rows[index] = 0
+    alterparam iph_a = $&current
+  else
+    alterparam iph_b = $&current
   end
   if level > 0 & level <> last_level
     reset

@@ -8,7 +8,7 @@
 .param t_hold=5.7u t_restore=5.8u t_ramp=6.2u
 .param ramp_top=1.6 ramp_step=0.2 ramp_slope=0.1e6
 .param vref_level=1.0 vtrip_level=1.032
-.param iph_per_mv=3.8p $ photocurrent for 1 mV of column signal at tt
+.param iph_per_mv=3.8p $ first guess, scaled in the run
 
 * VALUES FOR THE CONTROL SCRIPT
 .csparam iph_per_mv=iph_per_mv

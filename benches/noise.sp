@@ -1,43 +1,11 @@
 noise: readout noise at the column line, an estimate from .noise plus the sampling capacitors' kT/C
 
-* SUPPLIES AND BIAS
-vvdda vdda_src 0 {vdd}
-rvdda vdda_src vdda 1
-vvddpix vddpix_src 0 {vddpix}
-rvddpix vddpix_src vddpix 1
-xbias vdda 0 ib_ota ib_pre ib_col bias
-
-* PIXEL AT ITS RESET LEVEL ON THE COLUMN
-xpix vddpix rst sel pd col 0 pixel3t
-vsel sel 0 {vddpix}
-xpd pd 0 photodiode
-.include benches/photodiode.spice
-ccol col 0 2p
-xcolside vddpix 0 col cin col_en ib_col colside
-vcol_en col_en_src 0 {vddpix}
-rcol_en col_en_src col_en 1k
-
-* CORE
-xcore vdda 0 cin ramp vref vtrip az vdda 0 dec ib_ota ib_pre core
-vramp ramp_src 0 dc 1.6 ac 1
-rramp ramp_src ramp 200
-vvref vref_src 0 1.0
-rvref vref_src vref 1k
-vvtrip vtrip_src 0 1.032
-rvtrip vtrip_src vtrip 1k
-vaz az_src 0 {vdd}
-raz az_src az 500
-
-* Reset on through the pfet, so the operating point has PD at VDDPIX and the reset device's noise on PD is
-* the hard-reset noise reported beside the readout noise.
-vrst rst 0 0
+.param vref_ac=0 ramp_ac=1
+.include benches/small_signal.spice
 
 btemp temperature 0 v=temper
-.csparam vdd_v=vdd
-.csparam az_floor={0.4*vdd}
 
 .control
-set num_threads=1
 
 * Noise below 10 kHz is taken out by the double sampling, whose two samples lie about 10 us apart.
 
@@ -66,13 +34,7 @@ destroy all
 
 * CONVERSION PHASE, AZ HELD IN DEEP SUBTHRESHOLD
 alter vcol_en dc = 0
-dc vaz $&vdd_v $&az_floor -5m
-let gap = abs(v(xcore.aout) - v(xcore.sum))
-meas dc az_level when gap=0.03 rise=1
-let az_hold = az_level + 5m
-alter vaz dc = $&az_hold
-set az_value = "$&az_hold"
-destroy all
+alter vaz dc = $az_value
 op
 let aout = v(xcore.aout)
 echo "aout_conversion_v = $&aout" >> noise_values
@@ -83,6 +45,10 @@ echo "gain_ramp_to_preamp = $&gain" >> noise_values
 destroy all
 noise v(xcore.outp, xcore.outn) vramp dec 20 10k 1g 1
 setplot noise2
-print all > noise_conversion
+if $?hold_failed
+  echo "error: the conversion-phase hold failed, so no conversion noise is written"
+else
+  print all > noise_conversion
+end
 .endc
 .end

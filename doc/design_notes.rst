@@ -67,6 +67,8 @@ Bias
 Benches
 -------
 
+* The start-up bench first read the bias stuck near zero in the 1 ms case with VDDPIX first. The run ended
+  at 1.1 ms while VDDA, which starts only after VDDPIX, was still ramping. The 1 ms runs now last 2.1 ms.
 * ngspice cannot index a vector of length one, so the conversion decks end every settings vector with one
   unused entry.
 * ``meas ... from=NAME`` does not take a vector name. The value is substituted with ``$&NAME``.

@@ -28,16 +28,13 @@ for tool in ngspice verilator signoff; do
   fi
 done
 
-# BUILD
-make rtl
-
 # JOBS
 if [ "$job" = convert ]; then
-  signoff sim signoff/column.toml convert --corner tt
+  make convert
   exit 0
 fi
 
-python3 -m pytest -q tests
+make rtl test
 
 status=0
 signoff run signoff/column.toml | tee build/signoff.log || status=$?

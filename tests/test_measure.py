@@ -4,6 +4,7 @@ import pytest
 
 from measure.conversion import Setup, windowed
 from measure.linearity import endpoint_inl, gain, worst_shift
+from measure.noise import estimate, read_summary
 from measure.post import main as post_main
 from measure.waveform import MeasurementError, read_values, read_wrdata
 
@@ -180,8 +181,6 @@ def test_post_prints_the_convert_figures(tmp_path, capsys):
 
 
 # NOISE
-
-from measure.noise import estimate, read_summary  # noqa: E402
 
 
 def noise_folder(tmp_path, select=1e-5, conversion_total=1e-3):

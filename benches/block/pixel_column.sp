@@ -23,11 +23,8 @@ ren enable_src col_en 1k
 
 * PIXEL
 xpixel vddpix rst sel pd col 0 pixel3t
-xjunction 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=13 perim=14.4 $ with the follower gate and reset drain, about 10 fF
-
-* A forced current drives the kit diode and the reset drain into forward bias, where the
-* transient stops converging. The photocurrent therefore fades out below 0.1 V on PD.
-bphoto pd 0 i={iph}/(1 + exp((0.1 - v(pd))/0.02))
+.include benches/photodiode.spice
+xphotodiode pd 0 photodiode iph={iph}
 
 * COLUMN
 ccolumn col 0 2p $ column wire estimate
