@@ -51,12 +51,12 @@ model or an extracted layout. Rows that are not met or not built stand in signof
 | latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.378 | 0.535 | 0.310 | schematic (the row binds after extraction) |
 | pixel spread, sigma of 30 samples | at most 1 LSB | 0.49 | | | schematic |
 | column offset, sigma of 30 samples | at most 4 LSB | 2.40 | | | schematic |
-| readout noise, estimate | at most 600 uV rms | 473 | 419 | 574 | schematic, .noise plus kT/C |
+| readout noise, estimate | at most 600 uV rms | 473 | 417 | 574 | schematic, .noise plus kT/C |
 | ota phase margin, worse phase | at least 60 deg | 80.3 | 65.2 | 80.5 | schematic |
 | bias start-up settling | at most 20 us | 1.77 | 4.16 | 1.27 | schematic |
 | code error at 950 mV (project row) | at most 8 LSB | 1.26 | 8.61 (missed) | 0.58 | schematic |
 | stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 7 (missed) | 0 | schematic |
-| stretch: readout noise | at most 400 uV rms | 473 (missed) | 419 (missed) | 574 (missed) | schematic |
+| stretch: readout noise | at most 400 uV rms | 473 (missed) | 417 (missed) | 574 (missed) | schematic |
 | model agreement, logic bench, reset test, flow | | not built | | | |
 
 Beside the readout noise the noise bench reports the photodiode's hard-reset noise at the column line:
