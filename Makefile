@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test clean
+.PHONY: all rtl convert test clean crossings layout convergence
 
 all: rtl
 
@@ -9,18 +9,37 @@ VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 rtl: build/rtl/counter_cosim.so
 
+# ngspice's Verilator shim frees the simulation context as soon as the model is built and keeps the last
+# output bits across a `reset`, so a later run of the same deck can lose an output event (a counter bit
+# stayed low in one of many conversions). A copy in build/ is mended and found first through sourcepath.
+SHIM_SOURCE := $(dir $(VLNGGEN))src
+SHIM := build/rtl/shim/src
+
+$(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp
+	rm -rf build/rtl/shim
+	mkdir -p $(SHIM)
+	cp -r $(SHIM_SOURCE)/verilator_shim.cpp $(SHIM_SOURCE)/verilator_main.cpp $(SHIM_SOURCE)/ngspice $(SHIM)/
+	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+	    -e 's/^    int i;$$/    int i;\n\n    for (i = 0; i < (int)(outs + inouts); ++i)\n        previous_output[i] = 0;/' $@
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $@
+	grep -q 'new Vlng{contextp}' $@
+	grep -q 'previous_output\[i\] = 0;' $@
+
 # vlnggen names its library after the first source and wants the .v suffix
-build/rtl/counter_cosim.so: rtl/counter.sv rtl/counter_cosim.sv
+build/rtl/counter_cosim.so: rtl/counter.sv rtl/counter_cosim.sv $(SHIM)/verilator_shim.cpp
 	rm -rf build/rtl/verilator
 	mkdir -p build/rtl/verilator
 	cp rtl/counter_cosim.sv build/rtl/verilator/counter_cosim.v
 	cp rtl/counter.sv build/rtl/verilator/counter.v
+	echo "set sourcepath = ( $(CURDIR)/build/rtl/shim \$$sourcepath )" > build/rtl/verilator/.spiceinit
 	cd build/rtl/verilator && ngspice $(VLNGGEN) counter_cosim.v counter.v > vlnggen.log 2>&1
 	test -f build/rtl/verilator/counter_cosim.so || (cat build/rtl/verilator/vlnggen.log; exit 1)
+	grep -q 'rtl/shim/src/verilator_shim.cpp' build/rtl/verilator/vlnggen.log || (echo "error: vlnggen did not take the mended shim"; exit 1)
 	cp build/rtl/verilator/counter_cosim.so $@
 
 # One conversion at 500 mV at the typical corner
-convert: rtl
+convert: rtl layout
 	signoff sim $(CONFIG) convert --corner tt
 
 test:
@@ -28,3 +47,27 @@ test:
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossings, outside CI
+crossings:
+	bash scripts/crossings.sh
+
+# LAYOUT
+# Each block is built in a folder of its own. Device cells of one name, written by two scripts at different
+# internal grids, were read back rounded by a third and failed DRC.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := caps ota preamp latch
+
+layout: build/layout/core.mag
+
+build/layout/%/done: layout/%.tcl
+	$(MAGIC) layout/$*.tcl > build/layout-$*.log 2>&1 || (tail -20 build/layout-$*.log; exit 1)
+	touch $@
+
+build/layout/core.mag: layout/core.tcl $(foreach block,$(BLOCKS),build/layout/$(block)/done)
+	$(MAGIC) layout/core.tcl > build/layout-core.log 2>&1 || (tail -20 build/layout-core.log; exit 1)
+	test -f $@
+
+# Convergence record of every conversion at tt and ss_cold, outside CI
+convergence: rtl layout
+	bash scripts/convergence.sh

@@ -8,6 +8,7 @@ setplot const
 let conversions = length(levels) - 1
 let index = 0
 let last_level = -1
+let last_row = -1
 let last_current = 0
 while index < conversions
   setplot const
@@ -35,45 +36,56 @@ while index < conversions
   end
 
   * CALIBRATION, CLOCK OFF
-  * The photodiode capacitance moves with the corner, so the photocurrent of a new level is scaled once from
-  * the column signal that a short run gives. A level repeated from the conversion before keeps its
-  * photocurrent, so runs that differ only in ripple see the same signal.
+  * The photodiode capacitance moves with the corner, so the photocurrent of a new level is scaled from
+  * the column signal that a short run gives. It is scaled twice, because the follower is not quite linear
+  * near the top of the range. A level repeated from the conversion before keeps its photocurrent, so runs
+  * that differ only in ripple see the same signal.
   if rows[index] = 0
     alterparam iph_a = $&current
   else
     alterparam iph_b = $&current
   end
   if level > 0 & level <> last_level
-    reset
-    save v(col)
-    tran 2n $&t_calibrate_v 0 20n
-    meas tran col_sampled find v(col) at=$&t_sample_v
-    meas tran col_held find v(col) at=$&t_hold_v
-    let measured = 1000 * (col_held - col_sampled)
-    set measured_value = "$&measured"
-    destroy all
-    setplot const
-    let current = current * level / $measured_value
-    if rows[index] = 0
-      alterparam iph_a = $&current
-    else
-      alterparam iph_b = $&current
+    let pass = 0
+    while pass < 2
+      reset
+      save v(col)
+      tran 2n $&t_calibrate_v 0 20n
+      meas tran col_sampled find v(col) at=$&t_sample_v
+      meas tran col_held find v(col) at=$&t_hold_v
+      let measured = 1000 * (col_held - col_sampled)
+      set measured_value = "$&measured"
+      destroy all
+      setplot const
+      let current = current * level / $measured_value
+      if rows[index] = 0
+        alterparam iph_a = $&current
+      else
+        alterparam iph_b = $&current
+      end
+      let pass = pass + 1
     end
   end
 
   * FIRST PASS, CLOCK OFF
-  reset
-  save v(xcol.xcore.outp) v(xcol.xcore.outn)
-  tran 2n 16.6u 0 20n
-  let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
-  meas tran crossing when pre=0 rise=1 from=$&t_ramp_v
-  let trip = (crossing - t_ramp_v) / period_v
-  if trip < 0
-    echo "error: no preamp crossing in conversion $&index"
-    quit 1
+  * A conversion at the level and row of the one before it keeps that window, so runs that differ only in
+  * ripple skip this pass. The window check still refuses a conversion that the window does not hold.
+  set first_pass_own = 0
+  if level <> last_level | rows[index] <> last_row
+    set first_pass_own = 1
+    reset
+    save v(xcol.xcore.outp) v(xcol.xcore.outn)
+    tran 2n 16.6u 0 20n
+    let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
+    meas tran crossing when pre=0 rise=1 from=$&t_ramp_v
+    let trip = (crossing - t_ramp_v) / period_v
+    if trip < 0
+      echo "error: no preamp crossing in conversion $&index"
+      quit 1
+    end
+    set trip_found = "$&trip"
+    destroy all
   end
-  set trip_found = "$&trip"
-  destroy all
 
   * WINDOW
   setplot const
@@ -143,11 +155,13 @@ while index < conversions
   echo "preset = $window_start" >> values_$&index
   echo "pedestal_mv = $&pedestal_v" >> values_$&index
   echo "first_pass_trip = $trip_found" >> values_$&index
+  echo "first_pass_own = $first_pass_own" >> values_$&index
   echo "power_uw = $&power" >> values_$&index
   echo "level_mv = $&level" >> values_$&index
   destroy all
   setplot const
   let last_level = level
+  let last_row = rows[index]
   let last_current = current
   let index = index + 1
 end

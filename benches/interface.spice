@@ -6,7 +6,7 @@
 .param period=10n
 .param t_reset=0.5u t_sample=4.5u t_step=4.6u t_reset2=4.7u t_reset2_end=5.0u
 .param t_hold=5.7u t_restore=5.8u t_ramp=6.2u
-.param ramp_top=1.6 ramp_step=0.2 ramp_slope=0.1e6
+.param ramp_top=1.6 ramp_step=0.25 ramp_slope=0.1e6
 .param vref_level=1.0 vtrip_level=1.032
 .param iph_per_mv=3.8p $ first guess, scaled in the run
 

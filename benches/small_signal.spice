@@ -32,30 +32,77 @@ raz az_src az 500
 .csparam vdd_v=vdd
 .csparam vddpix_v=vddpix
 .csparam az_floor={0.4*vdd}
+.csparam ramp_ac_v=ramp_ac
+.csparam vref_ac_v=vref_ac
 
 * CONVERSION-PHASE HOLD
-* In the conversion phase AZ is held at the lowest DC level at which the gate's subthreshold conduction
-* holds AOUT within 30 mV of SUM against the junction leakage. That gives the ota DC feedback through
-* megohms, whose pole lies decades below the crossover. The search leaves the level in az_value, sets
-* hold_failed when AOUT is not within 0.1 V of VTRIP there, and restores the auto-zero phase.
+* In the conversion phase AZ is held at a DC level where the gate conducts only in subthreshold, which gives
+* the ota DC feedback through a resistance of hundreds of megohms. The level is found by bisection on the
+* high-pass corner of the ramp-to-AOUT gain, read from the gain at 1 kHz against 100 kHz, so the corner sits
+* near 100 Hz, two decades below the band that the noise is integrated over. A level where AOUT leaves VTRIP
+* by more than 0.1 V counts as too deep. The search leaves the level in az_value and the corner in
+* hold_corner, sets hold_failed when no level gives a corner below 1 kHz with AOUT near VTRIP, and restores
+* the auto-zero phase.
 .control
 set num_threads=1
 alter vcol_en dc = 0
-dc vaz $&vdd_v $&az_floor -5m
-let gap = abs(v(xcore.aout) - v(xcore.sum))
-meas dc az_level when gap=0.03 rise=1
-let az_hold = az_level + 5m
-set az_value = "$&az_hold"
-destroy all
+alter vramp ac = 1
+alter vvref ac = 0
+setplot const
+let az_shallow = vdd_v
+let az_deep = az_floor
+let az_good = -1
+let corner_good = 1e9
+let step = 0
+while step < 16
+  setplot const
+  let az_try = (az_shallow + az_deep) / 2
+  alter vaz dc = $&az_try
+  op
+  let aout_now = v(xcore.aout)
+  set aout_text = "$&aout_now"
+  destroy all
+  setplot const
+  let aout_try = $aout_text
+  if abs(aout_try - 1.032) > 0.1
+    let az_deep = az_try
+  else
+    ac dec 1 1k 100k
+    let response = mag(v(xcore.aout))
+    let ratio_now = response[0] / response[2]
+    set ratio_text = "$&ratio_now"
+    destroy all
+    setplot const
+    let ratio = $ratio_text
+    let corner = 1
+    if ratio < 0.999
+      let corner = 1k * sqrt(1 / (ratio * ratio) - 1)
+    end
+    if corner > 100
+      let az_shallow = az_try
+    else
+      let az_deep = az_try
+      let az_good = az_try
+      let corner_good = corner
+    end
+  end
+  let step = step + 1
+end
+set az_value = "$&az_good"
+set hold_corner = "$&corner_good"
+echo "conversion hold: AZ at $az_value V, high-pass corner $hold_corner Hz"
+if az_good < 0 | corner_good > 1k
+  echo "error: no AZ level holds the high-pass corner below 1 kHz with AOUT near VTRIP"
+  set hold_failed
+  set az_value = "$&az_floor"
+end
 alter vaz dc = $az_value
 op
 let aout = v(xcore.aout)
-echo "conversion hold: AZ at $az_value V, AOUT $&aout V"
-if abs(aout - 1.032) > 0.1
-  echo "error: AOUT is $&aout V with AZ held, not near VTRIP"
-  set hold_failed
-end
+echo "conversion hold: AOUT $&aout V"
 destroy all
 alter vaz dc = $&vdd_v
 alter vcol_en dc = $&vddpix_v
+alter vramp ac = $&ramp_ac_v
+alter vvref ac = $&vref_ac_v
 .endc

@@ -35,6 +35,7 @@ foreach phase 0 1
   end
   set worst_margin = "$&worst"
 end
+echo "hold_corner_hz = $hold_corner"
 if $?hold_failed
   echo "error: no phase margin is given"
 else

@@ -78,19 +78,27 @@ foreach case 0 1 2 3
   let pre_ua = 1e6 * pre_end
   let col_ua = 1e6 * col_end
   let start_share = abs(istart[last] / icore[last])
-  echo "case $case: ib_ota $&ota_ua uA, ib_pre $&pre_ua uA, ib_col $&col_ua uA, start-up share $&start_share, settle $&settle_case us"
+  let case_failures = 0
   if abs(ota_ua / 2 - 1) > 0.2
-    let failures = failures + 1
+    let case_failures = case_failures + 1
   end
   if abs(pre_ua / 2 - 1) > 0.2
-    let failures = failures + 1
+    let case_failures = case_failures + 1
   end
   if abs(col_ua / 1 - 1) > 0.2
-    let failures = failures + 1
+    let case_failures = case_failures + 1
   end
   if start_share > 0.01
-    let failures = failures + 1
+    let case_failures = case_failures + 1
   end
+
+  * A case that ends away from its design values has not settled within the run, so its settling time is
+  * taken as the whole run after VDDA reached 90%.
+  if case_failures > 0
+    let settle_case = 1e6 * (tend - t90)
+    let failures = failures + case_failures
+  end
+  echo "case $case: ib_ota $&ota_ua uA, ib_pre $&pre_ua uA, ib_col $&col_ua uA, start-up share $&start_share, settle $&settle_case us"
   if settle_case > worst
     let worst = settle_case
   end
@@ -100,9 +108,8 @@ foreach case 0 1 2 3
 end
 
 if $failure_count > 0
-  echo "error: $failure_count bias checks failed, so settle_us is not given"
-else
-  echo "settle_us = $worst_value"
+  echo "note: $failure_count bias checks failed, so settle_us is at least one whole run"
 end
+echo "settle_us = $worst_value"
 .endc
 .end

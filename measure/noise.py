@@ -15,6 +15,7 @@ PHOTODIODE_CAPACITANCE = 10e-15   # photodiode node at tt, from the pixel testbe
 ON_SWITCHES = ("xpix.xselect.", "xcolside.xswn.", "xcolside.xswp.")
 RESET_DEVICE = "xpix.xreset."
 SUFFIXES = ("_thermal", "_1overf", "_id", "_rs", "_shot")
+HOLD_CORNER_LIMIT = 1e3          # Hz, a decade below the 10 kHz where the gain is read
 
 
 def read_summary(path):
@@ -69,10 +70,16 @@ def estimate(folder):
         gain = values["gain_ramp_to_preamp"]
         gm = values["gm_follower"]
         on_conductance = {"xpix.xselect.": values["gds_select"], "xcolside.xsw": values["gds_switch"]}
+        corner = values["hold_corner_hz"]
     except KeyError as missing:
         raise MeasurementError(f"noise_values lacks {missing}") from None
     if gain <= 0:
         raise MeasurementError("no gain from the ramp to the preamp output")
+
+    # The gain that refers the decision noise is read at 10 kHz, so the hold's high-pass corner must lie a
+    # decade or more below it.
+    if not 0 < corner <= HOLD_CORNER_LIMIT:
+        raise MeasurementError(f"the conversion-phase hold corner is {corner:g} Hz, not below {HOLD_CORNER_LIMIT:g} Hz")
 
     # COLUMN, SAMPLED AT AZ AND AT COL_EN
     def column_device(name):
@@ -86,9 +93,10 @@ def estimate(folder):
     column_uv = 1e6 * math.sqrt(2 * column_power)
 
     # OTA AND REFERENCE FROZEN WHEN AZ OPENS
+    # The bench weights SUM and AOUT by their share of the charge that SUM keeps, so no factor is applied here.
     def core_device(name):
         return name.startswith("xcore.") or name in ("rvref", "rramp")
-    frozen_uv = 2e6 * math.sqrt(power(autozero, core_device, notes, "auto-zero"))
+    frozen_uv = 1e6 * math.sqrt(power(autozero, core_device, notes, "auto-zero"))
 
     # OTA, PREAMP AND REFERENCES AT THE DECISION
     def decision_device(name):
@@ -109,6 +117,7 @@ def estimate(folder):
         raise MeasurementError("the readout noise total is not a positive number")
     terms["readout_uv"] = readout
     terms["pd_reset_uv"] = 1e6 * reset
+    terms["hold_corner_hz"] = corner
     return terms, notes
 
 

@@ -58,16 +58,24 @@ def inl8(results):
     return {"inl_lsb": endpoint_inl(levels, codes), "gain_code_per_mv": gain(levels, codes)}
 
 
+RIPPLE_PHASES_DEG = (0, 90, 180, 270)
+
+
 def ripple(results):
-    """Quiet rail first, then 30 mV at two phases, then 100 mV at two phases."""
-    if len(results) != 5:
-        raise MeasurementError(f"the ripple bench needs 5 conversions, found {len(results)}")
-    codes = [result.code for result, _ in results]
-    return {
-        "quiet_code": codes[0],
-        "shift_30mv_lsb": worst_shift(codes[0], codes[1:3]),
-        "shift_100mv_lsb": worst_shift(codes[0], codes[3:5]),
-    }
+    """Quiet rail first, then 30 mV and 100 mV, each at the four phases in order."""
+    count = 1 + 2 * len(RIPPLE_PHASES_DEG)
+    if len(results) != count:
+        raise MeasurementError(f"the ripple bench needs {count} conversions, found {len(results)}")
+    quiet = results[0][0]
+    figures = {"quiet_code": quiet.code, "quiet_trip_lsb": quiet.trip_lsb}
+    for amplitude, first in (("30mv", 1), ("100mv", 1 + len(RIPPLE_PHASES_DEG))):
+        runs = [result for result, _ in results[first:first + len(RIPPLE_PHASES_DEG)]]
+        for phase, result in zip(RIPPLE_PHASES_DEG, runs):
+            figures[f"code_shift_{amplitude}_{phase}deg"] = result.code - quiet.code
+            figures[f"trip_shift_{amplitude}_{phase}deg"] = result.trip_lsb - quiet.trip_lsb
+        figures[f"trip_shift_{amplitude}_lsb"] = worst_shift(quiet.trip_lsb, [result.trip_lsb for result in runs])
+        figures[f"shift_{amplitude}_lsb"] = worst_shift(quiet.code, [result.code for result in runs])
+    return figures
 
 
 def dark(results):

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run one block testbench at one corner: scripts/block_bench.sh BENCH [tt|ss_cold|ff_hot|ss_hot_low|ff_hot_low]
+# Run one block testbench at one corner: scripts/block_bench.sh BENCH [CORNER]
 set -euo pipefail
 bench=$1
 corner=${2:-tt}
@@ -10,8 +10,10 @@ case $corner in
   tt)         process=tt; vdd=1.80; vddpix=3.3; temp=27;  rc=nom ;;
   ss_cold)    process=ss; vdd=1.62; vddpix=3.0; temp=-40; rc=high ;;
   ff_hot)     process=ff; vdd=1.98; vddpix=3.6; temp=125; rc=low ;;
-  ss_hot_low) process=ss; vdd=1.62; vddpix=3.0; temp=125; rc=low ;;
-  ff_hot_low) process=ff; vdd=1.62; vddpix=3.0; temp=125; rc=high ;;
+  ss_hot_low) process=ss; vdd=1.62; vddpix=3.0; temp=125; rc=nom ;;
+  ff_hot_low) process=ff; vdd=1.62; vddpix=3.0; temp=125; rc=nom ;;
+  ss_cold_rc_low) process=ss; vdd=1.62; vddpix=3.0; temp=-40; rc=low ;;
+  ff_hot_rc_high) process=ff; vdd=1.98; vddpix=3.6; temp=125; rc=high ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 

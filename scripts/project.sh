@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Set-up and the two project jobs: `convert` (one conversion at 500 mV, typical corner) and `check` (tests and sign-off).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -21,7 +20,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get install -y -qq make g++ perl > /dev/null
 fi
 python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
-for tool in ngspice verilator signoff; do
+for tool in ngspice verilator magic signoff; do
   if ! command -v "$tool" > /dev/null; then
     echo "error: $tool is not installed; the project needs it (see README.md)" >&2
     exit 1
@@ -34,16 +33,20 @@ if [ "$job" = convert ]; then
   exit 0
 fi
 
-make rtl test
+make rtl layout test
 
+# SIGN-OFF
+# The column with the extracted core, then the drawn core alone. Either one failing fails the check.
 status=0
-signoff run signoff/column.toml | tee build/signoff.log || status=$?
+for config in column core; do
+  signoff run signoff/$config.toml | tee build/signoff-$config.log || status=1
+  verdict=$(tail -n 1 build/signoff-$config.log)
+  case $verdict in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "error: sign-off verdict of $config is '$verdict'" >&2; status=1 ;;
+  esac
+done
 echo
 echo "Open items (signoff/pending):"
 cat signoff/pending
-verdict=$(tail -n 1 build/signoff.log)
-case $verdict in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-  *) echo "error: sign-off verdict is '$verdict'" >&2; exit 1 ;;
-esac
 exit $status

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from measure.conversion import Setup, windowed
+from measure.convergence import Point, compare
 from measure.linearity import endpoint_inl, gain, worst_shift
 from measure.noise import estimate, read_summary
 from measure.post import main as post_main
@@ -183,10 +184,10 @@ def test_post_prints_the_convert_figures(tmp_path, capsys):
 # NOISE
 
 
-def noise_folder(tmp_path, select=1e-5, conversion_total=1e-3):
+def noise_folder(tmp_path, select=1e-5, conversion_total=1e-3, corner=100):
     (tmp_path / "noise_values").write_text(
         "temperature_c = 27\ngm_follower = 5e-05\ngmbs_follower = 5e-06\ngds_select = 6e-05\n"
-        "gds_switch = 4e-05\ngain_ramp_to_preamp = 8\n"
+        f"gds_switch = 4e-05\ngain_ramp_to_preamp = 8\nhold_corner_hz = {corner}\n"
     )
     common = (
         "onoise_total = 1e-3\n"
@@ -219,10 +220,16 @@ def test_noise_summary_keeps_device_totals_only(tmp_path):
 def test_noise_terms_of_known_values(tmp_path):
     terms, notes = estimate(noise_folder(tmp_path))
     assert terms["ktc_uv"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 * 3 / 0.995e-12), rel=1e-6)
-    assert terms["frozen_uv"] == pytest.approx(200.0, rel=1e-6)
+    assert terms["frozen_uv"] == pytest.approx(100.0, rel=1e-6)
     assert terms["decision_uv"] == pytest.approx(125.0, rel=1e-6)
     assert any("xinvn" in note for note in notes)
     assert any("4kT/Ron" in note for note in notes)
+
+
+def test_noise_refuses_a_shallow_hold(tmp_path):
+    assert estimate(noise_folder(tmp_path, corner=900))[0]["hold_corner_hz"] == 900
+    with pytest.raises(MeasurementError, match="corner"):
+        estimate(noise_folder(tmp_path, corner=2000))
 
 
 def test_noise_ignores_the_kit_switch_value(tmp_path):
@@ -255,3 +262,26 @@ def test_swapped_sampling_edge_is_refused(tmp_path):
     wave.columns["az"] = [VDD - level for level in wave.columns["az"]]
     with pytest.raises(MeasurementError, match="never crosses"):
         windowed(wave, setup)
+
+
+# CONVERGENCE
+
+def test_convergence_flags_a_trip_that_moves():
+    loose = [Point(532, 0.40, 500.0, True), Point(300, 0.10, 268.0, True)]
+    tight = [Point(532, 0.55, 500.1, True), Point(301, 0.45, 268.0, True)]
+    rows = compare(loose, tight)
+    assert [row[5] for row in rows] == [True, False]
+    assert rows[1][3] == pytest.approx(0.35)
+    assert [row[5] for row in compare(tight, loose)] == [True, False]
+
+
+def test_convergence_flags_a_signal_that_moves():
+    rows = compare([Point(532, 0.4, 500.0, True)], [Point(532, 0.4, 500.3, True)])
+    assert not rows[0][5]
+
+
+def test_convergence_refuses_unequal_runs():
+    with pytest.raises(MeasurementError):
+        compare([Point(532, 0.4, 500.0, True)], [])
+    with pytest.raises(MeasurementError):
+        compare([Point(532, 0.4, 500.0, True)], [Point(532, 0.4, 500.0, False)])

@@ -1,0 +1,314 @@
+file delete -force build/layout/preamp
+file mkdir build/layout/preamp
+cd build/layout/preamp
+load preamp
+
+# HELPERS
+proc at {v} {return [format %.3fum $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [at $x1] [at $y1] [at $x2] [at $y2]
+    paint $layer
+}
+
+proc cut {layer x y w {h ""}} {
+    if {$h eq ""} {set h $w}
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc mcon {x y} {
+    cut locali $x $y 0.17
+    cut metal1 $x $y 0.29
+    cut mcon $x $y 0.17
+}
+
+proc via1 {x y} {
+    cut metal1 $x $y 0.32
+    cut metal2 $x $y 0.32
+    cut via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    cut metal2 $x $y 0.37
+    cut metal3 $x $y 0.34
+    cut via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    cut metal3 $x $y 0.38
+    cut metal4 $x $y 0.34
+    cut via3 $x $y 0.32
+}
+
+# horizontal and vertical wires by centre line
+proc hwire {layer y x1 x2 {w 0.32}} {rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
+proc vwire {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
+
+# Rectangles of one layer in a generated cell, in um of the cell itself.
+proc shapes {cellname layer} {
+    set f [open $cellname.mag]
+    set scale 0.01
+    set current ""
+    set found {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^magscale 1 2} $line]} {set scale 0.005}
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend found [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
+        }
+    }
+    close $f
+    return $found
+}
+
+# Touching rectangles merged into the bounding boxes of their shapes.
+proc merge {rects} {
+    set groups {}
+    foreach r $rects {
+        set joined [list $r]
+        set rest {}
+        foreach g $groups {
+            set hit 0
+            foreach q $g {
+                if {[lindex $r 0] <= [lindex $q 2] && [lindex $q 0] <= [lindex $r 2] &&
+                    [lindex $r 1] <= [lindex $q 3] && [lindex $q 1] <= [lindex $r 3]} {set hit 1; break}
+            }
+            if {$hit} {set joined [concat $joined $g]} else {lappend rest $g}
+        }
+        set groups [concat $rest [list $joined]]
+    }
+    set boxes {}
+    foreach g $groups {
+        set b [lindex $g 0]
+        foreach q $g {
+            set b [list [expr {min([lindex $b 0], [lindex $q 0])}] [expr {min([lindex $b 1], [lindex $q 1])}] \
+                       [expr {max([lindex $b 2], [lindex $q 2])}] [expr {max([lindex $b 3], [lindex $q 3])}]]
+        }
+        lappend boxes $b
+    }
+    return [lsort -real -index 0 $boxes]
+}
+
+# Draw a kit device once and note its metal1 terminals in its own um:
+# S/D columns (taller than wide) and gate pads, each left to right.
+proc generate {type args} {
+    global terminals
+    box 0 0 0 0
+    magic::gencell sky130::$type scratch {*}$args
+    set cellname [instance list celldef scratch]
+    select cell scratch
+    delete
+    if {![file exists $cellname.mag]} {writeall force $cellname}
+    set columns {}
+    set pads {}
+    foreach b [merge [shapes $cellname metal1]] {
+        lassign $b x1 y1 x2 y2
+        if {$y2 - $y1 > $x2 - $x1} {lappend columns $b} else {lappend pads $b}
+    }
+    set terminals($cellname) [list $columns $pads]
+    return $cellname
+}
+
+proc shift {b x y} {
+    lassign $b x1 y1 x2 y2
+    list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+}
+
+# Place a generated cell with its own origin at x y.
+proc place {name cellname x y} {
+    global terminals col gate
+    box 0 0 0 0
+    getcell $cellname child 0 0 parent [at $x] [at $y]
+    identify $name
+    lassign $terminals($cellname) columns pads
+    set col($name) {}
+    set gate($name) {}
+    foreach b $columns {lappend col($name) [shift $b $x $y]}
+    foreach b $pads {lappend gate($name) [shift $b $x $y]}
+}
+
+proc device {name type x y args} {
+    set cellname [generate $type {*}$args]
+    place $name $cellname $x $y
+    return $cellname
+}
+
+# Place by the centre of the device and the bottom of its S/D columns.
+proc nfet {name x bottom w l nf} {
+    global terminals
+    set cellname [generate sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set low 1e9
+    foreach b [lindex $terminals($cellname) 0] {set low [expr {min($low, [lindex $b 1])}]}
+    place $name $cellname $x [expr {$bottom - $low}]
+}
+
+proc cx {b} {expr {([lindex $b 0] + [lindex $b 2]) / 2.0}}
+proc bot {b} {lindex $b 1}
+proc top {b} {lindex $b 3}
+proc colx {name i} {global col; cx [lindex $col($name) $i]}
+proc colbot {name i} {global col; bot [lindex $col($name) $i]}
+proc coltop {name i} {global col; top [lindex $col($name) $i]}
+proc gatex {name i} {global gate; cx [lindex $gate($name) $i]}
+proc gatebox {name i} {global gate; lindex $gate($name) $i}
+
+# FLOORPLAN
+set width 52.8
+set height 22.6
+set vdda_y [expr {$height - 2.0}]
+
+# RAILS AND GUARD RING
+rect metal1 0 0 $width 2.0
+rect metal1 0 $vdda_y $width $height
+foreach {x1 y1 x2 y2} [list 0.3 0.8 [expr {$width - 0.3}] 1.21 \
+                           0.3 [expr {$height - 1.21}] [expr {$width - 0.3}] [expr {$height - 0.8}] \
+                           0.3 0.8 0.71 [expr {$height - 0.8}] \
+                           [expr {$width - 0.71}] 0.8 [expr {$width - 0.3}] [expr {$height - 0.8}]] {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    rect psubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+for {set x 1.2} {$x < $width - 1.0} {set x [expr {$x + 0.6}]} {mcon $x 1.005}
+
+# TAIL AND BIAS DIODE
+set row_y 2.6
+nfet xbias 2.6 $row_y 2 2 1
+nfet xtail 9.1 $row_y 4 2 4
+
+# sources down to the rail
+foreach {name i} {xbias 0 xtail 0 xtail 2 xtail 4} {
+    vwire metal1 [colx $name $i] 2.0 [colbot $name $i] 0.23
+}
+
+# diode: drain joined to its gate, gate up to the tail gates
+set g [gatebox xbias 0]
+rect metal1 [cx $g] [expr {[coltop xbias 1] - 0.2}] [expr {[colx xbias 1] + 0.115}] [top $g]
+set ib_y 6.91
+vwire metal1 [cx $g] [bot $g] [expr {$ib_y + 0.15}] 0.8
+hwire metal1 $ib_y 0.9 [lindex [gatebox xtail 3] 2] 0.3
+via1 1.1 $ib_y
+hwire metal2 $ib_y 0 1.26 0.32
+
+# tail drains to the pair sources, up the right side
+set tail_y 4.8
+set riser_x 14.7
+foreach i {1 3} {via1 [colx xtail $i] $tail_y}
+hwire metal2 $tail_y [colx xtail 1] [expr {$riser_x + 0.16}]
+via1 $riser_x $tail_y
+
+# INPUT PAIR
+# Dummy, A, B, B, A, dummy with every finger the same way round: left
+# column on the tail, right column on the drain.
+set pair_y 8.6
+set pitch 2.1
+set i 0
+foreach name {xd0 xinp_a xinn_a xinn_b xinp_b xd1} {
+    nfet $name [expr {2.2 + $i * $pitch}] $pair_y 5 1 1
+    incr i
+}
+
+set src_y 9.3
+set outp_y 12.1
+set outn_y 12.9
+set inp_y 14.5
+set inn_y 15.5
+foreach name {xinp_a xinn_a xinn_b xinp_b} {via1 [colx $name 0] $src_y}
+foreach name {xinp_a xinp_b} {via1 [colx $name 1] $outn_y}
+foreach name {xinn_a xinn_b} {via1 [colx $name 1] $outp_y}
+hwire metal2 $src_y [colx xinp_a 0] [expr {$riser_x + 0.16}]
+vwire metal1 $riser_x [expr {$tail_y - 0.16}] [expr {$src_y + 0.16}]
+via1 $riser_x $src_y
+
+# gates up to their lanes
+foreach {name lane} [list xinp_a $inp_y xinp_b $inp_y xinn_a $inn_y xinn_b $inn_y] {
+    set g [gatebox $name 0]
+    vwire metal1 [cx $g] [bot $g] [expr {$lane + 0.16}] 0.32
+    via1 [cx $g] $lane
+}
+hwire metal2 $inp_y 0 [gatex xinp_b 0]
+hwire metal2 $inn_y 0 [gatex xinn_b 0]
+
+# dummies: gate, drain and source together, then to VSS
+foreach name {xd0 xd1} {
+    set g [gatebox $name 0]
+    rect metal1 [expr {[colx $name 0] - 0.115}] [expr {[coltop $name 0] - 0.2}] [expr {[colx $name 1] + 0.115}] [top $g]
+}
+hwire metal1 10.65 0.35 [colx xd0 0] 0.3
+mcon 0.505 10.65
+set vss_x 15.3
+rect metal1 [colx xd1 1] [expr {[coltop xd1 1] - 0.2}] [expr {$vss_x + 0.15}] [top [gatebox xd1 0]]
+vwire metal1 $vss_x 2.0 [top [gatebox xd1 0]]
+
+# LOADS
+# Two snakes of eleven segments, OUT at the lower left and VDDA at the
+# upper right, with a shorted straight dummy at each side. The segment
+# length is trimmed so that Magic extracts l = 140 um across the bends.
+set res_y 11.53
+set res_l 13.09
+device xloadn sky130_fd_pr__res_high_po_0p69 25.78 $res_y w 1 wmax 1 l $res_l nx 11 snake 1 guard 0
+set heads [lsort -real -index 0 [shapes [instance list celldef xloadn] xpolycontact]]
+device xloadp sky130_fd_pr__res_high_po_0p69 42.06 $res_y w 1 wmax 1 l $res_l nx 11 snake 1 guard 0
+device xdummy0 sky130_fd_pr__res_high_po_0p69 16.9 $res_y w 1 wmax 1 l 13.74 nx 1 guard 0
+set dummy_heads [lsort -real -index 1 [shapes [instance list celldef xdummy0] xpolycontact]]
+device xdummy1 sky130_fd_pr__res_high_po_0p69 50.94 $res_y w 1 wmax 1 l 13.74 nx 1 guard 0
+
+# the snake heads carry no metal of their own
+foreach {x lane} [list 25.78 $outn_y 42.06 $outp_y] {
+    foreach head $heads end [list [expr {$lane + 0.16}] $vdda_y] {
+        lassign [shift $head $x $res_y] x1 y1 x2 y2
+        rect locali $x1 $y1 $x2 $y2
+        set hx [expr {($x1 + $x2) / 2.0}]
+        set hy [expr {($y1 + $y2) / 2.0}]
+        mcon $hx $hy
+        vwire metal1 $hx [expr {$hy - 0.15}] $end 0.32
+    }
+    via1 [expr {$x + [cx [lindex $heads 0]]}] $lane
+}
+
+# dummies: lower head to the rail, upper head to the ring
+foreach x {16.9 50.94} {
+    lassign $dummy_heads low high
+    vwire metal1 $x 2.0 [expr {$res_y + [top $low]}] 0.32
+    vwire locali $x [expr {$res_y + [bot $high]}] [expr {$height - 0.9}] 0.5
+}
+
+# OUTPUT LANES TO THE RIGHT EDGE
+hwire metal2 $outn_y [colx xinp_a 1] $width
+hwire metal2 $outp_y [colx xinn_a 1] $width
+
+# FILTER CAPACITORS
+# Bottom plates (VSS) drop onto the rail; top plates leave upwards on
+# metal4 to a via stack on their output lane.
+set cap_y 5.4
+foreach {name x lane} [list xfiltn 27.4 $outn_y xfiltp 40.4 $outp_y] {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $cap_y w 10 l 10
+    foreach y {0.45 1.6} {
+        via2 [expr {$x + 4.59}] $y
+        via1 [expr {$x + 4.08}] $y
+        rect metal2 [expr {$x + 3.92}] [expr {$y - 0.185}] [expr {$x + 4.775}] [expr {$y + 0.185}]
+    }
+    set tx [expr {$x - 1.0}]
+    rect metal4 $tx [expr {$cap_y + 4.0}] [expr {$tx + 0.5}] [expr {$lane + 0.3}]
+    rect metal3 $tx [expr {$lane - 0.3}] [expr {$tx + 1.25}] [expr {$lane + 0.3}]
+    via3 [expr {$tx + 0.26}] $lane
+    via2 [expr {$tx + 0.99}] $lane
+}
+
+# PINS
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [at $x1] [at $y1] [at $x2] [at $y2]
+    label $name center $layer
+    port make
+}
+pin VSS metal1 0 0 $width 2.0
+pin VDDA metal1 0 $vdda_y $width $height
+pin IB metal2 0 [expr {$ib_y - 0.5}] 1.0 [expr {$ib_y + 0.5}]
+pin INP metal2 0 [expr {$inp_y - 0.5}] 1.0 [expr {$inp_y + 0.5}]
+pin INN metal2 0 [expr {$inn_y - 0.3}] 1.0 [expr {$inn_y + 0.7}]
+pin OUTP metal2 [expr {$width - 1.0}] [expr {$outp_y - 0.86}] $width [expr {$outp_y + 0.14}]
+pin OUTN metal2 [expr {$width - 1.0}] [expr {$outn_y - 0.3}] $width [expr {$outn_y + 0.7}]
+
+box 0 0 0 0
+select clear
+save preamp
+quit -noprompt
