@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test clean crossings layout convergence
+.PHONY: all rtl convert test clean crossings layout convergence plots
 
 all: rtl
 
@@ -9,9 +9,8 @@ VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 
 rtl: build/rtl/counter_cosim.so
 
-# ngspice's Verilator shim frees the simulation context as soon as the model is built and keeps the last
-# output bits across a `reset`, so a later run of the same deck can lose an output event (a counter bit
-# stayed low in one of many conversions). A copy in build/ is mended and found first through sourcepath.
+# ngspice's Verilator shim frees the Verilator context as soon as the model is built, and the model goes on
+# using it. A copy in build/ that keeps the context is found first through sourcepath.
 SHIM_SOURCE := $(dir $(VLNGGEN))src
 SHIM := build/rtl/shim/src
 
@@ -20,11 +19,9 @@ $(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp
 	mkdir -p $(SHIM)
 	cp -r $(SHIM_SOURCE)/verilator_shim.cpp $(SHIM_SOURCE)/verilator_main.cpp $(SHIM_SOURCE)/ngspice $(SHIM)/
 	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
-	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	    -e 's/^    int i;$$/    int i;\n\n    for (i = 0; i < (int)(outs + inouts); ++i)\n        previous_output[i] = 0;/' $@
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $@
 	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $@
 	grep -q 'new Vlng{contextp}' $@
-	grep -q 'previous_output\[i\] = 0;' $@
 
 # vlnggen names its library after the first source and wants the .v suffix
 build/rtl/counter_cosim.so: rtl/counter.sv rtl/counter_cosim.sv $(SHIM)/verilator_shim.cpp
@@ -71,3 +68,9 @@ build/layout/core.mag: layout/core.tcl $(foreach block,$(BLOCKS),build/layout/$(
 # Convergence record of every conversion at tt and ss_cold, outside CI
 convergence: rtl layout
 	bash scripts/convergence.sh
+
+# Picture of the drawn core for the documents, made from the built GDS
+doc/core_layout.png: build/layout/core.mag scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/core.gds -rd png=$@
+
+plots: doc/core_layout.png

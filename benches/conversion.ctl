@@ -8,7 +8,6 @@ setplot const
 let conversions = length(levels) - 1
 let index = 0
 let last_level = -1
-let last_row = -1
 let last_current = 0
 while index < conversions
   setplot const
@@ -37,9 +36,9 @@ while index < conversions
 
   * CALIBRATION, CLOCK OFF
   * The photodiode capacitance moves with the corner, so the photocurrent of a new level is scaled from
-  * the column signal that a short run gives. It is scaled twice, because the follower is not quite linear
-  * near the top of the range. A level repeated from the conversion before keeps its photocurrent, so runs
-  * that differ only in ripple see the same signal.
+  * the column signal that a short run gives, then corrected twice by secant steps, because the follower is
+  * not quite linear near the top of the range. A level repeated from the conversion before keeps its
+  * photocurrent, so runs that differ only in ripple see the same signal.
   if rows[index] = 0
     alterparam iph_a = $&current
   else
@@ -47,7 +46,9 @@ while index < conversions
   end
   if level > 0 & level <> last_level
     let pass = 0
-    while pass < 2
+    let previous_current = 0
+    let previous_measured = 0
+    while pass < 3
       reset
       save v(col)
       tran 2n $&t_calibrate_v 0 20n
@@ -57,7 +58,14 @@ while index < conversions
       set measured_value = "$&measured"
       destroy all
       setplot const
-      let current = current * level / $measured_value
+      let measured_now = $measured_value
+      let next = current * level / measured_now
+      if pass > 0 & abs(measured_now - previous_measured) > 0.01
+        let next = current + (level - measured_now) * (current - previous_current) / (measured_now - previous_measured)
+      end
+      let previous_current = current
+      let previous_measured = measured_now
+      let current = next
       if rows[index] = 0
         alterparam iph_a = $&current
       else
@@ -68,24 +76,23 @@ while index < conversions
   end
 
   * FIRST PASS, CLOCK OFF
-  * A conversion at the level and row of the one before it keeps that window, so runs that differ only in
-  * ripple skip this pass. The window check still refuses a conversion that the window does not hold.
-  set first_pass_own = 0
-  if level <> last_level | rows[index] <> last_row
-    set first_pass_own = 1
-    reset
-    save v(xcol.xcore.outp) v(xcol.xcore.outn)
-    tran 2n 16.6u 0 20n
-    let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
-    meas tran crossing when pre=0 rise=1 from=$&t_ramp_v
-    let trip = (crossing - t_ramp_v) / period_v
-    if trip < 0
-      echo "error: no preamp crossing in conversion $&index"
-      quit 1
-    end
-    set trip_found = "$&trip"
-    destroy all
+  * The pass ends 64 codes after the code that the level asks for, or at the end of the ramp.
+  let first_stop = t_ramp_v + (level + pedestal_v + 64) * period_v
+  if first_stop > 16.6u
+    let first_stop = 16.6u
   end
+  reset
+  save v(xcol.xcore.outp) v(xcol.xcore.outn)
+  tran 2n $&first_stop 0 $&max_step
+  let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
+  meas tran crossing when pre=0 rise=1 from=$&t_ramp_v
+  let trip = (crossing - t_ramp_v) / period_v
+  if trip < 0
+    echo "error: no preamp crossing in conversion $&index"
+    quit 1
+  end
+  set trip_found = "$&trip"
+  destroy all
 
   * WINDOW
   setplot const
@@ -140,7 +147,7 @@ while index < conversions
   reset
   save v(clk) v(load) v(dec) v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)
   save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vvdda) i(vvddpix)
-  tran 1n $window_stop 0 20n
+  tran 1n $window_stop 0 $&max_step
   let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
   let ianalog = -i(vvdda)
   let ipixel = -i(vvddpix)
@@ -155,13 +162,11 @@ while index < conversions
   echo "preset = $window_start" >> values_$&index
   echo "pedestal_mv = $&pedestal_v" >> values_$&index
   echo "first_pass_trip = $trip_found" >> values_$&index
-  echo "first_pass_own = $first_pass_own" >> values_$&index
   echo "power_uw = $&power" >> values_$&index
   echo "level_mv = $&level" >> values_$&index
   destroy all
   setplot const
   let last_level = level
-  let last_row = rows[index]
   let last_current = current
   let index = index + 1
 end

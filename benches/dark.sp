@@ -8,6 +8,7 @@ compose levels values 0 0 0
 compose rows values 0 1 0
 compose ripples values 0 0 0
 compose phases values 0 0 0
+let max_step = 20n
 .endc
 .include benches/conversion.ctl
 .end

@@ -8,6 +8,7 @@ compose levels values 50 164 279 393 507 621 736 850 0
 compose rows values 0 0 0 0 0 0 0 0 0
 compose ripples values 0 0 0 0 0 0 0 0 0
 compose phases values 0 0 0 0 0 0 0 0 0
+let max_step = 20n
 .endc
 .include benches/conversion.ctl
 .end

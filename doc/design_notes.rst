@@ -31,8 +31,9 @@ Comparator and window
   residual is 0.6 mV and the margin 65 deg at ss_cold.
 * The code at ss_cold runs about 4 LSB above the column signal plus the pedestal. The sum is a fixed delay
   of the preamp (AOUT crosses 1.25 mV above VTRIP at 0.1 V/us), the ota's tracking error at the summing node
-  (0.5 mV, counted three times through C1, C2 and Cr) and the column switch's lag. It is inside the 8 LSB of
-  the conversion rows and was left as it is.
+  (0.5 mV, counted three times through C1, C2 and Cr) and the column switch's lag. With the later column
+  switch and its half-width dummy, on the extracted core, the 500 mV code is within 0.6 LSB of it at the
+  three corners.
 
 Pixel and column
 ----------------
@@ -44,10 +45,18 @@ Pixel and column
   transfer bowed and the INL at tt was 2.4 LSB. The pfet is now 2.8/0.5 and the nfet 0.84/2, and the INL
   is 1.6 LSB.
 * The wider column switch put its channel charge on CIN when COL_EN fell (+3.1 mV at ff_hot, +1.5 mV at tt),
-  and with the lvt AZ gate the 500 mV code at ff_hot was 9.3 LSB off. A pfet of a quarter of the switch's
-  width, with drain and source on CIN, now turns on from a second inverter just after the switch opens and
-  takes most of that charge back. The step is under 0.6 mV at the three corners and the code error at
-  ff_hot is 4.4 LSB.
+  and with the lvt AZ gate the 500 mV code at ff_hot was 9.3 LSB off. A pfet with drain and source on CIN
+  now turns on from a second inverter just after the switch opens and takes most of that charge back.
+* The 950 mV code at ss_cold was 8.6 LSB off, 9.3 LSB at reltol=1e-4. A run that saved CIN showed that CIN
+  lagged the column by 10.6 mV at the reset level and by 3.8 mV at the integrated level, because the
+  2.8/0.5 pfet has little gate drive with CIN near 1.5 V at -40 C and the photodiode keeps integrating
+  while C1 samples. The pfet is now 8/0.5 and the code error is 6.6 LSB there.
+* That wider pfet with the quarter-width dummy read 5.5 LSB at 500 mV and tt, against 2.5 with the old
+  switch. A dummy of half the switch's width, the usual ratio, read 1.2 LSB at tt, 2.6 at ff_hot and
+  5.0 LSB at 950 mV and ss_cold (dummies of 3 um and a 5 um switch were run too and read worse).
+* The column load's gate came straight from the bias mirror, so the bias core's noise reached the column
+  at four times its current and made half of the column term (342 uV at ff_hot). Two long g5v0d10v5
+  devices in triode and a 1.6 pF MIM now filter the gate near 100 kHz, and the term is 241 uV.
 * The ripple bench calibrated the photocurrent in every run, so the rippled runs saw a slightly different
   signal from the quiet one and the code moved by 2 LSB at tt with no ripple effect behind it. A repeated
   level now keeps the photocurrent of the run before.
@@ -83,3 +92,68 @@ Benches
 * The kit's fully-on reset pfet reads far below kT/C in .noise (13 uV at the column against about 570 uV
   expected), like the fully-on nfet_g5v0d10v5. The photodiode reset noise is therefore kT/C of the
   photodiode node through the follower gain.
+
+Ota and the conversion at 950 mV
+--------------------------------
+
+* The review of the first landing put the 950 mV miss on the ota, whose PMOS sources (7 uA) carry less
+  than its tail (10 uA). We ran five variants with more source current, at tt, ss_cold and ff_hot:
+
+  - sources 16 uA, wider cascodes and a 1.6 pF load: DC gain down from 2600 to 1460 at tt and 840 at
+    ff_hot, and AOUT could not reach 0.3 V at ff_hot without 10 mV at the input;
+  - sources 12 uA, tail 8 uA, 0.82 pF load: 9.5 LSB at 950 mV and ss_cold, noise 626 uV at ff_hot;
+  - the same with a 1.6 pF load: 13.8 LSB at ss_cold and 8.0 at tt;
+  - no load capacitor: 4.1 to 4.6 LSB at ss_cold, but noise 637 uV with the old currents and 800 uV with
+    16 uA sources, and a phase margin of 57.9 deg at ss_cold with the old currents;
+  - sources 11 uA, tail 10 uA, mirror 8/4: 8.5 LSB at ss_cold and 572 uV at ff_hot.
+
+* The runs showed why the load capacitor matters. The photodiode integrates at both samples, so AOUT moves
+  at both. In the auto-zero phase the ota carries C1's current and in the conversion phase that of C2 and
+  its load, so the two tracking errors cancel when only C1 = C2 is seen and the load capacitor leaves
+  (C_L + C_pre) s / gm. More source current raised the noise of the sources and the mirror faster than it
+  bought settling, so the ota is kept as it was.
+* The ramp step is now 0.25 V, which centres AOUT at the C1 sample in the range that the ota holds at
+  ss_cold: 0.30 V for a 950 mV signal and 1.28 V for a dark pixel.
+* Left as it is: at ss_cold and 950 mV, SUM is back within 1 mV of its final value 0.11 us before COL_EN
+  falls, and AOUT slews at 1.5 V/us while the input pair is fully steered.
+
+Accuracy
+--------
+
+* One rippled conversion at ss_cold (100 mV at 90 deg, the calibration, first and windowed passes) took
+  26 s of one thread at the default tolerances, 57 s with reltol=1e-4 and 120 s with chgtol=1e-17. The
+  code was 535, 536 and 536, the column signal 499.84, 500.80 and 500.79 mV. Both configurations now set
+  reltol=1e-4 for every simulation.
+* The noise bench's AZ-level search stopped on the edge of the inverter that drives the AZ pfet, where 5 mV
+  of AZ moves the gate's resistance by a factor of two or more. The search now bisects on the high-pass
+  corner of the ramp-to-AOUT gain and lands near 100 Hz at every corner.
+* The frozen term used 2 v(AOUT). What SUM keeps when AZ opens is (C1 + C2 + Cr + Cpar) v(SUM) - C2 v(AOUT),
+  which reads higher at ff_hot (330 against 312 uV) and is what the bench now takes.
+* ``ac lin 2 f1 f2`` gives ngspice one point only. The search uses ``ac dec 1``.
+
+Benches and tools
+-----------------
+
+* In a full run a gain5 conversion at ff_hot failed its window check: the counter read 264 where the clock
+  edges gave 296, so bit 5 never rose in ngspice. A rerun of the same deck passed. ngspice's Verilator shim
+  frees its simulation context as soon as the model is built and keeps the last output bits across a
+  ``reset``. The Makefile builds the library from a mended copy of the shim in build/ and checks that
+  vlnggen took it.
+* The start-up bench printed no settling time when the bias ended away from its design values, so the
+  planted start-up fault read as a bench that gave no value, which is no catch. A case that does not
+  settle now counts as settling over the whole run, which fails the row.
+* The layout of the blocks failed DRC once they were built one after the other in one folder. Magic names
+  a device cell by a hash of its parameters, and a cell of one name written at another internal grid by
+  another block's script was read back rounded (a 0.105 um edge became 0.1 um). Every block is now built
+  in a folder of its own.
+
+Layout
+------
+
+* AOUT and VTRIP first crossed the ota on met3 at the edge of the band that the ota keeps free, 1.2 um from
+  the ota's MIMs, against the 1.34 um that Magic asks (capm.11). They now run in the middle of the band.
+* On the extracted core the latch bench found DEC high with AOUT 0.5 mV below VTRIP. The comparator's trip
+  point sat 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), and it has no static part: with the clock
+  stopped the preamp outputs agree within 2 uV. The latch bench now finds the trip point by bisection over
+  one decision and applies 0.5 mV either side of it, and prints the offset. Its cause in the layout is not
+  found yet.

@@ -76,3 +76,67 @@ A second reading of the plan later added the cases R8 and R9.
      - column_trip_lsb is the counter code less the ideal code of each sample. The preamp crossing serves
        only for the difference between the two pixels.
      - dark, 30 samples
+
+A reading of the first landing, with its decks rerun at tightened tolerances, added the cases R10 to R16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R10
+     - The solver tolerance decided the ripple figures. At ss_cold the integrated sample on the 10 fF
+       photodiode moved by 10 mV between a quiet and a rippled run at the default tolerances, and the
+       100 mV conversion read 8 codes high.
+     - high
+     - reltol=1e-4 for every simulation of both configurations. It was the cheaper of the two settings that
+       hold the node (57 s against 120 s with chgtol=1e-17 for one rippled conversion at ss_cold).
+     - the convergence record in the design notes, every conversion at tt and ss_cold
+   * - R11
+     - At ss_cold the 950 mV code was 8.6 LSB off. The review put it on the ota's slew rate and output
+       range.
+     - high
+     - Measured, most of it was the column switch: CIN lagged the moving column by 10.6 mV at the reset
+       level and 3.8 mV at the integrated level. The pfet of the switch is now 8/0.5 with a half-width
+       dummy, and the ramp step is 0.25 V, which centres AOUT in its range at ss_cold. Five ota variants
+       with more source current than tail current were run and raised the noise estimate or the error.
+       The ota is unchanged (design notes).
+     - function_950mv at every corner; ota_stability in both phases
+   * - R12
+     - The ripple bench used two phases, and ripple_30mv read exactly 1 LSB at ff_hot.
+     - medium
+     - Four phases at each amplitude, the shift of the sub-LSB trip printed beside each code shift. Every
+       run has its own first pass, whose clock is off, so the trip is not snapped by the latch's kickback,
+       and the ripple bench steps at 1 ns or less (design notes).
+     - ripple at every corner
+   * - R13
+     - The noise estimate had 4% margin at ff_hot before extraction.
+     - medium
+     - The column load's gate is filtered near 100 kHz, which removes the bias core's noise from the column
+       (342 to 241 uV for that term at ff_hot). The frozen term is now taken from the charge that SUM keeps,
+       3.1 v(SUM) - v(AOUT), instead of 2 v(AOUT). The schematic estimate is 531 uV at ff_hot.
+     - noise at every corner, extracted core
+   * - R14
+     - A start-up slip on the pull-up fails the start-up row at ss_cold only.
+     - low
+     - The planted fault is the pull-down's gate tied to VSS, which fails at all three corners on the design
+       as it now stands. The start-up bench now prints a settling time that fails the row in that case,
+       where it printed none before.
+     - the circuit fault in CI
+   * - R15
+     - CI time with four-phase ripple, tighter tolerances and the extracted core.
+     - medium
+     - Crossings and the convergence record are make targets outside CI.
+     - the CI run's wall time
+   * - R16
+     - The noise bench's conversion phase hung on where the AZ-level search landed. At ss_cold with
+       reltol=1e-4 the hold's high-pass corner reached 10 kHz and the estimate rose from 417 to 763 uV.
+     - high
+     - The AZ level is found by bisection on the corner itself, read from the ramp-to-AOUT gain at 1 kHz
+       against 100 kHz, so it sits near 100 Hz. Both benches print it, and the noise estimate fails when it
+       lies above 1 kHz.
+     - noise and stability at every corner

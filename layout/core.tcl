@@ -159,4 +159,5 @@ pin VDDA metal1 0 [expr {$caps_h - 2.0}] $caps_right $caps_h
 
 select top cell
 save core
+gds write core.gds
 quit -noprompt

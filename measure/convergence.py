@@ -14,19 +14,16 @@ SIGNAL_LIMIT_MV = 0.25
 @dataclass
 class Point:
     code: int
-    trip_lsb: float       # sub-LSB trip less the column signal and the pedestal
+    trip_lsb: float       # first-pass trip less the column signal and the pedestal
     signal_mv: float
-    first_pass: bool      # the trip comes from the run's own first pass, else from its windowed pass
 
 
 def points(folder):
     """Each conversion of one run folder as a Point."""
     result = []
     for conversion, values in conversions(Path(folder)):
-        own = values["first_pass_own"] > 0.5
-        trip = values["first_pass_trip"] if own else conversion.trip_lsb
-        result.append(Point(conversion.code, trip - conversion.signal_mv - values["pedestal_mv"],
-                            conversion.signal_mv, own))
+        trip = values["first_pass_trip"] - conversion.signal_mv - values["pedestal_mv"]
+        result.append(Point(conversion.code, trip, conversion.signal_mv))
     return result
 
 
@@ -36,8 +33,6 @@ def compare(loose, tight):
         raise MeasurementError(f"{len(loose)} conversions against {len(tight)}")
     rows = []
     for index, (first, second) in enumerate(zip(loose, tight)):
-        if first.first_pass != second.first_pass:
-            raise MeasurementError(f"conversion {index} takes its trip from different passes")
         trip_shift = second.trip_lsb - first.trip_lsb
         signal_shift = second.signal_mv - first.signal_mv
         held = abs(trip_shift) <= TRIP_LIMIT_LSB and abs(signal_shift) <= SIGNAL_LIMIT_MV
@@ -47,7 +42,7 @@ def compare(loose, tight):
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) < 3 or len(arguments) % 2 != 1:
+    if not arguments or len(arguments) % 3:
         print("usage: python3 -m measure.convergence LABEL LOOSE_FOLDER TIGHT_FOLDER [LABEL LOOSE TIGHT ...]",
               file=sys.stderr)
         return 2
@@ -63,8 +58,7 @@ def main(argv=None):
             return 1
         for index, first, second, _, _, held in rows:
             failed += not held
-            source = "" if first.first_pass else " (window)"
-            print(f"| {label} | {index} | {first.code} | {second.code} | {first.trip_lsb:.3f}{source} "
+            print(f"| {label} | {index} | {first.code} | {second.code} | {first.trip_lsb:.3f} "
                   f"| {second.trip_lsb:.3f} | {first.signal_mv:.3f} | {second.signal_mv:.3f} | "
                   f"{'yes' if held else 'no'} |")
     print(f"{failed} conversions moved by more than {TRIP_LIMIT_LSB} LSB or {SIGNAL_LIMIT_MV} mV")

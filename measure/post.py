@@ -62,19 +62,23 @@ RIPPLE_PHASES_DEG = (0, 90, 180, 270)
 
 
 def ripple(results):
-    """Quiet rail first, then 30 mV and 100 mV, each at the four phases in order."""
+    """Quiet rail first, then 30 mV and 100 mV, each at the four phases in order.
+
+    The trip shifts come from the first passes, whose clock is off, so the latch's kickback does not snap them.
+    """
     count = 1 + 2 * len(RIPPLE_PHASES_DEG)
     if len(results) != count:
         raise MeasurementError(f"the ripple bench needs {count} conversions, found {len(results)}")
-    quiet = results[0][0]
-    figures = {"quiet_code": quiet.code, "quiet_trip_lsb": quiet.trip_lsb}
+    trips = [values["first_pass_trip"] for _, values in results]
+    codes = [result.code for result, _ in results]
+    figures = {"quiet_code": codes[0], "quiet_trip_lsb": trips[0]}
     for amplitude, first in (("30mv", 1), ("100mv", 1 + len(RIPPLE_PHASES_DEG))):
-        runs = [result for result, _ in results[first:first + len(RIPPLE_PHASES_DEG)]]
-        for phase, result in zip(RIPPLE_PHASES_DEG, runs):
-            figures[f"code_shift_{amplitude}_{phase}deg"] = result.code - quiet.code
-            figures[f"trip_shift_{amplitude}_{phase}deg"] = result.trip_lsb - quiet.trip_lsb
-        figures[f"trip_shift_{amplitude}_lsb"] = worst_shift(quiet.trip_lsb, [result.trip_lsb for result in runs])
-        figures[f"shift_{amplitude}_lsb"] = worst_shift(quiet.code, [result.code for result in runs])
+        span = slice(first, first + len(RIPPLE_PHASES_DEG))
+        for phase, code, trip in zip(RIPPLE_PHASES_DEG, codes[span], trips[span]):
+            figures[f"code_shift_{amplitude}_{phase}deg"] = code - codes[0]
+            figures[f"trip_shift_{amplitude}_{phase}deg"] = trip - trips[0]
+        figures[f"trip_shift_{amplitude}_lsb"] = worst_shift(trips[0], trips[span])
+        figures[f"shift_{amplitude}_lsb"] = worst_shift(codes[0], codes[span])
     return figures
 
 

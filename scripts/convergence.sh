@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# Every conversion at tt and ss_cold with the sign-off tolerances and with all of them ten times tighter.
+# Every conversion but the ripple bench's, at tt and ss_cold, with the sign-off tolerances and all of them ten times tighter.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-benches="convert convert950 gain5 inl8 ripple dark"
+# The ripple bench already runs at reltol=1e-5 of its own and is checked apart (design notes).
+benches="convert convert950 gain5 inl8 dark"
 loose_options=$(sed -n 's/^options = "\(.*\)"$/\1/p' signoff/column.toml)
 tight_options="reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-15"
 test "$loose_options" = "reltol=1e-4" || { echo "error: the sign-off options are '$loose_options', not the ones this record tightens" >&2; exit 1; }
@@ -13,8 +14,8 @@ grep -q "$tight_options" build/convergence/tight.toml
 
 pairs=()
 for corner in tt ss_cold; do
-  signoff sim signoff/column.toml $benches --corner $corner --samples 1 --out build/convergence/loose-$corner > build/convergence/loose-$corner.log 2>&1 &
-  signoff sim build/convergence/tight.toml $benches --corner $corner --samples 1 --out build/convergence/tight-$corner > build/convergence/tight-$corner.log 2>&1 &
+  signoff sim signoff/column.toml $benches --corner $corner --samples 2 --out build/convergence/loose-$corner > build/convergence/loose-$corner.log 2>&1 &
+  signoff sim build/convergence/tight.toml $benches --corner $corner --samples 2 --out build/convergence/tight-$corner > build/convergence/tight-$corner.log 2>&1 &
 done
 wait
 

@@ -267,8 +267,8 @@ def test_swapped_sampling_edge_is_refused(tmp_path):
 # CONVERGENCE
 
 def test_convergence_flags_a_trip_that_moves():
-    loose = [Point(532, 0.40, 500.0, True), Point(300, 0.10, 268.0, True)]
-    tight = [Point(532, 0.55, 500.1, True), Point(301, 0.45, 268.0, True)]
+    loose = [Point(532, 0.40, 500.0), Point(300, 0.10, 268.0)]
+    tight = [Point(532, 0.55, 500.1), Point(301, 0.45, 268.0)]
     rows = compare(loose, tight)
     assert [row[5] for row in rows] == [True, False]
     assert rows[1][3] == pytest.approx(0.35)
@@ -276,12 +276,37 @@ def test_convergence_flags_a_trip_that_moves():
 
 
 def test_convergence_flags_a_signal_that_moves():
-    rows = compare([Point(532, 0.4, 500.0, True)], [Point(532, 0.4, 500.3, True)])
+    rows = compare([Point(532, 0.4, 500.0)], [Point(532, 0.4, 500.3)])
     assert not rows[0][5]
 
 
 def test_convergence_refuses_unequal_runs():
     with pytest.raises(MeasurementError):
-        compare([Point(532, 0.4, 500.0, True)], [])
+        compare([Point(532, 0.4, 500.0)], [])
+
+
+# RIPPLE
+
+def ripple_results(codes, trips):
+    from types import SimpleNamespace
+    return [(SimpleNamespace(code=code), {"first_pass_trip": trip}) for code, trip in zip(codes, trips)]
+
+
+def test_ripple_shifts_of_known_runs_in_both_orders():
+    from measure.post import ripple
+    codes = [531, 531, 532, 531, 530, 531, 531, 534, 531]
+    trips = [530.4, 530.5, 531.1, 530.3, 529.6, 530.4, 530.4, 533.2, 530.4]
+    figures = ripple(ripple_results(codes, trips))
+    assert figures["shift_30mv_lsb"] == 1
+    assert figures["shift_100mv_lsb"] == 3
+    assert figures["trip_shift_30mv_lsb"] == pytest.approx(0.8)
+    assert figures["code_shift_30mv_270deg"] == -1
+    reordered = ripple(ripple_results(codes[:1] + codes[1:5][::-1] + codes[5:], trips[:1] + trips[1:5][::-1] + trips[5:]))
+    assert reordered["shift_30mv_lsb"] == 1
+    assert reordered["trip_shift_30mv_lsb"] == pytest.approx(0.8)
+
+
+def test_ripple_needs_nine_conversions():
+    from measure.post import ripple
     with pytest.raises(MeasurementError):
-        compare([Point(532, 0.4, 500.0, True)], [Point(532, 0.4, 500.0, False)])
+        ripple(ripple_results([531] * 5, [530.4] * 5))

@@ -25,9 +25,9 @@ its trip point holds while the counter beside it switches.
 | Cell | File | Contents |
 |---|---|---|
 | pixel3t | cells/pixel3t.spice | hard-reset pfet, follower and select, all g5v0d10v5 |
-| colside | cells/colside.spice | 4 uA column load mirrored from IB_COL, g5v0d10v5 column switch, its inverters and an injection dummy |
+| colside | cells/colside.spice | 4 uA column load mirrored from IB_COL through a 100 kHz gate filter, g5v0d10v5 column switch, its inverters and a half-width injection dummy |
 | bias | cells/bias.spice | beta multiplier on res_high_po with an lvt degenerated device, start-up branch, mirror outputs |
-| core | cells/core.spice | C1, C2 and Cr (four 11 um MIM units each), AZ gate, VREF and VTRIP decoupling, ota, preamp, latch |
+| core | cells/core.spice | C1, C2 and Cr (four 11 um MIM units each), AZ gate, VREF and VTRIP decoupling, ota, preamp, latch; drawn in layout/ |
 | ota | cells/ota.spice | folded cascode, NMOS input pair, 19 uA |
 | preamp | cells/preamp.spice | NMOS pair on res_high_po loads, gain 5 to 10 |
 | latch | cells/latch.spice | StrongARM on CLK high, NAND set-reset stage cleared by LOAD |
@@ -70,11 +70,12 @@ Two commands do all set-up on a fresh machine and run the project:
 
 ```
 bash scripts/project.sh convert    # one conversion of a 500 mV column signal at typical, prints the code
-bash scripts/project.sh check      # measurement tests, then signoff run on signoff/column.toml
+bash scripts/project.sh check      # measurement tests, then signoff run on signoff/column.toml and signoff/core.toml
 ```
 
-Both install what is missing (make, g++ and perl from Debian's packages, pytest from PyPI) and build the
-counter from source. CI runs the second one.
+Both install what is missing (make, g++ and perl from Debian's packages, pytest from PyPI), build the
+counter from source and draw the core. CI runs the second one, which fails when either configuration
+ends in SIGNOFF FAIL.
 
 The project needs these tools on the machine:
 
@@ -83,26 +84,37 @@ The project needs these tools on the machine:
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim and its vlnggen script | every bench, and the counter in co-simulation |
 | Verilator | the counter's d_cosim library, built by vlnggen |
+| Magic, Netgen and KLayout | the core's layout, its extraction, DRC and LVS (Magic and Netgen through signoff) |
 | Python 3 with pytest | the measurements and their tests |
-| SKY130 (sky130A under PDK_ROOT) | device models |
+| SKY130 (sky130A under PDK_ROOT) | device models and device generators |
 
 The counter runs in ngspice through d_cosim as a Verilator library rather than under Icarus, because
 Icarus's engine runs only once in an ngspice process and each conversion bench runs the circuit several
-times.
+times. The Makefile builds the library from a copy of ngspice's Verilator shim that keeps the Verilator
+context alive, which the shipped shim frees as soon as the model is built.
+
+Make targets outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the four blocks and the core into build/layout/ |
+| `make plots` | doc/core_layout.png from the built GDS, by scripts/plot_layout.py in KLayout |
+| `make crossings` | each block's testbench at the four crossings, summary in build/crossings/ (doc/crossings.rst) |
+| `make convergence` | every conversion at tt and ss_cold at the sign-off tolerances and ten times tighter |
 
 Each block also has a short testbench in benches/block, run at one corner with
-`scripts/block_bench.sh benches/block/ota.sp tt` (also ss_cold, ff_hot, ss_hot_low and ff_hot_low).
+`scripts/block_bench.sh benches/block/ota.sp tt` (also ss_cold, ff_hot and the crossings).
 
 ## Conversion benches
 
 A conversion bench resets the pixel, lets it integrate for 4 us, samples the integrated level when AZ falls,
-resets the pixel again and holds the reset level when COL_EN falls 1 us later. The ramp steps down by 0.2 V
+resets the pixel again and holds the reset level when COL_EN falls 1 us later. The ramp steps down by 0.25 V
 between the two samples, so the ota stays in range when COL_EN falls, and is restored before it runs at
 0.1 V/us. A first pass with the clock off finds the trip from the preamp's zero crossing. The second pass
 clocks the latch and the counter only in a 32-code window placed 16 codes before it, with the counter
 preloaded through LOAD. A conversion counts only if DEC is low at the first counted edge, rises inside the
-window and agrees with the clock edges. The photocurrent stays on to the end, and is scaled once per level
-from a short run so that the levels hold at every corner.
+window and agrees with the clock edges. The photocurrent stays on to the end, and is set per level
+from three short runs so that the levels hold at every corner. Every simulation runs at reltol=1e-4.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -110,9 +122,9 @@ from a short run so that the levels hold at every corner.
 | convert950 | one level at 950 mV | code_error_lsb |
 | gain5 | five levels, 50 to 850 mV | gain_code_per_mv |
 | inl8 | eight levels, 50 to 850 mV | inl_lsb |
-| ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz in two phases | shift_30mv_lsb, shift_100mv_lsb |
+| ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz at 0, 90, 180 and 270 deg of the clock, 1 ns steps | shift_30mv_lsb, shift_100mv_lsb, with the trip shift of each run |
 | dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb |
-| latch | core in auto-zero, VTRIP 0.5 mV either side of AOUT | resolve_ns |
+| latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
 | stability | closed-loop response at VREF in both phases | phase_margin_deg |
 | startup | VDDA ramps of 1 us and 1 ms, both power-up orders | settle_us |
