@@ -27,7 +27,10 @@
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0
 
 * SUPPLIES
-vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple_pp/2} 100meg 0 0 {ripple_phase})
+* The ripple phase is set by the sine's delay, so VDDA starts every run at its DC value. With the phase in
+* the sine itself, a run at 270 deg started 15 mV low, took its operating point by source stepping and moved
+* the trip by 1.2 LSB at ss_cold.
+vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple_pp/2} 100meg {(360 - ripple_phase - 360 * floor((360 - ripple_phase) / 360)) / 360 * period} 0 0)
 rvdda vdda_src vdda 1
 vvddpix vddpix_src 0 dc {vddpix}
 rvddpix vddpix_src vddpix 1

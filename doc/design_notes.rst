@@ -130,6 +130,125 @@ Accuracy
 * The frozen term used 2 v(AOUT). What SUM keeps when AZ opens is (C1 + C2 + Cr + Cpar) v(SUM) - C2 v(AOUT),
   which reads higher at ff_hot (330 against 312 uV) and is what the bench now takes.
 * ``ac lin 2 f1 f2`` gives ngspice one point only. The search uses ``ac dec 1``.
+* At reltol=1e-4 the rippled runs were not converged. Against the same runs at all four tolerances ten times
+  tighter (tt), their column signals moved by up to 1.1 mV with 20 ns steps, and their first-pass trips by up
+  to 1.3 LSB with 1 ns steps, in no order of amplitude or phase. At the tighter tolerances the ripple moved
+  the trip by 0.02 LSB or less. One 30 mV conversion at 90 deg, at tt, gave these first-pass trips:
+
+  ============================== ============ ==========================
+  Tolerances                      Trip (LSB)   One thread, whole bench
+  ============================== ============ ==========================
+  reltol=1e-4                     533.79       1 min 33 s
+  reltol=1e-4, trtol=1            533.79       1 min 33 s
+  reltol=3e-5                     532.88       1 min 50 s
+  reltol=1e-5                     532.71       2 min 50 s
+  reltol=1e-4, chgtol=1e-16       532.72       3 min 14 s
+  ============================== ============ ==========================
+
+  The ripple bench now sets reltol=1e-5 itself and steps at 1 ns or less. Its tenfold-tighter check was not
+  run, because reltol=1e-6 does not finish in signoff's time; the two ways of tightening above agree within
+  0.01 LSB instead. The window pass's own preamp crossing was no measure of the trip, because the latch's
+  kickback snaps it to half clock periods, so every rippled run has its own first pass again.
+
+Convergence record
+------------------
+
+``make convergence`` ran every conversion of convert, convert950, gain5 and inl8 at tt and ss_cold and of
+one dark sample at tt, at the sign-off tolerances (reltol=1e-4) and at reltol=1e-5, abstol=1e-13, vntol=1e-7 and
+chgtol=1e-15, and compared them with ``python3 -m measure.convergence``. The trip is the first-pass preamp
+crossing less the column signal and the pedestal. The run was made before the last bench changes (the secant
+level calibration, the counter reset inside each run and the shorter first pass), on the same circuits.
+
+* Every first-pass trip held within 0.035 LSB of its tightened value (32 conversions).
+* The column signal held within 0.25 mV in 22 of 32 conversions. The others moved by up to 1.1 mV because
+  the level calibration, which sets each photocurrent from short runs, landed differently at the two
+  tolerances, and the trip moved with the signal. The calibration now takes two secant steps.
+* Codes differed by one in six conversions, in each case with the signal moved as above.
+* The ripple bench was compared apart (above). The dark sample at ss_cold was not compared, because the
+  script stopped at the ripple bench, which it no longer runs.
+
+.. list-table:: Trips and codes beside each other (LSB for trips, mV for signals)
+   :header-rows: 1
+
+   * - Conversion
+     - Code
+     - Code, tight
+     - Trip
+     - Trip, tight
+     - Signal
+     - Signal, tight
+   * - convert tt
+     - 531
+     - 531
+     - 1.234
+     - 1.252
+     - 499.506
+     - 499.498
+   * - convert950 tt
+     - 977
+     - 977
+     - -2.575
+     - -2.565
+     - 949.194
+     - 949.265
+   * - gain5 tt, 250 mV
+     - 282
+     - 283
+     - 3.532
+     - 3.535
+     - 248.145
+     - 249.243
+   * - gain5 tt, 850 mV
+     - 877
+     - 877
+     - -2.667
+     - -2.645
+     - 848.678
+     - 849.361
+   * - inl8 tt, 620 mV
+     - 650
+     - 649
+     - -1.886
+     - -1.868
+     - 620.975
+     - 620.449
+   * - dark tt, pixel A
+     - 35
+     - 35
+     - 7.289
+     - 7.298
+     - 0.021
+     - 0.015
+   * - convert ss_cold
+     - 531
+     - 531
+     - -0.290
+     - -0.278
+     - 499.303
+     - 499.295
+   * - convert950 ss_cold
+     - 973
+     - 973
+     - -4.439
+     - -4.465
+     - 946.013
+     - 946.200
+   * - gain5 ss_cold, 450 mV
+     - 481
+     - 480
+     - -0.452
+     - -0.423
+     - 450.065
+     - 449.260
+   * - inl8 ss_cold, 280 mV
+     - 308
+     - 309
+     - -0.669
+     - -0.660
+     - 277.511
+     - 277.784
+
+The whole table of that run is left in build/convergence/record.md by the make target.
 
 Benches and tools
 -----------------

@@ -36,33 +36,51 @@ its trip point holds while the counter beside it switches.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no
-layout yet), from one `signoff run signoff/column.toml` of the committed sources, run by
-`bash scripts/project.sh check` on a fresh clone. Nothing here comes from a
-model or an extracted layout. Rows that are not met or not built stand in signoff/pending.
+The core (ota, preamp, latch, C1, C2, Cr, the AZ gate and the reference decoupling) is drawn in Magic by
+layout/*.tcl and is 256.6 x 74.1 um (19,016 um2). It is DRC clean in Magic and in the kit's KLayout deck and
+matches its schematic in LVS. Every column bench simulates the extracted core (capacitance only) with the
+pixel, colside and bias as schematics carrying junction areas and estimated wire loads.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| function: code error at 500 mV | at most 8 LSB | 2.61 | 3.02 | 4.35 | schematic |
-| power, both supplies, counter excluded | at most 180 uW | 116.7 | | | schematic |
-| INL, end-point, eight levels over 0.8 V | at most 2 LSB | 1.60 | | | schematic |
-| gain over five levels | 0.95 to 1.05 code/mV | 0.992 | 1.005 | 0.996 | schematic |
-| code shift, 30 mV ripple at 100 MHz | at most 1 LSB | 0 | 0 | 1 | schematic |
-| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.378 | 0.535 | 0.310 | schematic (the row binds after extraction) |
-| pixel spread, sigma of 30 samples | at most 1 LSB | 0.49 | | | schematic |
-| column offset, sigma of 30 samples | at most 4 LSB | 2.40 | | | schematic |
-| readout noise, estimate | at most 600 uV rms | 473 | 417 | 574 | schematic, .noise plus kT/C |
-| ota phase margin, worse phase | at least 60 deg | 80.3 | 65.2 | 80.5 | schematic |
-| bias start-up settling | at most 20 us | 1.77 | 4.16 | 1.27 | schematic |
-| code error at 950 mV (project row) | at most 8 LSB | 1.26 | 8.61 (missed) | 0.58 | schematic |
-| stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 7 (missed) | 0 | schematic |
-| stretch: readout noise | at most 400 uV rms | 473 (missed) | 417 (missed) | 574 (missed) | schematic |
-| model agreement, logic bench, reset test, flow | | not built | | | |
+The "extracted core" column is the worst corner of one `bash scripts/project.sh check` run (CI) of the
+committed sources on a fresh clone. The "schematic" column is one `signoff sim signoff/column.toml BENCHES
+--schematic` run of the same circuits, all cells from their schematics, made before the last change to the
+level calibration of the conversion benches (ripple rows: with the current benches). Nothing here comes from a
+model. Rows that are not met or not built stand in signoff/pending.
 
-Beside the readout noise the noise bench reports the photodiode's hard-reset noise at the column line:
-572 uV at tt, 499 uV at ss_cold and 663 uV at ff_hot (kT/C of 10 fF through the follower gain).
-At 500 mV the column signal measured 499.4 mV at tt and the counter read 534, against 531.4 for the
-signal plus the 32 mV pedestal.
+| Row | Limit | Schematic | Extracted core |
+|---|---|---|---|
+| function: code error at 500 mV | at most 8 LSB | 2.32 (ff_hot) | 0.52 (tt) |
+| power, both supplies, counter excluded, tt | at most 180 uW | 116.7 | 115.0 |
+| INL, end-point, eight levels over 0.8 V, tt | at most 2 LSB | 1.64 | 1.25 |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.992 (tt) | 0.989 (tt) |
+| code shift, 30 mV ripple at 100 MHz, four phases | at most 1 LSB | 2 (ss_cold, missed) | 0 |
+| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.53 (ss_cold) | 0.92 (ss_cold) |
+| pixel spread, sigma of 30 samples, tt | at most 1 LSB | 0.20 | 0.21 |
+| column offset, sigma of 30 samples, tt | at most 4 LSB | 2.04 | 2.63 |
+| readout noise, estimate | at most 600 uV rms | 531 (ff_hot) | 517 (ff_hot) |
+| ota phase margin, worse phase | at least 60 deg | 64.6 (ss_cold) | 62.1 (ss_cold) |
+| bias start-up settling | at most 20 us | 4.25 (ss_cold) | 4.26 (ss_cold) |
+| code error at 950 mV (project row) | at most 8 LSB | 5.57 (ss_cold) | 5.29 (ss_cold) |
+| stretch: code shift, 100 mV ripple | at most 1 LSB | 1 (ss_cold) | 1 (tt) |
+| stretch: readout noise | at most 400 uV rms | 531 (missed) | 517 (missed) |
+| model agreement, logic bench, reset test, flow | | not built | not built |
+
+The ripple bench prints the shift of the sub-LSB trip beside each code shift. On the extracted core the
+trip moved by at most 0.05 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
+shift at tt comes from a quiet trip 0.29 LSB from a clock edge. On the schematic one 30 mV run at ss_cold
+(270 deg) moved by 1.1 LSB while every other run moved by 0.07 LSB or less; its operating point needed
+source stepping where the others converged by gmin stepping (design notes).
+
+On the extracted core the comparator trips 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), a
+systematic offset of the layout that the latch bench prints and that no row exceeds; its cause in the layout
+is not found yet. Beside the readout noise the noise bench reports the photodiode's hard-reset noise at the
+column line (kT/C of 10 fF through the follower gain): 572 uV at tt, 499 uV at ss_cold and 663 uV at ff_hot.
+
+![Drawn core](doc/core_layout.png)
+
+doc/core_layout.png is made by `make plots` from the GDS that `make layout` writes (scripts/plot_layout.py in
+KLayout). From the left: the capacitor array with its dummy ring, the reference decoupling and the AZ gate;
+the ota; the preamp and the latch.
 
 ## Set-up and use
 
