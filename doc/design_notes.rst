@@ -149,6 +149,11 @@ Accuracy
   run, because reltol=1e-6 does not finish in signoff's time; the two ways of tightening above agree within
   0.01 LSB instead. The window pass's own preamp crossing was no measure of the trip, because the latch's
   kickback snaps it to half clock periods, so every rippled run has its own first pass again.
+* At reltol=1e-5 one schematic run at ss_cold (30 mV, 270 deg) still moved its trip by 1.1 LSB while the
+  other rippled runs moved by 0.07 LSB or less. The ripple's phase was set in the sine, so that run started
+  with VDDA 15 mV below its DC value, and its operating point needed source stepping. The same conversion
+  alone read -1.2 LSB that way and -0.04 LSB with the phase set by the sine's delay, so VDDA now starts every
+  run at its DC value.
 
 Convergence record
 ------------------

@@ -120,3 +120,11 @@ proc place {name cellname x y} {
     foreach b $columns {lappend col($name) [shift $b $x $y]}
     foreach b $pads {lappend gate($name) [shift $b $x $y]}
 }
+
+# A labelled port on a drawn shape.
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [at $x1] [at $y1] [at $x2] [at $y2]
+    label $name center $layer
+    port make
+}

@@ -279,12 +279,6 @@ via1 [colx xdec_1_p 1] $lane4
 hwire metal2 $lane4 24.3 $width
 
 # PINS
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [at $x1] [at $y1] [at $x2] [at $y2]
-    label $name center $layer
-    port make
-}
 pin VSS metal1 0 0 $width 2.0
 pin VDDA metal1 0 $vdda_y $width $height
 pin INP metal2 0 [expr {$inp_pin - 0.5}] 1.0 [expr {$inp_pin + 0.5}]

@@ -171,12 +171,6 @@ foreach {name x lane} [list xfiltn 27.4 $outn_y xfiltp 40.4 $outp_y] {
 }
 
 # PINS
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [at $x1] [at $y1] [at $x2] [at $y2]
-    label $name center $layer
-    port make
-}
 pin VSS metal1 0 0 $width 2.0
 pin VDDA metal1 0 $vdda_y $width $height
 pin IB metal2 0 [expr {$ib_y - 0.5}] 1.0 [expr {$ib_y + 0.5}]
