@@ -66,7 +66,7 @@ model. Rows that are not met or not built stand in signoff/pending.
 | model agreement, logic bench, reset test, flow | | not built | not built |
 
 The ripple bench prints the shift of the sub-LSB trip beside each code shift. On the extracted core the
-trip moved by at most 0.05 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
+trip moved by at most 0.07 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
 shift at tt comes from a quiet trip 0.29 LSB from a clock edge. On the schematic one 30 mV run at ss_cold
 (270 deg) moved by 1.1 LSB while every other run moved by 0.07 LSB or less. That run started with VDDA
 15 mV below its DC value, because the ripple's phase was set in the sine, and the phase is now set by the
