@@ -44,7 +44,7 @@ pixel, colside and bias as schematics carrying junction areas and estimated wire
 The "extracted core" column is the worst corner of one `bash scripts/project.sh check` run (CI) of the
 committed sources on a fresh clone. The "schematic" column is one `signoff sim signoff/column.toml BENCHES
 --schematic` run of the same circuits, all cells from their schematics, made before the last change to the
-level calibration of the conversion benches (ripple rows: with the current benches). Nothing here comes from a
+level calibration of the conversion benches (the ripple rows from a later run, see below). Nothing here comes from a
 model. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Schematic | Extracted core |
