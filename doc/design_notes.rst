@@ -259,10 +259,14 @@ Benches and tools
 -----------------
 
 * In a full run a gain5 conversion at ff_hot failed its window check: the counter read 264 where the clock
-  edges gave 296, so bit 5 never rose in ngspice. A rerun of the same deck passed. ngspice's Verilator shim
-  frees its simulation context as soon as the model is built and keeps the last output bits across a
-  ``reset``. The Makefile builds the library from a mended copy of the shim in build/ and checks that
-  vlnggen took it.
+  edges gave 296, so bit 5 never rose in ngspice. A rerun of the same deck passed. A later schematic ripple
+  run at ss_cold lost, in one conversion, exactly the bits that were high both in the previous final code
+  and in the new preset, so the co-simulated counter and its nodes had parted across ``reset``. rst_n now
+  falls after t = 0 in every run, which clears the counter inside the run. The mechanism in d_cosim was not
+  proven, and the window check still refuses any conversion where the counter and the clock edges disagree.
+* ngspice's Verilator shim frees the Verilator context as soon as the model is built, and the model goes on
+  using it. The Makefile builds the library from a copy of the shim in build/ that keeps the context, and
+  checks that vlnggen took it. This did not stop the bit loss above.
 * The start-up bench printed no settling time when the bias ended away from its design values, so the
   planted start-up fault read as a bench that gave no value, which is no catch. A case that does not
   settle now counts as settling over the whole run, which fails the row.

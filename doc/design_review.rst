@@ -42,8 +42,8 @@ A second reading of the plan later added the cases R8 and R9.
      - The noise and stability benches had no operating point in the conversion phase, and fully-on
        g5v0d10v5 switches give negative or NaN noise.
      - high
-     - The AZ pin is held at the lowest DC level at which the gate holds AOUT within 30 mV of SUM. The
-       operating point is printed and checked near VTRIP. The column switches' noise is replaced by
+     - The AZ pin is held at a DC level where the gate conducts in subthreshold (now found on the
+       high-pass corner, R16). The operating point is printed and checked near VTRIP. The column switches' noise is replaced by
        4kT/Ron, said in the output, and a device with NaN noise is named and left out.
      - noise and stability at every corner; measurement tests of the noise estimate
    * - R5
