@@ -1,7 +1,7 @@
 convert: whole column, one level at 500 mV
 
 .include benches/interface.spice
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
 compose levels values 500 0

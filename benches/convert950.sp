@@ -1,7 +1,7 @@
 convert950: whole column, one level at 950 mV, near the top of the range
 
 .include benches/interface.spice
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
 compose levels values 950 0

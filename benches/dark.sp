@@ -1,7 +1,7 @@
 dark: two dark pixels on one column, read in turn
 
 .include benches/interface.spice
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
 compose levels values 0 0 0

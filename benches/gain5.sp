@@ -1,7 +1,7 @@
 gain5: whole column, five levels over 0.8 V
 
 .include benches/interface.spice
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
 compose levels values 50 250 450 650 850 0

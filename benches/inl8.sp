@@ -1,7 +1,7 @@
 inl8: whole column, eight levels over 0.8 V
 
 .include benches/interface.spice
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
 compose levels values 50 164 279 393 507 621 736 850 0

@@ -7,7 +7,7 @@ ripple: whole column at 500 mV, quiet VDDA, then 30 mV and 100 mV at 100 MHz in 
 * configuration's reltol=1e-4 the trip of a 30 mV run at 90 deg moved by 1.1 LSB against 1e-5, and by
 * 0.01 LSB between 1e-5 and reltol=1e-4 with chgtol=1e-16.
 .options reltol=1e-5
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=1p
+.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
 compose levels values 500 500 500 500 500 500 500 500 500 0

@@ -264,9 +264,18 @@ Benches and tools
   and in the new preset, so the co-simulated counter and its nodes had parted across ``reset``. rst_n now
   falls after t = 0 in every run, which clears the counter inside the run. The mechanism in d_cosim was not
   proven, and the window check still refuses any conversion where the counter and the clock edges disagree.
+* The bit loss came back in a later full run (a gain5 conversion at tt read 28 where the edges gave 284), and
+  a scan of the saved windows found one more, inside a window that still ended right: an 850 mV conversion
+  at tt went from 862 to 864 on one clock edge. ngspice printed "XSPICE time is behind vtime" 320 times in 55
+  conversion runs. d_cosim passes a clock edge to the counter, then asks for the analog step to end 1/3 of
+  its output delay after it, 0.33 ps with the 1 ps that the decks gave. The redone step ended a few fs
+  before the edge instead, the edge was passed again, and a log of the shim's calls showed the same edge
+  replayed after the step went back. The decks now give the counter 50 ps of output delay. gain5 and
+  convert at ff_hot then printed no such warning (78 and 16 before), and gain5 at tt with three maximum
+  steps gave the same codes as before.
 * ngspice's Verilator shim frees the Verilator context as soon as the model is built, and the model goes on
   using it. The Makefile builds the library from a copy of the shim in build/ that keeps the context, and
-  checks that vlnggen took it. This did not stop the bit loss above.
+  checks that vlnggen took it. This alone did not stop the bit loss above.
 * The start-up bench printed no settling time when the bias ended away from its design values, so the
   planted start-up fault read as a bench that gave no value, which is no catch. A case that does not
   settle now counts as settling over the whole run, which fails the row.
