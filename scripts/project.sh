@@ -12,15 +12,15 @@ esac
 export HOME=${HOME:-$(mktemp -d)}
 mkdir -p "$HOME"
 missing=()
-for tool in make g++ perl; do
+for tool in make g++ perl iverilog; do
   command -v "$tool" > /dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
-  apt-get install -y -qq make g++ perl > /dev/null
+  apt-get install -y -qq make g++ perl iverilog > /dev/null
 fi
 python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
-for tool in ngspice verilator magic signoff; do
+for tool in ngspice verilator magic iverilog vvp signoff; do
   if ! command -v "$tool" > /dev/null; then
     echo "error: $tool is not installed; the project needs it (see README.md)" >&2
     exit 1
