@@ -1,0 +1,257 @@
+"""Model bench: parameters from block runs, the model's full-ramp transfer, and its gain against the transistors."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from .figures import parser, report
+from .linearity import gain
+from .noise import estimate
+from .post import conversions
+from .waveform import MeasurementError, read_values
+
+DECKS = Path("benches/model")
+NOISE_DECK = Path("benches/noise.sp")
+MODEL_SOURCES = ("model/column_tb.sv", "model/column.sv", "rtl/counter.sv")
+FULL_SCALE = 1023
+LEVEL_SPAN_MV = 600     # least spread of the two transistor levels
+STEP_MV = 0.05          # column signal step of the full-ramp sweep
+SEED = 1
+RIPPLE_MV = 30.0        # the specification's ripple, at the phase where it moves the trip most
+RIPPLE_PHASE_DEG = 90.0
+NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                           r"unable to open|undefined parameter|failed!|too (few|many) parameters", re.I)
+
+
+# SIMULATIONS
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def deck_text(source, environment, skip_title=False):
+    """A deck with the header, the netlist and the project root put in for $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT."""
+    source = Path(source)
+    if not source.is_file():
+        raise MeasurementError(f"{source} is missing")
+    text = source.read_text()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "ROOT"):
+        if f"${name}" in text:
+            if not environment.get(name):
+                raise MeasurementError(f"{source} needs {name}, which is not set")
+            text = text.replace(f"${name}", environment[name])
+    if skip_title:
+        text = text.split("\n", 1)[1]
+    return text
+
+
+def ngspice(deck, folder):
+    """Run one deck in batch in its own folder; any error in its log fails the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if done.returncode or found:
+        cause = found[0] if found else f"exit code {done.returncode}"
+        raise MeasurementError(f"ngspice in {folder.name}/: {cause}; see {folder / 'run.log'}")
+
+
+def block_runs(folder, environment):
+    """Gains, supply path and pedestal from the core in the conversion phase."""
+    ngspice(deck_text(DECKS / "block.sp", environment), folder)
+    return read_values(folder / "block_values")
+
+
+def latch_runs(folder, environment):
+    ngspice(deck_text(DECKS / "latch.sp", environment), folder)
+    return read_values(folder / "latch_values")
+
+
+def noise_runs(folder, environment):
+    """The noise bench's own deck behind the header and netlist, and its readout noise estimate."""
+    title = "model noise: readout noise at the column line, an estimate from .noise plus kT/C\n"
+    includes = f".include {environment['SIGNOFF_HEADER']}\n.include {environment['SIGNOFF_NETLIST']}\n"
+    ngspice(title + includes + deck_text(NOISE_DECK, environment, skip_title=True), folder)
+    terms, _ = estimate(folder)
+    return terms
+
+
+def transistor_runs(folder, environment):
+    """Whole column at two levels: column signals and counter codes of windowed conversions."""
+    ngspice(deck_text(DECKS / "conversion.sp", environment), folder)
+    results = conversions(folder)
+    if len(results) != 2:
+        raise MeasurementError(f"the conversion deck gave {len(results)} conversions, not 2")
+    levels = [result.signal_mv for result, _ in results]
+    if abs(levels[1] - levels[0]) < LEVEL_SPAN_MV:
+        raise MeasurementError(f"the column signals {levels[0]:.1f} and {levels[1]:.1f} mV lie less than {LEVEL_SPAN_MV} mV apart")
+    return levels, [result.code for result, _ in results]
+
+
+# MODEL PARAMETERS
+
+def parameters(block, latch, noise):
+    """Parameters of column_model from the block runs, each in the unit that its name gives."""
+    try:
+        gain_signal = block["gain_signal"]
+        gain_ramp = block["gain_ramp"]
+        supply = block["supply_to_comparator"]
+        trip = block["pedestal_v"] - block["ota_offset_v"] - latch["comparator_offset_mv"] / 1000
+        delay = latch["delay_ns"]
+        noise_uv = noise["readout_uv"]
+    except KeyError as missing:
+        raise MeasurementError(f"a block run lacks {missing}") from None
+    if gain_signal <= 0 or gain_ramp <= 0:
+        raise MeasurementError(f"AOUT must fall with CIN and rise with the ramp's fall, and the gains are "
+                               f"{gain_signal:g} from CIN and {gain_ramp:g} from RAMP, not both positive")
+    if not 0 < delay < 10:
+        raise MeasurementError(f"a comparator delay of {delay:g} ns does not fit one clock period")
+    return {
+        "GAIN_SIGNAL": gain_signal,
+        "GAIN_RAMP": gain_ramp,
+        "OFFSET_MV": 1000 * trip / gain_signal,
+        "NOISE_UV": noise_uv,
+        "SUPPLY_GAIN": supply / gain_signal,
+        "RIPPLE_MV": RIPPLE_MV,
+        "RIPPLE_PHASE_DEG": RIPPLE_PHASE_DEG,
+        "DELAY_NS": delay,
+        "SEED": SEED,
+    }
+
+
+# FULL-RAMP TRANSFER
+
+def read_transfer(text):
+    """The testbench's (signal in mV, code) pairs, checked against the count and step that it announces."""
+    header, pairs = {}, []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, sep, value = line.partition("=")
+        try:
+            if sep:
+                header[name.strip()] = float(value)
+                continue
+            signal, code = line.split()
+            pairs.append((float(signal), int(code)))
+        except ValueError:
+            raise MeasurementError(f"line {number} of the model's output is not a signal and a code: {line!r}") from None
+    try:
+        step, count = header["step_mv"], int(header["conversions"])
+    except KeyError as missing:
+        raise MeasurementError(f"the model's output lacks {missing}") from None
+    if len(pairs) != count:
+        raise MeasurementError(f"the model converted {len(pairs)} of {count} signals")
+    for (first, _), (second, _) in zip(pairs, pairs[1:]):
+        if abs(second - first - step) > 1e-3 * step:
+            raise MeasurementError(f"the sweep steps from {first} to {second} mV, not by {step} mV")
+    if any(not 0 <= code <= FULL_SCALE for _, code in pairs):
+        raise MeasurementError("a code lies outside 0 to 1023")
+    return pairs
+
+
+def linearity(pairs):
+    """DNL and end-point INL in LSB and the gain in code/mV, from the code density of an even sweep.
+
+    The transition into code k lies where the sweep has given k codes below it. Codes 0 and 1023 run past the
+    ends of the range, so the widths are those of codes 1 to 1022.
+    """
+    if len(pairs) < 2:
+        raise MeasurementError("the sweep holds fewer than two conversions")
+    step = pairs[1][0] - pairs[0][0]
+    if step <= 0:
+        raise MeasurementError("the sweep does not rise")
+    if pairs[0][1] != 0 or pairs[-1][1] != FULL_SCALE:
+        raise MeasurementError(f"the codes run from {pairs[0][1]} to {pairs[-1][1]}, and must rise from 0 to {FULL_SCALE}")
+    counts = [0] * (FULL_SCALE + 1)
+    for _, code in pairs:
+        counts[code] += 1
+    if missing := [code for code, count in enumerate(counts) if not count]:
+        raise MeasurementError(f"{len(missing)} codes never occur, the first {missing[0]}")
+    transitions, below = [], 0
+    for code in range(FULL_SCALE + 1):
+        transitions.append(pairs[0][0] + (below - 0.5) * step)
+        below += counts[code]
+    lsb = (transitions[FULL_SCALE] - transitions[1]) / (FULL_SCALE - 1)
+    dnl = [(transitions[code + 1] - transitions[code]) / lsb - 1 for code in range(1, FULL_SCALE)]
+    inl = [(transitions[code] - transitions[1]) / lsb - (code - 1) for code in range(1, FULL_SCALE + 1)]
+    return {"dnl_lsb": max(map(abs, dnl)), "inl_lsb": max(map(abs, inl)), "gain_code_per_mv": 1 / lsb}
+
+
+def run_model(folder, values):
+    """Compile the testbench with the parameters and sweep the full ramp."""
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = dict(values, STEP_MV=STEP_MV)
+    options = [f"-Pcolumn_tb.{name}={value:.9g}" if isinstance(value, float) else f"-Pcolumn_tb.{name}={value}"
+               for name, value in settings.items()]
+    build = ["iverilog", "-g2012", "-s", "column_tb", "-o", str(folder / "column_tb.vvp"), *options, *MODEL_SOURCES]
+    compiled = subprocess.run(build, capture_output=True, text=True)
+    if compiled.returncode:
+        raise MeasurementError(f"iverilog: {compiled.stderr.strip() or compiled.stdout.strip()}")
+    run = subprocess.run(["vvp", "-n", str(folder / "column_tb.vvp")], capture_output=True, text=True)
+    (folder / "transfer").write_text(run.stdout)
+    if run.returncode:
+        said = (run.stdout + run.stderr).strip().splitlines()
+        raise MeasurementError(f"vvp stopped with exit code {run.returncode}: {said[-1] if said else 'no output'}")
+    return read_transfer(run.stdout)
+
+
+# BENCH
+
+def agreement_pct(model_gain, transistor_gain):
+    if transistor_gain <= 0 or model_gain <= 0:
+        raise MeasurementError("a conversion gain is not positive")
+    return 100 * abs(model_gain / transistor_gain - 1)
+
+
+def measure(folder):
+    environment = dict(os.environ, ROOT=str(Path.cwd()))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environment.get(name):
+            raise MeasurementError(f"{name} is not set")
+    times, figures = {}, {}
+
+    def timed(label, work, *arguments):
+        start = cpu_seconds()
+        result = work(*arguments)
+        times[label] = cpu_seconds() - start
+        return result
+
+    block = timed("block", block_runs, folder / "block", environment)
+    latch = timed("latch", latch_runs, folder / "latch", environment)
+    noise = timed("noise", noise_runs, folder / "noise", environment)
+    values = parameters(block, latch, noise)
+    levels, codes = timed("transistors", transistor_runs, folder / "conversion", environment)
+    transistor_gain = gain(levels, codes)
+    transfer = timed("model", run_model, folder / "model", values)
+    result = linearity(transfer)
+
+    figures["gain_agreement_pct"] = agreement_pct(result["gain_code_per_mv"], transistor_gain)
+    figures["gain_model_code_per_mv"] = result["gain_code_per_mv"]
+    figures["gain_transistor_code_per_mv"] = transistor_gain
+    figures["dnl_lsb"] = result["dnl_lsb"]
+    figures["inl_lsb"] = result["inl_lsb"]
+    for name, value in values.items():
+        figures[name.lower()] = value
+    figures["hold_corner_hz"] = block["hold_corner_hz"]
+    for (level, code), index in zip(zip(levels, codes), ("low", "high")):
+        figures[f"signal_{index}_mv"] = level
+        figures[f"code_{index}"] = code
+    notes = ["model parameters from block runs at this corner, transistor gain from the counter's codes at two levels",
+             "noise_uv is the readout noise estimate from .noise plus kT/C, without the photodiode's reset noise"]
+    notes += [f"{label} took {seconds:.1f} s of CPU" for label, seconds in times.items()]
+    return figures, notes
+
+
+def main(argv=None):
+    return report(parser(__doc__).parse_args(argv), measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

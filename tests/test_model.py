@@ -1,0 +1,172 @@
+import bisect
+import math
+
+import pytest
+
+from measure import model
+from measure.model import agreement_pct, deck_text, linearity, parameters, read_transfer, run_model
+from measure.waveform import MeasurementError
+
+STEP = 0.05
+
+
+def quantizer(thresholds, first=-5.0, last=1030.0):
+    """An even sweep through a transfer whose code k starts at thresholds[k - 1] (mV)."""
+    pairs, count = [], int(round((last - first) / STEP)) + 1
+    for index in range(count):
+        signal = first + index * STEP
+        code = bisect.bisect_right(thresholds, signal)
+        pairs.append((signal, code))
+    return pairs
+
+
+def ideal(gain=1.0):
+    return [(k - 0.5) / gain for k in range(1, 1024)]
+
+
+def widened(wide, narrow):
+    """Code `wide` two LSB wide and code `narrow` half an LSB wide, the rest one LSB."""
+    thresholds, level = [], 0.5
+    for k in range(1, 1024):
+        thresholds.append(level)
+        level += 2.0 if k == wide else 0.5 if k == narrow else 1.0
+    return thresholds
+
+
+def transfer_text(pairs, step=STEP):
+    lines = [f"step_mv = {step}", f"conversions = {len(pairs)}"] + [f"{signal:.6f} {code}" for signal, code in pairs]
+    return "\n".join(lines) + "\n"
+
+
+# FULL-RAMP LINEARITY
+
+def test_ideal_transfer_is_linear():
+    result = linearity(quantizer(ideal()))
+    assert result["gain_code_per_mv"] == pytest.approx(1.0, abs=1e-4)
+    assert result["dnl_lsb"] < 0.06
+    assert result["inl_lsb"] < 0.06
+
+
+def test_gain_of_point_nine_reads_point_nine():
+    result = linearity(quantizer(ideal(0.9), last=1150.0))
+    assert result["gain_code_per_mv"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_known_dnl_and_inl_in_both_orders():
+    first = linearity(quantizer(widened(700, 300)))
+    second = linearity(quantizer(widened(300, 700)))
+    lsb = 1022.5 / 1022
+    for result in (first, second):
+        assert result["dnl_lsb"] == pytest.approx(2 / lsb - 1, abs=0.06)
+        assert result["gain_code_per_mv"] == pytest.approx(1 / lsb, abs=1e-4)
+    assert first["inl_lsb"] == pytest.approx(699 - 698.5 / lsb, abs=0.03)
+    assert second["inl_lsb"] == pytest.approx(301 / lsb - 300, abs=0.03)
+
+
+def test_missing_code_fails():
+    thresholds = ideal()
+    thresholds[400] = thresholds[399]
+    with pytest.raises(MeasurementError, match="never occur"):
+        linearity(quantizer(thresholds))
+
+
+def test_falling_transfer_fails():
+    pairs = quantizer(ideal())
+    falling = [(signal, 1023 - code) for signal, code in pairs]
+    with pytest.raises(MeasurementError, match="rise"):
+        linearity(falling)
+
+
+# TESTBENCH OUTPUT
+
+def test_transfer_reads_back():
+    pairs = quantizer(ideal())[:50]
+    read = read_transfer(transfer_text(pairs))
+    assert [code for _, code in read] == [code for _, code in pairs]
+    assert [signal for signal, _ in read] == pytest.approx([signal for signal, _ in pairs], abs=1e-6)
+
+
+def test_garbled_transfer_fails():
+    pairs = quantizer(ideal())[:50]
+    text = transfer_text(pairs)
+    with pytest.raises(MeasurementError, match="not a signal"):
+        read_transfer(text.replace(" 0\n", " zero\n", 1))
+    with pytest.raises(MeasurementError, match="converted"):
+        read_transfer(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(MeasurementError, match="conversions"):
+        read_transfer(text.replace(f"conversions = {len(pairs)}\n", ""))
+    with pytest.raises(MeasurementError, match="steps"):
+        read_transfer(transfer_text(pairs, step=0.1))
+
+
+# PARAMETERS AND AGREEMENT
+
+BLOCK = {"gain_signal": 0.5, "gain_ramp": 0.99, "supply_to_comparator": 0.002, "pedestal_v": 0.032,
+         "ota_offset_v": 0.001, "hold_corner_hz": 100}
+LATCH = {"comparator_offset_mv": 2.0, "delay_ns": 0.6}
+NOISE = {"readout_uv": 450.0}
+
+
+def test_parameters_of_known_block_values():
+    values = parameters(BLOCK, LATCH, NOISE)
+    assert values["GAIN_SIGNAL"] == 0.5
+    assert values["GAIN_RAMP"] == 0.99
+    assert values["OFFSET_MV"] == pytest.approx((32 - 1 - 2) / 0.5)
+    assert values["SUPPLY_GAIN"] == pytest.approx(0.004)
+    assert values["NOISE_UV"] == 450.0
+    assert values["DELAY_NS"] == 0.6
+
+
+def test_missing_or_wrong_block_value_fails():
+    with pytest.raises(MeasurementError, match="lacks"):
+        parameters({key: value for key, value in BLOCK.items() if key != "gain_ramp"}, LATCH, NOISE)
+    with pytest.raises(MeasurementError, match="positive"):
+        parameters(dict(BLOCK, gain_signal=-0.5), LATCH, NOISE)
+    with pytest.raises(MeasurementError, match="positive"):
+        parameters(dict(BLOCK, gain_ramp=-0.99), LATCH, NOISE)
+    with pytest.raises(MeasurementError, match="delay"):
+        parameters(BLOCK, dict(LATCH, delay_ns=12.0), NOISE)
+
+
+def test_agreement_in_both_orders():
+    assert agreement_pct(1.02, 1.0) == pytest.approx(2.0)
+    assert agreement_pct(0.98, 1.0) == pytest.approx(2.0)
+    assert agreement_pct(1.0, 0.5) == pytest.approx(100.0)
+    with pytest.raises(MeasurementError):
+        agreement_pct(1.0, -1.0)
+
+
+def test_deck_takes_header_netlist_and_root(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.model m x=\"$ROOT/a\"\n")
+    text = deck_text(source, {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "ROOT": "/root"})
+    assert text == "title\n.include /h.spice\n.include /n.spice\n.model m x=\"/root/a\"\n"
+    with pytest.raises(MeasurementError, match="missing"):
+        deck_text(tmp_path / "absent.sp", {})
+
+
+def test_bench_without_header_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert model.main(["--dir", str(tmp_path)]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# MODEL IN ICARUS
+
+def test_model_codes_of_known_signals(tmp_path, monkeypatch):
+    """Gain 0.5 and a 32 mV offset: the code is the first clock edge, 0.005 mV into each period, past the trip."""
+    monkeypatch.setattr(model, "STEP_MV", 5.0)
+    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
+              "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+    pairs = run_model(tmp_path, values)
+    for signal, code in pairs:
+        expected = max(0, math.ceil(0.5 * (signal + 32.0) - 0.005))
+        assert code == min(expected, 1023), signal
+    assert pairs[0][1] == 0 and pairs[-1][1] == 1023
+
+
+def test_ngspice_error_fails_the_bench(tmp_path):
+    deck = "error test\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"error: no crossing\"\n.endc\n.end\n"
+    with pytest.raises(MeasurementError, match="error: no crossing"):
+        model.ngspice(deck, tmp_path / "run")
+    model.ngspice(deck.replace("error: no crossing", "crossing found"), tmp_path / "clean")
