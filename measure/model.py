@@ -22,6 +22,8 @@ STEP_MV = 0.05          # column signal step of the full-ramp sweep
 SEED = 1
 RIPPLE_MV = 30.0        # the specification's ripple, at the phase where it moves the trip most
 RIPPLE_PHASE_DEG = 90.0
+SAMPLING_LEVELS = 9
+SAMPLING_LAG_LIMIT_MV = 20
 NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                            r"unable to open|undefined parameter|failed!|too (few|many) parameters", re.I)
 
@@ -80,6 +82,33 @@ def noise_runs(folder, environment):
     ngspice(title + includes + deck_text(NOISE_DECK, environment, skip_title=True), folder)
     terms, _ = estimate(folder)
     return terms
+
+
+def sampling_runs(folder, environment):
+    """Column signal against the difference that CIN carries onto C1, at levels over the range."""
+    ngspice(deck_text(DECKS / "sampling.sp", environment), folder)
+    table = folder / "sampling_values"
+    return table, read_sampling(table)
+
+
+def read_sampling(table):
+    """Pairs of column signal and CIN difference (mV) from the sampling run's table, checked."""
+    if not table.is_file():
+        raise MeasurementError(f"{table} is missing")
+    pairs = []
+    for number, line in enumerate(table.read_text().splitlines()[1:], start=2):
+        try:
+            column, sampled = map(float, line.split())
+        except ValueError:
+            raise MeasurementError(f"line {number} of {table} is not a pair of numbers: {line!r}") from None
+        pairs.append((column, sampled))
+    if len(pairs) < SAMPLING_LEVELS:
+        raise MeasurementError(f"{table} holds {len(pairs)} levels, not {SAMPLING_LEVELS}")
+    if any(second[0] <= first[0] for first, second in zip(pairs, pairs[1:])):
+        raise MeasurementError(f"the column signals of {table} do not rise")
+    if any(abs(sampled - column) > SAMPLING_LAG_LIMIT_MV for column, sampled in pairs):
+        raise MeasurementError(f"CIN leaves the column by more than {SAMPLING_LAG_LIMIT_MV} mV in {table}")
+    return pairs
 
 
 def transistor_runs(folder, environment):
@@ -156,11 +185,10 @@ def read_transfer(text):
     return pairs
 
 
-def linearity(pairs):
-    """DNL and end-point INL in LSB and the gain in code/mV, from the code density of an even sweep.
+def transitions(pairs):
+    """Transition level into each code, from the code density of an even sweep.
 
-    The transition into code k lies where the sweep has given k codes below it. Codes 0 and 1023 run past the
-    ends of the range, so the widths are those of codes 1 to 1022.
+    The transition into code k lies where the sweep has given k codes below it.
     """
     if len(pairs) < 2:
         raise MeasurementError("the sweep holds fewer than two conversions")
@@ -174,32 +202,75 @@ def linearity(pairs):
         counts[code] += 1
     if missing := [code for code, count in enumerate(counts) if not count]:
         raise MeasurementError(f"{len(missing)} codes never occur, the first {missing[0]}")
-    transitions, below = [], 0
+    levels, below = [], 0
     for code in range(FULL_SCALE + 1):
-        transitions.append(pairs[0][0] + (below - 0.5) * step)
+        levels.append(pairs[0][0] + (below - 0.5) * step)
         below += counts[code]
-    lsb = (transitions[FULL_SCALE] - transitions[1]) / (FULL_SCALE - 1)
-    dnl = [(transitions[code + 1] - transitions[code]) / lsb - 1 for code in range(1, FULL_SCALE)]
-    inl = [(transitions[code] - transitions[1]) / lsb - (code - 1) for code in range(1, FULL_SCALE + 1)]
-    return {"dnl_lsb": max(map(abs, dnl)), "inl_lsb": max(map(abs, inl)), "gain_code_per_mv": 1 / lsb}
+    return levels
 
 
-def run_model(folder, values):
-    """Compile the testbench with the parameters and sweep the full ramp."""
+def linearity(pairs):
+    """DNL and end-point INL in LSB and the gain in code/mV over the full ramp.
+
+    Codes 0 and 1023 run past the ends of the range, so the widths are those of codes 1 to 1022.
+    """
+    levels = transitions(pairs)
+    lsb = (levels[FULL_SCALE] - levels[1]) / (FULL_SCALE - 1)
+    dnl = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(1, FULL_SCALE)]
+    inl = [(levels[code] - levels[1]) / lsb - (code - 1) for code in range(1, FULL_SCALE + 1)]
+    return {"dnl_lsb": max(map(abs, dnl)), "inl_lsb": max(map(abs, inl)), "gain_code_per_mv": 1 / lsb,
+            "dnl": dnl, "inl": inl}
+
+
+def code_at(levels, signal_mv):
+    """Code of a column signal, interpolated between the transition levels."""
+    if not levels[1] <= signal_mv < levels[FULL_SCALE]:
+        raise MeasurementError(f"{signal_mv:.1f} mV lies outside the model's full ramp")
+    code = max(k for k in range(1, FULL_SCALE + 1) if levels[k] <= signal_mv)
+    return code + (signal_mv - levels[code]) / (levels[code + 1] - levels[code])
+
+
+def gain_between(pairs, low_mv, high_mv):
+    """The model's gain between two column signals, in code/mV."""
+    levels = transitions(pairs)
+    return (code_at(levels, high_mv) - code_at(levels, low_mv)) / (high_mv - low_mv)
+
+
+def option(name, value):
+    if isinstance(value, float):
+        return f"-Pcolumn_tb.{name}={value:.9g}"
+    return f"-Pcolumn_tb.{name}={value}"
+
+
+def run_model(folder, values, sampling_file):
+    """Compile the testbench with the parameters and sweep the full ramp.
+
+    The sweep runs without the noise draw. A transition level is where half the codes of a noisy input lie
+    above it, which is the noise-free transition, while the code density of one noisy sweep at 20 steps a
+    code carried 0.45 LSB of counting statistics into the DNL.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    settings = dict(values, STEP_MV=STEP_MV)
-    options = [f"-Pcolumn_tb.{name}={value:.9g}" if isinstance(value, float) else f"-Pcolumn_tb.{name}={value}"
-               for name, value in settings.items()]
+    settings = dict(values, NOISE_UV=0.0, STEP_MV=STEP_MV)
+    options = [option(name, value) for name, value in settings.items()]
     build = ["iverilog", "-g2012", "-s", "column_tb", "-o", str(folder / "column_tb.vvp"), *options, *MODEL_SOURCES]
     compiled = subprocess.run(build, capture_output=True, text=True)
     if compiled.returncode:
         raise MeasurementError(f"iverilog: {compiled.stderr.strip() or compiled.stdout.strip()}")
-    run = subprocess.run(["vvp", "-n", str(folder / "column_tb.vvp")], capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(folder / "column_tb.vvp"), f"+sampling={Path(sampling_file).resolve()}"],
+                         capture_output=True, text=True)
     (folder / "transfer").write_text(run.stdout)
     if run.returncode:
         said = (run.stdout + run.stderr).strip().splitlines()
         raise MeasurementError(f"vvp stopped with exit code {run.returncode}: {said[-1] if said else 'no output'}")
     return read_transfer(run.stdout)
+
+
+def write_linearity(path, result):
+    """DNL and INL of every code, for the datasheet's plot."""
+    lines = ["code dnl_lsb inl_lsb"]
+    for code in range(1, FULL_SCALE):
+        lines.append(f"{code} {result['dnl'][code - 1]:.5f} {result['inl'][code - 1]:.5f}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 # BENCH
@@ -226,17 +297,22 @@ def measure(folder):
     block = timed("block", block_runs, folder / "block", environment)
     latch = timed("latch", latch_runs, folder / "latch", environment)
     noise = timed("noise", noise_runs, folder / "noise", environment)
+    sampling_file, sampling = timed("sampling", sampling_runs, folder / "sampling", environment)
     values = parameters(block, latch, noise)
     levels, codes = timed("transistors", transistor_runs, folder / "conversion", environment)
     transistor_gain = gain(levels, codes)
-    transfer = timed("model", run_model, folder / "model", values)
+    transfer = timed("model", run_model, folder / "model", values, sampling_file)
     result = linearity(transfer)
+    model_gain = gain_between(transfer, levels[0], levels[1])
+    write_linearity(folder / "model" / "linearity", result)
 
-    figures["gain_agreement_pct"] = agreement_pct(result["gain_code_per_mv"], transistor_gain)
-    figures["gain_model_code_per_mv"] = result["gain_code_per_mv"]
+    figures["gain_agreement_pct"] = agreement_pct(model_gain, transistor_gain)
+    figures["gain_model_code_per_mv"] = model_gain
     figures["gain_transistor_code_per_mv"] = transistor_gain
+    figures["gain_full_ramp_code_per_mv"] = result["gain_code_per_mv"]
     figures["dnl_lsb"] = result["dnl_lsb"]
     figures["inl_lsb"] = result["inl_lsb"]
+    figures["sampling_lag_worst_mv"] = max((sampled - column for column, sampled in sampling), key=abs)
     for name, value in values.items():
         figures[name.lower()] = value
     figures["hold_corner_hz"] = block["hold_corner_hz"]
@@ -244,6 +320,8 @@ def measure(folder):
         figures[f"signal_{index}_mv"] = level
         figures[f"code_{index}"] = code
     notes = ["model parameters from block runs at this corner, transistor gain from the counter's codes at two levels",
+             "the model's gain is read between the same two column signals, from its noise-free full-ramp transfer",
+             f"DNL and INL are resolved to the sweep step, {STEP_MV} mV",
              "noise_uv is the readout noise estimate from .noise plus kT/C, without the photodiode's reset noise"]
     notes += [f"{label} took {seconds:.1f} s of CPU" for label, seconds in times.items()]
     return figures, notes

@@ -22,10 +22,58 @@ module column_model #(
     localparam real RAMP_MV_PER_NS = 0.1;     // 1 mV per 10 ns clock period
     localparam integer NOISE_SCALE = 1000000; // $dist_normal draws integers
 
+    localparam integer TABLE_LIMIT = 64;
+
     integer seed = SEED;
+    real table_column [0:TABLE_LIMIT-1];
+    real table_sampled [0:TABLE_LIMIT-1];
+    integer table_size = 0;
     real noise_mv;       // this conversion's draw, referred to the column
     real ripple_mv;      // VDDA ripple at the comparator, referred to the column
     real trip_fall_mv;   // ramp fall at which AOUT reaches VTRIP
+
+    // SAMPLED DIFFERENCE
+    // The column side's transfer comes from its block run as a table of column signal against the difference
+    // on CIN (mV), read by read_sampling before the first conversion and interpolated linearly, extended
+    // along the end segments. Without a table C1 takes the column signal as it is.
+    task automatic read_sampling(input string path);
+        integer file;
+        integer found;
+        real column;
+        real sampled;
+        string header;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open the sampling table %s", path);
+        found = $fgets(header, file);
+        table_size = 0;
+        while (!$feof(file) && table_size < TABLE_LIMIT) begin
+            found = $fscanf(file, "%f %f\n", column, sampled);
+            if (found == 2) begin
+                table_column[table_size] = column;
+                table_sampled[table_size] = sampled;
+                table_size = table_size + 1;
+            end else if (found > 0) begin
+                $fatal(1, "line %0d of %s is not a pair of numbers", table_size + 2, path);
+            end
+        end
+        $fclose(file);
+        if (table_size < 2)
+            $fatal(1, "the sampling table %s holds %0d pairs", path, table_size);
+    endtask
+
+    function automatic real sampled_mv(input real column_mv);
+        integer segment;
+        if (table_size < 2)
+            return column_mv;
+        segment = 0;
+        while (segment < table_size - 2 && column_mv > table_column[segment + 1])
+            segment = segment + 1;
+        return table_sampled[segment] + (column_mv - table_column[segment])
+               * (table_sampled[segment + 1] - table_sampled[segment])
+               / (table_column[segment + 1] - table_column[segment]);
+    endfunction
 
     initial begin
         dec = 1'b0;
@@ -37,11 +85,11 @@ module column_model #(
     end
 
     // CONVERSION
-    // AOUT - VTRIP is GAIN_RAMP * fall - GAIN_SIGNAL * (signal + offset + noise - ripple), so the trip fall
+    // AOUT - VTRIP is GAIN_RAMP * fall - GAIN_SIGNAL * (sampled + offset + noise - ripple), so the trip fall
     // is solved once per conversion rather than at every clock edge, which keeps the full-ramp run short.
     always @(posedge run) begin : conversion
         noise_mv = NOISE_UV / 1000.0 * $dist_normal(seed, 0, NOISE_SCALE) / NOISE_SCALE;
-        trip_fall_mv = GAIN_SIGNAL * (signal_mv + OFFSET_MV + noise_mv - ripple_mv) / GAIN_RAMP;
+        trip_fall_mv = GAIN_SIGNAL * (sampled_mv(signal_mv) + OFFSET_MV + noise_mv - ripple_mv) / GAIN_RAMP;
 
         // first clock edge after the trip
         if (trip_fall_mv > 0.0)

@@ -12,7 +12,7 @@ module column_tb #(
     parameter real DELAY_NS = 1.0,
     parameter integer SEED = 1,
     parameter real STEP_MV = 0.05,
-    parameter integer MARGIN_CODES = 4
+    parameter integer MARGIN_CODES = 8
 );
 
     localparam integer FULL_SCALE = 1023;
@@ -63,7 +63,12 @@ module column_tb #(
     // SWEEP
     // The sweep runs from a few codes below code 0 to a few above full scale, taken from the model's own
     // gains and offset, so every code occurs at any corner.
+    string sampling;
+
     initial begin
+        if ($value$plusargs("sampling=%s", sampling))
+            column.read_sampling(sampling);
+
         first_mv = -OFFSET_MV - MARGIN_CODES * GAIN_RAMP / GAIN_SIGNAL;
         last_mv = (FULL_SCALE + MARGIN_CODES) * GAIN_RAMP / GAIN_SIGNAL - OFFSET_MV;
         steps = $rtoi((last_mv - first_mv) / STEP_MV) + 1;

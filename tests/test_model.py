@@ -154,13 +154,16 @@ def test_bench_without_header_fails(tmp_path, monkeypatch, capsys):
 # MODEL IN ICARUS
 
 def test_model_codes_of_known_signals(tmp_path, monkeypatch):
-    """Gain 0.5 and a 32 mV offset: the code is the first clock edge, 0.005 mV into each period, past the trip."""
+    """Gain 0.5, a 32 mV offset and CIN 10 mV above the column: the code is the first clock edge, 0.005 mV
+    into each period, past the trip. The noise would move codes, and the sweep must leave it out."""
     monkeypatch.setattr(model, "STEP_MV", 5.0)
-    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
+    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 3000.0, "SUPPLY_GAIN": 0.0,
               "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
-    pairs = run_model(tmp_path, values)
+    table = tmp_path / "sampling_values"
+    table.write_text("column_mv sampled_mv\n0 10\n1000 1010\n")
+    pairs = run_model(tmp_path, values, table)
     for signal, code in pairs:
-        expected = max(0, math.ceil(0.5 * (signal + 32.0) - 0.005))
+        expected = max(0, math.ceil(0.5 * (signal + 10.0 + 32.0) - 0.005))
         assert code == min(expected, 1023), signal
     assert pairs[0][1] == 0 and pairs[-1][1] == 1023
 
@@ -170,3 +173,35 @@ def test_ngspice_error_fails_the_bench(tmp_path):
     with pytest.raises(MeasurementError, match="error: no crossing"):
         model.ngspice(deck, tmp_path / "run")
     model.ngspice(deck.replace("error: no crossing", "crossing found"), tmp_path / "clean")
+
+
+# SAMPLING TABLE AND GAIN BETWEEN TWO SIGNALS
+
+def test_sampling_table_reads_back(tmp_path):
+    table = tmp_path / "sampling_values"
+    rows = [(15.0 + 115 * k, 14.0 + 115 * k - 0.2 * k) for k in range(9)]
+    table.write_text("column_mv sampled_mv\n" + "".join(f"{c} {s}\n" for c, s in rows))
+    assert model.read_sampling(table) == rows
+
+
+@pytest.mark.parametrize("body", ["15 14\n120 oops\n", "", "500 499\n100 99\n" * 5, "0 0\n100 150\n" * 5])
+def test_garbled_or_short_sampling_table_fails(tmp_path, body):
+    table = tmp_path / "sampling_values"
+    table.write_text("column_mv sampled_mv\n" + body)
+    with pytest.raises(MeasurementError):
+        model.read_sampling(table)
+
+
+def test_missing_sampling_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        model.read_sampling(tmp_path / "sampling_values")
+
+
+def test_gain_between_two_signals_of_a_bent_transfer():
+    """Codes 1 mV wide up to 400 mV and 0.5 mV wide above: the gain is 1 below, 2 above, and in between
+    it is the mean over the span."""
+    thresholds = [k - 0.5 for k in range(400)] + [399.5 + 0.5 * k for k in range(1, 624)]
+    pairs = quantizer(thresholds, first=-5.0, last=720.0)
+    assert model.gain_between(pairs, 100.0, 300.0) == pytest.approx(1.0, abs=2e-3)
+    assert model.gain_between(pairs, 500.0, 700.0) == pytest.approx(2.0, abs=2e-3)
+    assert model.gain_between(pairs, 300.0, 500.0) == pytest.approx(1.5, abs=5e-3)
