@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test clean crossings layout convergence plots
+.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final
 
 all: rtl
 
@@ -74,3 +74,15 @@ doc/core_layout.png: build/layout/core.mag scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/core.gds -rd png=$@
 
 plots: doc/core_layout.png
+
+# Runs behind the datasheet's curves and the plots made from them, outside CI
+datasheet: rtl layout doc/core_layout.png
+	bash scripts/datasheet.sh
+
+# Counter through the stock flow to its final reports, GDS and KLayout DRC, outside CI
+FLOW_FINAL := build/flow_final
+
+flow-final:
+	mkdir -p $(FLOW_FINAL)
+	bash scripts/flow.sh --final $(FLOW_FINAL) > $(FLOW_FINAL)/record.txt 2>&1; status=$$?; \
+	echo "exit status $$status" >> $(FLOW_FINAL)/record.txt; cat $(FLOW_FINAL)/record.txt; exit $$status

@@ -20,7 +20,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get install -y -qq make g++ perl iverilog > /dev/null
 fi
 python3 -m pytest --version > /dev/null 2>&1 || python3 -m pip install --quiet pytest
-for tool in ngspice verilator magic iverilog vvp signoff; do
+for tool in ngspice verilator magic iverilog vvp yosys openroad signoff; do
   if ! command -v "$tool" > /dev/null; then
     echo "error: $tool is not installed; the project needs it (see README.md)" >&2
     exit 1
