@@ -294,3 +294,27 @@ Layout
   stopped the preamp outputs agree within 2 uV. The latch bench now finds the trip point by bisection over
   one decision and applies 0.5 mV either side of it, and prints the offset. Its cause in the layout is not
   found yet.
+
+Model, logic and flow
+---------------------
+
+* The first model took the column signal at CIN as it is, and its gain sat 0.9% above the transistors' at
+  tt. A clock-off run of the column side showed why: CIN follows the moving column through the switch and
+  the difference it carries onto C1 runs 0.7 to 3.5 mV below the column signal, with a 2 mV step between
+  485 and 600 mV (the same step gives inl8 its INL). The model now reads that difference from a table made
+  by its own block run (benches/model/sampling.sp) at each corner, and its gain is read between the two
+  column signals of the transistor run. The agreement at tt went from 0.91% to 0.69%, and the model's
+  full-ramp INL from 0.43 to 2.0 LSB.
+* The model's DNL first came from the code density of one sweep with the noise draw on, 20 steps a code,
+  and read 0.45 LSB at every corner, which was the sweep's counting statistics. A transition level is
+  where half the codes of a noisy input lie above it, which is the noise-free transition, so the sweep now
+  runs without the draw. DNL is then resolved to the 0.05 mV step.
+* Icarus 13 does not pass a string parameter of the top module down to an instance ("Unable to bind
+  variable"), so the model's table is read by a task that the testbench calls with a plusarg path.
+* Icarus 13 returns 1 from ``$isunknown`` on a concatenation whose bits are all known. The counter's
+  testbench counts unknown bits with ``$countbits`` instead.
+* The flow's ABC step takes the clock period in ps and read the 10.0 ns of the SDC as 10 ps, so the
+  configuration gives ABC_CLOCK_PERIOD_IN_PS. With the die sized by 40% utilization, four met3 violations
+  between edge pins and the power grid's via stacks stayed through 35 router passes. The die is now fixed
+  at 56 x 56 um and the detailed router stops after 20 iterations, so a route that does not converge
+  reports its violations within the bench's time.

@@ -140,3 +140,36 @@ A reading of the first landing, with its decks rerun at tightened tolerances, ad
        against 100 kHz, so it sits near 100 Hz. Both benches print it, and the noise estimate fails when it
        lies above 1 kHz.
      - noise and stability at every corner
+
+A reading of the work orders for the model, the logic and the datasheet added the cases R17 and R18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R17
+     - Once the core is simulated from its layout, a circuit fault that patches only core.spice is not
+       caught. A Cr unit removed from the schematic leaves four units in the extracted netlist, so the code
+       does not move.
+     - medium
+     - The planted array fault changes the schematic and layout/caps.tcl alike (a C1 unit entered as a fifth
+       Cr unit, drawn as designed) and rebuilds the layout with ``make layout`` before its run. LVS still
+       matches, and on a copy the 500 mV conversion at tt read 328 (203 LSB off). The model's gain, read
+       from the core's .ac, falls to about 0.6 code/mV with it.
+     - the array fault in CI, failing function_tt
+   * - R18
+     - model_agreement can compare a number with itself. If the model's gain came from a core run that also
+       converts, and that run were the transistor side, the row would read 0.0% at every corner and under
+       every fault.
+     - high
+     - The model's gains come from a 10 kHz .ac of the core alone in the conversion phase (CIN and RAMP to
+       AOUT) and from a clock-off run of the column side that reads the difference CIN carries onto C1.
+       The transistors' gain comes from a separate whole-column conversion at 150 and 850 mV, with the codes
+       read from the counter. The bench prints both gains beside the figure, and reads the model's gain
+       between the same two column signals.
+     - model at every corner

@@ -92,7 +92,7 @@ bash scripts/project.sh convert    # one conversion of a 500 mV column signal at
 bash scripts/project.sh check      # measurement tests, then signoff run on signoff/column.toml and signoff/core.toml
 ```
 
-Both install what is missing (make, g++ and perl from Debian's packages, pytest from PyPI), build the
+Both install what is missing (make, g++, perl and Icarus from Debian's packages, pytest from PyPI), build the
 counter from source and draw the core. CI runs the second one, which fails when either configuration
 ends in SIGNOFF FAIL.
 
@@ -104,7 +104,9 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE d_cosim and its vlnggen script | every bench, and the counter in co-simulation |
 | Verilator | the counter's d_cosim library, built by vlnggen |
 | Magic, Netgen and KLayout | the core's layout, its extraction, DRC and LVS (Magic and Netgen through signoff) |
-| Python 3 with pytest | the measurements and their tests |
+| Icarus Verilog 13 | the column model's full-ramp sweep, the counter's testbench and its reset test |
+| Yosys and OpenROAD with OpenROAD-flow-scripts in FLOW_HOME | the counter through the stock flow on sky130hd |
+| Python 3 with pytest | the measurements and their tests (matplotlib for the datasheet's plots) |
 | SKY130 (sky130A under PDK_ROOT) | device models and device generators |
 
 The counter runs in ngspice through d_cosim as a Verilator library rather than under Icarus, because
@@ -120,6 +122,8 @@ Make targets outside CI:
 | `make plots` | doc/core_layout.png from the built GDS, by scripts/plot_layout.py in KLayout |
 | `make crossings` | each block's testbench at the four crossings, summary in build/crossings/ (doc/crossings.rst) |
 | `make convergence` | every conversion at tt and ss_cold at the sign-off tolerances and ten times tighter |
+| `make datasheet` | the runs behind the datasheet's curves and the PNGs in doc/ (scripts/datasheet.sh, scripts/datasheet_plots.py) |
+| `make flow-final` | the counter through the stock flow to its final reports, GDS and KLayout DRC, record in build/flow_final/ |
 
 Each block also has a short testbench in benches/block, run at one corner with
 `scripts/block_bench.sh benches/block/ota.sp tt` (also ss_cold, ff_hot and the crossings).
@@ -153,3 +157,28 @@ phase, integrated from 10 kHz to 1 GHz, to the kT/C of the auto-zero sample. The
 it. The column switches' noise is replaced by 4kT/Ron from their operating point, and the photodiode reset
 noise is kT/C of 10 fF through the follower gain, because the kit gives its fully-on g5v0d10v5 devices
 negative, NaN or far too low noise. The bench prints which values it replaced or left out.
+
+## Model, logic and flow
+
+model/column.sv is a real-number model of the chain from the column signal to the decision, and drives
+rtl/counter.sv. The model bench (`python3 -m measure.model`) takes every parameter from short runs of the
+blocks at the corner it is given, sweeps the full ramp in Icarus so that every code from 0 to 1023 occurs,
+and compares the model's conversion gain with the transistors'.
+
+| Parameter | Block run |
+|---|---|
+| gain from CIN and from RAMP to AOUT | .ac at 10 kHz of the extracted core in the conversion phase (benches/model/block.sp) |
+| difference on C1 against the column signal | the column side with the clock off, nine levels (benches/model/sampling.sp) |
+| offset | pedestal and the ota's offset from the same core run, the comparator's trip offset (benches/model/latch.sp) |
+| noise | the readout noise estimate of benches/noise.sp |
+| supply path at 100 MHz | .ac from VDDA to AOUT - VTRIP in the conversion phase |
+| comparator delay | clock edge to DEC at 0.5 mV (benches/model/latch.sp) |
+
+The transistors' gain comes from a separate whole-column conversion at 150 and 850 mV with the codes read
+from the counter (benches/model/conversion.sp), and the model's gain is read between the same two column
+signals. The full-ramp DNL and INL come from the model's noise-free transfer, resolved to its 0.05 mV step.
+
+The logic bench (`python3 -m measure.logic`) runs the counter's self-checking testbench around the model and
+its reset test in Icarus (benches/logic). The flow bench (`bash scripts/flow.sh`) takes the counter through
+the stock OpenROAD flow on sky130hd at 100 MHz (flow/) and times the routed design at ss_n40C_1v60 and
+ff_n40C_1v95 with a 5% derate and extracted parasitics.
