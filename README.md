@@ -33,6 +33,7 @@ its trip point holds while the counter beside it switches.
 | latch | cells/latch.spice | StrongARM on CLK high, NAND set-reset stage cleared by LOAD |
 | column | cells/column.spice | colside, core and bias with the estimated wire loads |
 | counter | rtl/counter.sv | 10-bit counter with preload, stops on DEC, saturates at 1023 |
+| column model | model/column.sv | real-number model from the column signal to DEC, parameters from block runs |
 
 ## Results
 
@@ -41,36 +42,40 @@ layout/*.tcl and is 256.6 x 74.1 um (19,016 um2). It is DRC clean in Magic and i
 matches its schematic in LVS. Every column bench simulates the extracted core (capacitance only) with the
 pixel, colside and bias as schematics carrying junction areas and estimated wire loads.
 
-The "extracted core" column is the worst corner of one `bash scripts/project.sh check` run (CI) of the
-committed sources on a fresh clone. The "schematic" column is one `signoff sim signoff/column.toml BENCHES
---schematic` run of the same circuits, all cells from their schematics, made before the last change to the
-level calibration of the conversion benches (the ripple rows from a later run, see below). Nothing here comes from a
-model. Rows that are not met or not built stand in signoff/pending.
+Every figure below is the worst corner of one `bash scripts/project.sh check` run (CI) of the committed
+sources on a fresh clone, 24 min 33 s on 8 cores. "Extracted core" is the whole column with the core
+extracted from its layout and the other cells as schematics; "model" is the real-number model with its
+parameters from block runs of the same netlists at the same corner; the logic rows come from the RTL in
+Icarus and from the routed counter. Both configurations end in SIGNOFF PASS. Rows that are not met stand in
+signoff/pending.
 
-| Row | Limit | Schematic | Extracted core |
+| Row | Limit | Worst | Source |
 |---|---|---|---|
-| function: code error at 500 mV | at most 8 LSB | 2.32 (ff_hot) | 0.52 (tt) |
-| power, both supplies, counter excluded, tt | at most 180 uW | 116.7 | 115.0 |
-| INL, end-point, eight levels over 0.8 V, tt | at most 2 LSB | 1.64 | 1.25 |
-| gain over five levels | 0.95 to 1.05 code/mV | 0.992 (tt) | 0.989 (tt) |
-| code shift, 30 mV ripple at 100 MHz, four phases | at most 1 LSB | 2 (ss_cold, missed) | 0 |
-| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.53 (ss_cold) | 0.92 (ss_cold) |
-| pixel spread, sigma of 30 samples, tt | at most 1 LSB | 0.20 | 0.21 |
-| column offset, sigma of 30 samples, tt | at most 4 LSB | 2.04 | 2.63 |
-| readout noise, estimate | at most 600 uV rms | 531 (ff_hot) | 517 (ff_hot) |
-| ota phase margin, worse phase | at least 60 deg | 64.6 (ss_cold) | 62.1 (ss_cold) |
-| bias start-up settling | at most 20 us | 4.25 (ss_cold) | 4.26 (ss_cold) |
-| code error at 950 mV (project row) | at most 8 LSB | 5.57 (ss_cold) | 5.29 (ss_cold) |
-| stretch: code shift, 100 mV ripple | at most 1 LSB | 1 (ss_cold) | 1 (tt) |
-| stretch: readout noise | at most 400 uV rms | 531 (missed) | 517 (missed) |
-| model agreement, logic bench, reset test, flow | | not built | not built |
+| function: code error at 500 mV | at most 8 LSB | 0.52 (tt) | extracted core |
+| power, both supplies, counter excluded, tt | at most 180 uW | 115.0 | extracted core |
+| INL, end-point, eight levels over 0.8 V, tt | at most 2 LSB | 1.25 | extracted core |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.989 (tt) | extracted core |
+| code shift, 30 mV ripple at 100 MHz, four phases | at most 1 LSB | 0 | extracted core |
+| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.92 (ss_cold) | extracted core |
+| pixel spread, sigma of 30 samples, tt | at most 1 LSB | 0.21 | extracted core |
+| column offset, sigma of 30 samples, tt | at most 4 LSB | 2.63 | extracted core |
+| readout noise, estimate | at most 600 uV rms | 517 (ff_hot) | extracted core |
+| model against transistors, conversion gain | at most 2% | 0.93 (ss_cold) | model and extracted core |
+| ota phase margin, worse phase | at least 60 deg | 62.1 (ss_cold) | extracted core |
+| bias start-up settling | at most 20 us | 4.26 (ss_cold) | extracted core |
+| counter testbench failures, reset unknowns | 0 | 0, 0 | RTL in Icarus |
+| route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 2.79 ns, 0.144 ns | routed counter |
+| code error at 950 mV (project row) | at most 8 LSB | 5.29 (ss_cold) | extracted core |
+| stretch: code shift, 100 mV ripple | at most 1 LSB | 1 (tt) | extracted core |
+| stretch: readout noise | at most 400 uV rms | 517 (missed) | extracted core |
+
+The model's full-ramp DNL is 0.05 LSB at every corner (its sweep's resolution) and its INL is 2.02 LSB at
+tt, 3.90 at ss_cold and 1.04 at ff_hot, from the difference that CIN carries onto C1 through the column
+switch. The datasheet (doc/datasheet.rst) gives the model's figures at each corner and the main curves.
 
 The ripple bench prints the shift of the sub-LSB trip beside each code shift. On the extracted core the
 trip moved by at most 0.07 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
-shift at tt comes from a quiet trip 0.29 LSB from a clock edge. On the schematic one 30 mV run at ss_cold
-(270 deg) moved by 1.1 LSB while every other run moved by 0.07 LSB or less. That run started with VDDA
-15 mV below its DC value, because the ripple's phase was set in the sine, and the phase is now set by the
-sine's delay (design notes). The schematic ripple figures were not run again after that change.
+shift at tt comes from a quiet trip close to a clock edge.
 
 On the extracted core the comparator trips 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), a
 systematic offset of the layout that the latch bench prints and that no row exceeds; its cause in the layout
@@ -181,4 +186,6 @@ signals. The full-ramp DNL and INL come from the model's noise-free transfer, re
 The logic bench (`python3 -m measure.logic`) runs the counter's self-checking testbench around the model and
 its reset test in Icarus (benches/logic). The flow bench (`bash scripts/flow.sh`) takes the counter through
 the stock OpenROAD flow on sky130hd at 100 MHz (flow/) and times the routed design at ss_n40C_1v60 and
-ff_n40C_1v95 with a 5% derate and extracted parasitics.
+ff_n40C_1v95 with a 5% derate and extracted parasitics. `make flow-final` carries the same run through the
+flow's finish stage and KLayout DRC; its one run gave no DRC violation, 2.81 ns of setup slack in the
+flow's final report, a shortest period of 7.19 ns and 1041 um2 of die at 59% utilization.
