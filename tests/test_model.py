@@ -139,8 +139,8 @@ def test_agreement_in_both_orders():
 def test_deck_takes_header_netlist_and_root(tmp_path):
     source = tmp_path / "deck.sp"
     source.write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.model m x=\"$ROOT/a\"\n")
-    text = deck_text(source, {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "ROOT": "/root"})
-    assert text == "title\n.include /h.spice\n.include /n.spice\n.model m x=\"/root/a\"\n"
+    text = deck_text(source, {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "ROOT": "/project"})
+    assert text == "title\n.include /h.spice\n.include /n.spice\n.model m x=\"/project/a\"\n"
     with pytest.raises(MeasurementError, match="missing"):
         deck_text(tmp_path / "absent.sp", {})
 
