@@ -78,8 +78,8 @@ while index < conversions
   * FIRST PASS, CLOCK OFF
   * The pass ends 64 codes after the code that the level asks for, or at the end of the ramp.
   let first_stop = t_ramp_v + (level + pedestal_v + 64) * period_v
-  if first_stop > 16.6u
-    let first_stop = 16.6u
+  if first_stop > ramp_stop_v
+    let first_stop = ramp_stop_v
   end
   reset
   save v(xcol.xcore.outp) v(xcol.xcore.outn)

@@ -9,7 +9,7 @@
 .param period=10n
 .param t_reset=0.5u t_sample=4.5u t_step=4.6u t_reset2=4.7u t_reset2_end=5.0u
 .param t_hold=5.7u t_restore=5.8u t_ramp=6.2u
-.param ramp_top=1.6 ramp_step=0.25 ramp_slope=0.1e6
+.param ramp_top=1.6 ramp_step=0.25 ramp_slope=0.1e6 ramp_length=10.5u $ 1050 codes, past full scale
 .param vref_level=1.0 vtrip_level=1.032
 .param iph_per_mv=3.8p $ first guess, scaled in the run
 
@@ -18,6 +18,7 @@
 .csparam vdd_v=vdd
 .csparam vddpix_v=vddpix
 .csparam t_ramp_v=t_ramp
+.csparam ramp_stop_v={t_ramp+ramp_length}
 .csparam t_sample_v=t_sample
 .csparam t_hold_v=t_hold
 .csparam t_calibrate_v={t_hold+0.1u}
@@ -60,7 +61,7 @@ raz az_src az 500
 
 * RAMP
 * The ramp steps down while the column is reset, so the ota stays linear when COL_EN falls, and is restored before it runs.
-vramp ramp_src 0 pwl(0 {ramp_top} {t_step} {ramp_top} {t_step+50n} {ramp_top-ramp_step} {t_restore} {ramp_top-ramp_step} {t_restore+50n} {ramp_top} {t_ramp} {ramp_top} {t_ramp+10.3u} {ramp_top-ramp_slope*10.3u})
+vramp ramp_src 0 pwl(0 {ramp_top} {t_step} {ramp_top} {t_step+50n} {ramp_top-ramp_step} {t_restore} {ramp_top-ramp_step} {t_restore+50n} {ramp_top} {t_ramp} {ramp_top} {t_ramp+ramp_length} {ramp_top-ramp_slope*ramp_length})
 rramp ramp_src ramp 200
 
 * REFERENCES

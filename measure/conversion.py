@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from .waveform import MeasurementError
 
 WINDOW_CODES = 32
+FULL_SCALE = 1023
 
 
 @dataclass
@@ -19,7 +20,7 @@ class Setup:
 
 @dataclass
 class Conversion:
-    code: int
+    code: int             # preset plus the counted edges up to the decision, not capped at full scale
     trip_lsb: float       # preamp zero crossing after the ramp start, in clock periods
     signal_mv: float      # column rise between AZ falling and COL_EN falling
     first_counted_edge: float
@@ -78,12 +79,14 @@ def windowed(wave, setup):
     counted = edges.index(decision)
     if wave.at("done", wave.time[-1]) < 0.5:
         raise MeasurementError("the counter did not stop")
-    code = counter_code(wave)
-    expected = setup.preset + counted
-    if code != expected:
-        raise MeasurementError(f"counter reads {code}, the clock edges give {expected}")
+    # A decision past full scale is read from the edges, so a high error near the top is not hidden by the
+    # counter's saturation. The counter must still hold the smaller of that count and 1023.
+    decided = setup.preset + counted
+    read = counter_code(wave)
+    if read != min(decided, FULL_SCALE):
+        raise MeasurementError(f"counter reads {read}, the clock edges give {decided}")
     return Conversion(
-        code=code,
+        code=decided,
         trip_lsb=trip_lsb(wave, setup),
         signal_mv=column_signal_mv(wave, setup),
         first_counted_edge=first,

@@ -32,7 +32,7 @@ def clock(t, first_edge, last_edge):
     return VDD
 
 
-def synthetic(path, preset=516, decision_code=532, trip_lsb=531.4, signal_mv=500.0, dec_at_first=False):
+def synthetic(path, preset=516, decision_code=532, trip_lsb=531.4, signal_mv=500.0, dec_at_first=False, counter_stop=None):
     """A windowed conversion whose answer is known: counter, clock, DEC, column and preamp output."""
     sampled, held = 4.5e-6, 5.7e-6
     edge = lambda k: RAMP_START + k * PERIOD
@@ -56,7 +56,7 @@ def synthetic(path, preset=516, decision_code=532, trip_lsb=531.4, signal_mv=500
         col_en = VDDPIX if t < held else 0.0
         pre = (t - crossing) * 1e6
         stopped = t >= edge(decision_code + 1) + 1e-9
-        code = decision_code if stopped else preset
+        code = (decision_code if counter_stop is None else counter_stop) if stopped else preset
         rows.append([t, clock(t, first_edge, last_edge), load, dec, col, az, col_en, pre, float(stopped)]
                     + [float(code >> bit & 1) for bit in range(10)])
     with open(path, "w") as handle:
@@ -100,6 +100,28 @@ def test_counter_that_disagrees_with_the_edges_is_refused(tmp_path):
     setup = synthetic(tmp_path / "conv.dat")
     setup.preset = 512
     with pytest.raises(MeasurementError, match="clock edges give"):
+        windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+
+
+def test_decision_past_full_scale_reads_from_the_edges(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", preset=1006, decision_code=1025, trip_lsb=1024.4, signal_mv=990.0,
+                      counter_stop=1023)
+    result = windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+    assert result.code == 1025
+    assert result.error_lsb(32.0) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_counter_that_wraps_past_full_scale_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", preset=1006, decision_code=1025, trip_lsb=1024.4, signal_mv=990.0,
+                      counter_stop=1)
+    with pytest.raises(MeasurementError, match="counter reads 1, the clock edges give 1025"):
+        windowed(read_wrdata(tmp_path / "conv.dat"), setup)
+
+
+def test_counter_that_passes_full_scale_is_refused(tmp_path):
+    setup = synthetic(tmp_path / "conv.dat", preset=1006, decision_code=1023, trip_lsb=1022.4, signal_mv=990.0,
+                      counter_stop=1022)
+    with pytest.raises(MeasurementError, match="counter reads 1022, the clock edges give 1023"):
         windowed(read_wrdata(tmp_path / "conv.dat"), setup)
 
 
