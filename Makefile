@@ -10,9 +10,10 @@ VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 rtl: build/rtl/counter_cosim.so
 
 # ngspice's Verilator shim frees the Verilator context as soon as the model is built, and the model goes on
-# using it. A copy in build/ that keeps the context is found first through sourcepath.
+# using it. A copy in build/ keeps the context and exports a marker, which the library must then carry.
 SHIM_SOURCE := $(dir $(VLNGGEN))src
 SHIM := build/rtl/shim/src
+SHIM_MARKER := counter_shim_keeps_context
 
 $(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp
 	rm -rf build/rtl/shim
@@ -22,17 +23,20 @@ $(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp
 	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $@
 	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $@
 	grep -q 'new Vlng{contextp}' $@
+	echo 'extern "C" { extern const int $(SHIM_MARKER); const int $(SHIM_MARKER) = 1; }' >> $@
 
-# vlnggen names its library after the first source and wants the .v suffix
+# vlnggen names its library after the first source and wants the .v suffix. ngspice lowercases the words of a
+# set command, so the mended shim is given by a relative path, which holds no capital in any checkout.
 build/rtl/counter_cosim.so: rtl/counter.sv rtl/counter_cosim.sv $(SHIM)/verilator_shim.cpp
 	rm -rf build/rtl/verilator
 	mkdir -p build/rtl/verilator
 	cp rtl/counter_cosim.sv build/rtl/verilator/counter_cosim.v
 	cp rtl/counter.sv build/rtl/verilator/counter.v
-	echo "set sourcepath = ( $(CURDIR)/build/rtl/shim \$$sourcepath )" > build/rtl/verilator/.spiceinit
+	echo 'set sourcepath = ( ../shim $$sourcepath )' > build/rtl/verilator/.spiceinit
 	cd build/rtl/verilator && ngspice $(VLNGGEN) counter_cosim.v counter.v > vlnggen.log 2>&1
 	test -f build/rtl/verilator/counter_cosim.so || (cat build/rtl/verilator/vlnggen.log; exit 1)
-	grep -q 'rtl/shim/src/verilator_shim.cpp' build/rtl/verilator/vlnggen.log || (echo "error: vlnggen did not take the mended shim"; exit 1)
+	nm -D --defined-only build/rtl/verilator/counter_cosim.so | grep -q ' $(SHIM_MARKER)$$' \
+	    || (echo "error: the counter library was built without the mended shim"; exit 1)
 	cp build/rtl/verilator/counter_cosim.so $@
 
 # One conversion at 500 mV at the typical corner

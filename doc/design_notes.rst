@@ -276,6 +276,16 @@ Benches and tools
 * ngspice's Verilator shim frees the Verilator context as soon as the model is built, and the model goes on
   using it. The Makefile builds the library from a copy of the shim in build/ that keeps the context, and
   checks that vlnggen took it. This alone did not stop the bit loss above.
+* The counter's library did not build in a checkout whose path held capitals, nor under ``make -s`` in any
+  folder. The Makefile gave vlnggen the mended shim by ``set sourcepath`` in a .spiceinit, and ngspice
+  lowercases the words of a ``set`` command, so the absolute path pointed nowhere and vlnggen took the shipped
+  shim. The check then grepped vlnggen's compiler lines, which ``make -s`` hides. The shim is now given by
+  the relative path ``../shim``, which holds no capital in any checkout, and the mend appends an exported
+  constant (``counter_shim_keeps_context``) that the recipe reads from the built library with nm. The two
+  shims export the same symbols otherwise, and no run had shown the difference. With the old absolute path
+  in a folder with capitals the recipe now stops with "the counter library was built without the mended
+  shim". CI builds the library a second time under ``make -s`` from a copy of the sources in
+  build/Mixed_Case.
 * The start-up bench printed no settling time when the bias ended away from its design values, so the
   planted start-up fault read as a bench that gave no value, which is no catch. A case that does not
   settle now counts as settling over the whole run, which fails the row.
@@ -294,6 +304,10 @@ Layout
   stopped the preamp outputs agree within 2 uV. The latch bench now finds the trip point by bisection over
   one decision and applies 0.5 mV either side of it, and prints the offset. Its cause in the layout is not
   found yet.
+* The dark bench took the pixel spread from the clocked pass's preamp crossing, and the latch's kickback
+  snaps that crossing to half clock periods. Four extracted samples read a sigma of 0.005 LSB while their
+  clock-off trips differed by up to 0.28 LSB. The spread now comes from the two clock-off first passes, as the
+  ripple bench's trip shifts do, and reads 0.12 LSB sigma over four samples at tt.
 
 Model, logic and flow
 ---------------------

@@ -35,6 +35,14 @@ def conversions(folder):
     return results
 
 
+def first_pass_trips(results):
+    """Clock-off trip of each conversion, in clock periods after the ramp start."""
+    try:
+        return [values["first_pass_trip"] for _, values in results]
+    except KeyError:
+        raise MeasurementError("a conversion lacks its first-pass trip") from None
+
+
 def convert(results):
     (result, values), = results
     pedestal = values["pedestal_mv"]
@@ -69,7 +77,7 @@ def ripple(results):
     count = 1 + 2 * len(RIPPLE_PHASES_DEG)
     if len(results) != count:
         raise MeasurementError(f"the ripple bench needs {count} conversions, found {len(results)}")
-    trips = [values["first_pass_trip"] for _, values in results]
+    trips = first_pass_trips(results)
     codes = [result.code for result, _ in results]
     figures = {"quiet_code": codes[0], "quiet_trip_lsb": trips[0]}
     for amplitude, first in (("30mv", 1), ("100mv", 1 + len(RIPPLE_PHASES_DEG))):
@@ -83,15 +91,19 @@ def ripple(results):
 
 
 def dark(results):
-    """Pixel A, then pixel B, both dark."""
+    """Pixel A, then pixel B, both dark.
+
+    The pixel difference comes from the first passes, whose clock is off. In the clocked pass the latch's
+    kickback snaps the preamp crossing to half clock periods, which hides most of the spread.
+    """
     if len(results) != 2:
         raise MeasurementError(f"the dark bench needs 2 conversions, found {len(results)}")
-    (first, values), (second, _) = results
-    pedestal = values["pedestal_mv"]
+    (first, values), _ = results
+    trip_a, trip_b = first_pass_trips(results)
     return {
         "dark_code": first.code,
-        "column_trip_lsb": first.code - first.ideal_code(pedestal),
-        "pixel_spread_lsb": (second.trip_lsb - first.trip_lsb) / math.sqrt(2),
+        "column_trip_lsb": first.code - first.ideal_code(values["pedestal_mv"]),
+        "pixel_spread_lsb": (trip_b - trip_a) / math.sqrt(2),
     }
 
 

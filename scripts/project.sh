@@ -35,6 +35,16 @@ fi
 
 make rtl layout test
 
+# COUNTER LIBRARY FROM A FOLDER WITH CAPITALS
+# ngspice lowercases the paths of its set commands and make -s hides every compiler line, so the library is built
+# once more that way. Its own recipe fails unless the built library exports the mended shim's marker.
+mixed=build/Mixed_Case/Counter_Copy
+rm -rf build/Mixed_Case
+mkdir -p "$mixed"
+cp -r Makefile rtl "$mixed"/
+make -s -C "$mixed" rtl
+echo "counter library built again under make -s in $mixed, with the mended shim's marker"
+
 # SIGN-OFF
 # The column with the extracted core, then the drawn core alone. Either one failing fails the check.
 status=0

@@ -203,6 +203,39 @@ def test_post_prints_the_convert_figures(tmp_path, capsys):
     assert not math.isnan(float(printed["signal_mv"]))
 
 
+def dark_folder(tmp_path, clocked_trips, first_pass_trips):
+    for index, (clocked, first_pass) in enumerate(zip(clocked_trips, first_pass_trips)):
+        synthetic(tmp_path / f"wave_{index}", preset=16, decision_code=32, trip_lsb=clocked, signal_mv=0.0)
+        (tmp_path / f"values_{index}").write_text(
+            f"vdd = {VDD}\nvddpix = {VDDPIX}\nramp_start = {RAMP_START}\nperiod = {PERIOD}\n"
+            f"preset = 16\npedestal_mv = 32\npower_uw = 120.5\nfirst_pass_trip = {first_pass}\n"
+        )
+    return tmp_path
+
+
+def test_dark_spread_comes_from_the_clock_off_trips(tmp_path, capsys):
+    # Both clocked crossings snapped to the same half period; the clock-off trips differ by 0.28 LSB.
+    dark_folder(tmp_path, [31.5, 31.5], [31.62, 31.90])
+    assert post_main(["dark", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pixel_spread_lsb"]) == pytest.approx(0.28 / math.sqrt(2), abs=1e-6)
+    assert float(printed["column_trip_lsb"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dark_spread_keeps_its_sign_in_both_orders(tmp_path, capsys):
+    dark_folder(tmp_path, [31.0, 32.0], [31.90, 31.62])
+    assert post_main(["dark", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pixel_spread_lsb"]) == pytest.approx(-0.28 / math.sqrt(2), abs=1e-6)
+
+
+def test_dark_without_a_first_pass_trip_fails(tmp_path, capsys):
+    dark_folder(tmp_path, [31.5, 31.5], [31.62, 31.90])
+    text = (tmp_path / "values_1").read_text()
+    (tmp_path / "values_1").write_text(text.replace("first_pass_trip = 31.9\n", ""))
+    assert post_main(["dark", "--dir", str(tmp_path)]) == 1
+
+
 # NOISE
 
 
