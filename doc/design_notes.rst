@@ -286,6 +286,10 @@ Benches and tools
   in a folder with capitals the recipe now stops with "the counter library was built without the mended
   shim". CI builds the library a second time under ``make -s`` from a copy of the sources in
   build/Mixed_Case.
+* The dark bench took the pixel spread from the clocked pass's preamp crossing, and the latch's kickback
+  snaps that crossing to half clock periods. Four extracted samples read a sigma of 0.005 LSB while their
+  clock-off trips differed by up to 0.28 LSB. The spread now comes from the two clock-off first passes, as the
+  ripple bench's trip shifts do, and reads 0.12 LSB sigma over four samples at tt.
 * The start-up bench printed no settling time when the bias ended away from its design values, so the
   planted start-up fault read as a bench that gave no value, which is no catch. A case that does not
   settle now counts as settling over the whole run, which fails the row.
@@ -304,10 +308,6 @@ Layout
   stopped the preamp outputs agree within 2 uV. The latch bench now finds the trip point by bisection over
   one decision and applies 0.5 mV either side of it, and prints the offset. Its cause in the layout is not
   found yet.
-* The dark bench took the pixel spread from the clocked pass's preamp crossing, and the latch's kickback
-  snaps that crossing to half clock periods. Four extracted samples read a sigma of 0.005 LSB while their
-  clock-off trips differed by up to 0.28 LSB. The spread now comes from the two clock-off first passes, as the
-  ripple bench's trip shifts do, and reads 0.12 LSB sigma over four samples at tt.
 
 Model, logic and flow
 ---------------------
