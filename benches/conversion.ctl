@@ -1,5 +1,6 @@
 * The deck sets the vectors levels (mV), rows (0 reads pixel A, 1 pixel B), ripples (V peak-to-peak) and
 * phases (deg). Each ends in one unused entry, because ngspice cannot index a vector of length one.
+* A runner that splits the deck sets first_conversion and last_conversion, and each process runs that span.
 .control
 set num_threads=1
 set wr_singlescale
@@ -7,6 +8,10 @@ set wr_vecnames
 setplot const
 let conversions = length(levels) - 1
 let index = 0
+if $?first_conversion
+  let index = $first_conversion
+  let conversions = $last_conversion + 1
+end
 let last_level = -1
 let last_current = 0
 while index < conversions
@@ -18,8 +23,7 @@ while index < conversions
   end
   let ripple = ripples[index]
   let phase = phases[index]
-  alterparam ripple_pp = $&ripple
-  alterparam ripple_phase = $&phase
+  alterparam ripple_pp = 0
   alterparam t_clock = 1
   alterparam clocks = 1
   alterparam t_load_on = 1
@@ -74,6 +78,11 @@ while index < conversions
       let pass = pass + 1
     end
   end
+
+  * The calibration runs on a quiet rail, so every conversion of a level sees one photocurrent, whether the
+  * deck runs in one process or split.
+  alterparam ripple_pp = $&ripple
+  alterparam ripple_phase = $&phase
 
   * FIRST PASS, CLOCK OFF
   * The pass ends 64 codes after the code that the level asks for, or at the end of the ramp.
