@@ -27,6 +27,7 @@
 
 * SETTINGS CHANGED BETWEEN PASSES
 .param iph_a=0 iph_b=0 sel_a=1 sel_b=0 ripple_pp=0 ripple_phase=0
+.param ripple_on_ground=0 $ 1 moves the ripple from VDDA to the core's VSS
 .param t_clock=1 clocks=1 t_load_on=1 t_load_off=1.1
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0
 
@@ -34,10 +35,17 @@
 * The ripple phase is set by the sine's delay, so VDDA starts every run at its DC value. With the phase in
 * the sine itself, a run at 270 deg started 15 mV low, took its operating point by source stepping and moved
 * the trip by 1.2 LSB at ss_cold.
-vvdda vdda_src 0 dc {vdd} sin({vdd} {ripple_pp/2} 100meg {(360 - ripple_phase - 360 * floor((360 - ripple_phase) / 360)) / 360 * period} 0 0)
+.param ripple_delay={(360 - ripple_phase - 360 * floor((360 - ripple_phase) / 360)) / 360 * period}
+vvdda vdda_src 0 dc {vdd} sin({vdd} {(1 - ripple_on_ground) * ripple_pp / 2} 100meg {ripple_delay} 0 0)
 rvdda vdda_src vdda 1
 vvddpix vddpix_src 0 dc {vddpix}
 rvddpix vddpix_src vddpix 1
+
+* CORE GROUND
+* Only the core's devices return to vss_core. The column side, the bias, the wire loads and every source
+* of the bench sit on the bench ground, and so does the reference ground VSS_REF.
+vvss_core vss_core_src 0 dc 0 sin(0 {ripple_on_ground * ripple_pp / 2} 100meg {ripple_delay} 0 0)
+rvss_core vss_core_src vss_core 1
 
 * PIXELS
 * Two rows share the reset line, and SEL picks the row that is read.
@@ -77,7 +85,7 @@ vload load_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 {t_load_on} 0 {t_load_on+200p} {v
 rload load_src load 500
 
 * COLUMN
-xcol vdda vddpix 0 col col_en ramp vref vtrip az load clk dec column
+xcol vdda vddpix 0 vss_core 0 col col_en ramp vref vtrip az load clk dec column
 
 * COUNTER
 * A conversion once read a code with bits missing, exactly those high at the end of the run before and in

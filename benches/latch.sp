@@ -14,7 +14,7 @@ vcol_sink ib_col col_in 0
 xcol_load col_in col_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CORE IN AUTO-ZERO
-xcore vdda 0 cin ramp vref vtrip az load clk dec ib_ota ib_pre core
+xcore vdda 0 0 cin ramp vref vtrip az load clk dec ib_ota ib_pre core
 vcin cin_src 0 1.5
 rcin cin_src cin 1k
 vramp ramp_src 0 1.6

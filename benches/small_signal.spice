@@ -19,7 +19,7 @@ rcol_en col_en_src col_en 1k
 
 * CORE
 * LOAD is held high, so the set-reset stage has one operating point.
-xcore vdda 0 cin ramp vref vtrip az vdda 0 dec ib_ota ib_pre core
+xcore vdda 0 0 cin ramp vref vtrip az vdda 0 dec ib_ota ib_pre core
 vramp ramp_src 0 dc 1.6 ac {ramp_ac}
 rramp ramp_src ramp 200
 vvref vref_src 0 dc 1.0 ac {vref_ac}

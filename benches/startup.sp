@@ -18,7 +18,7 @@ vota ib_ota ota_in 0
 vpre ib_pre pre_in 0
 vcol ib_col col_in 0
 xcolside vddpix 0 col cin 0 col_in colside
-xcore vdda 0 cin ramp vref vtrip 0 0 0 dec ota_in pre_in core
+xcore vdda 0 0 cin ramp vref vtrip 0 0 0 dec ota_in pre_in core
 ccol col 0 2p
 rramp vdda ramp 10k
 rvref vref 0 1meg

@@ -1,4 +1,4 @@
-.subckt core VDDA VSS CIN RAMP VREF VTRIP AZ LOAD CLK DEC IB_OTA IB_PRE
+.subckt core VDDA VSS VSS_REF CIN RAMP VREF VTRIP AZ LOAD CLK DEC IB_OTA IB_PRE
 
 * SAMPLING CAPACITORS
 * Each capacitor is four 11 x 11 um units (0.995 pF), so C1/Cr and C1/C2 are unit ratios and SUM sits on every top plate.
@@ -24,15 +24,17 @@ xazi_n AZ_B AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xazi_p AZ_B AZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE DECOUPLING
-* One unit array each against the 1 kohm bench sources sets a 1 ns corner below the latch kickback.
-xdref_a VREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdref_b VREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdref_c VREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdref_d VREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdtrip_a VTRIP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdtrip_b VTRIP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdtrip_c VTRIP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xdtrip_d VTRIP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* One unit array each against the 1 kohm bench sources sets a 1 ns corner below the latch kickback. The
+* plates return to VSS_REF, the ground of the sources that drive VREF, VTRIP and RAMP, because on VSS they
+* passed the devices' ground bounce into both references.
+xdref_a VREF VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdref_b VREF VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdref_c VREF VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdref_d VREF VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdtrip_a VTRIP VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdtrip_b VTRIP VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdtrip_c VTRIP VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdtrip_d VTRIP VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * AMPLIFIER AND COMPARATOR
 xota VDDA VSS VREF SUM AOUT IB_OTA ota

@@ -18,7 +18,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Port numbers follow the pin order of the core_caps subcircuit.
 proc pin {name layer x1 y1 x2 y2} {
-    set order {VDDA VSS SUM CIN AOUT RAMP AZ VREF VTRIP}
+    set order {VDDA VSS SUM CIN AOUT RAMP AZ VREF VTRIP VSS_REF}
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make [expr {[lsearch $order $name] + 1}]
@@ -153,12 +153,10 @@ foreach column {0 4} {
     }
 }
 
-# ring and decoupling to the VSS rail
-foreach x [concat [origin_x 0] [origin_x 1] [origin_x 2] [origin_x 3] [origin_x 4] $decap_x] {
-    rect metal2 [expr {$x + 11.28}] 0.29 [expr {$x + 11.64}] 1.32
-    via2 [expr {$x + 11.46}] 0.49
-    via1 [expr {$x + 11.46}] 1.13
-}
+# reference ground
+# The ring and the decoupling plates form VSS_REF, which leaves on the ring's metal 3 at the bottom edge. It
+# must reach no tap, because extraction would merge it with VSS through the substrate.
+pin VSS_REF metal3 [expr {[origin_x 2] + 2.0}] 0 [expr {[origin_x 2] + 4.0}] 1.0
 
 # SUM TOP PLATES
 # Each active column is tied plate to plate, and the spine in the middle row

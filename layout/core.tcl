@@ -41,7 +41,7 @@ proc jog {x1 y1 track y2 x2} {
 
 # Port numbers follow the pin order of the core subcircuit.
 proc pin {name layer x1 y1 x2 y2} {
-    set order {VDDA VSS CIN RAMP VREF VTRIP AZ LOAD CLK DEC IB_OTA IB_PRE}
+    set order {VDDA VSS VSS_REF CIN RAMP VREF VTRIP AZ LOAD CLK DEC IB_OTA IB_PRE}
     rect $layer $x1 $y1 $x2 $y2
     box [at $x1] [at $y1] [at $x2] [at $y2]
     label $name center $layer
@@ -155,6 +155,7 @@ pin CLK metal2 [expr {$latch_x + 7.9}] 0 [expr {$latch_x + 8.9}] 1.0
 pin LOAD metal2 [expr {$latch_x + 17.75}] 0 [expr {$latch_x + 18.75}] 1.0
 pin DEC metal2 [expr {$width - 1.0}] 12.2 $width 13.2
 pin VSS metal1 0 0 $width 2.0
+pin VSS_REF metal3 [expr {$caps_x + 30.0}] 0 [expr {$caps_x + 32.0}] 1.0
 pin VDDA metal1 0 [expr {$caps_h - 2.0}] $caps_right $caps_h
 
 select top cell

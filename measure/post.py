@@ -61,18 +61,19 @@ def inl8(results):
 RIPPLE_PHASES_DEG = (0, 90, 180, 270)
 
 
-def ripple(results):
-    """Quiet rail first, then 30 mV and 100 mV, each at the four phases in order.
+def phase_shifts(results, amplitudes, bench):
+    """Quiet run first, then each amplitude at the four phases in order.
 
     The trip shifts come from the first passes, whose clock is off, so the latch's kickback does not snap them.
     """
-    count = 1 + 2 * len(RIPPLE_PHASES_DEG)
+    count = 1 + len(amplitudes) * len(RIPPLE_PHASES_DEG)
     if len(results) != count:
-        raise MeasurementError(f"the ripple bench needs {count} conversions, found {len(results)}")
+        raise MeasurementError(f"the {bench} bench needs {count} conversions, found {len(results)}")
     trips = [values["first_pass_trip"] for _, values in results]
     codes = [result.code for result, _ in results]
     figures = {"quiet_code": codes[0], "quiet_trip_lsb": trips[0]}
-    for amplitude, first in (("30mv", 1), ("100mv", 1 + len(RIPPLE_PHASES_DEG))):
+    for number, amplitude in enumerate(amplitudes):
+        first = 1 + number * len(RIPPLE_PHASES_DEG)
         span = slice(first, first + len(RIPPLE_PHASES_DEG))
         for phase, code, trip in zip(RIPPLE_PHASES_DEG, codes[span], trips[span]):
             figures[f"code_shift_{amplitude}_{phase}deg"] = code - codes[0]
@@ -80,6 +81,16 @@ def ripple(results):
         figures[f"trip_shift_{amplitude}_lsb"] = worst_shift(trips[0], trips[span])
         figures[f"shift_{amplitude}_lsb"] = worst_shift(codes[0], codes[span])
     return figures
+
+
+def ripple(results):
+    """Quiet VDDA, then 30 mV and 100 mV of ripple on it."""
+    return phase_shifts(results, ("30mv", "100mv"), "ripple")
+
+
+def ground(results):
+    """Quiet ground, then 30 mV of bounce on the core's VSS."""
+    return phase_shifts(results, ("30mv",), "ground")
 
 
 def dark(results):
@@ -95,7 +106,7 @@ def dark(results):
     }
 
 
-BENCHES = {"convert": convert, "gain5": gain5, "inl8": inl8, "ripple": ripple, "dark": dark}
+BENCHES = {"convert": convert, "gain5": gain5, "inl8": inl8, "ripple": ripple, "ground": ground, "dark": dark}
 
 
 def main(argv=None):

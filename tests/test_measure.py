@@ -332,3 +332,30 @@ def test_ripple_needs_nine_conversions():
     from measure.post import ripple
     with pytest.raises(MeasurementError):
         ripple(ripple_results([531] * 5, [530.4] * 5))
+
+
+# GROUND
+
+def test_ground_shifts_of_known_runs_in_both_orders():
+    from measure.post import ground
+    codes = [531, 528, 531, 533, 532]
+    trips = [530.4, 528.1, 530.6, 532.2, 531.1]
+    figures = ground(ripple_results(codes, trips))
+    assert figures["shift_30mv_lsb"] == 3
+    assert figures["code_shift_30mv_0deg"] == -3
+    assert figures["code_shift_30mv_180deg"] == 2
+    assert figures["trip_shift_30mv_lsb"] == pytest.approx(2.3)
+    assert figures["trip_shift_30mv_180deg"] == pytest.approx(1.8)
+    assert "shift_100mv_lsb" not in figures
+    reordered = ground(ripple_results(codes[:1] + codes[1:][::-1], trips[:1] + trips[1:][::-1]))
+    assert reordered["shift_30mv_lsb"] == 3
+    assert reordered["code_shift_30mv_0deg"] == 1
+    assert reordered["trip_shift_30mv_lsb"] == pytest.approx(2.3)
+
+
+def test_ground_needs_five_conversions():
+    from measure.post import ground
+    with pytest.raises(MeasurementError, match="ground bench needs 5"):
+        ground(ripple_results([531] * 9, [530.4] * 9))
+    with pytest.raises(MeasurementError, match="ground bench needs 5"):
+        ground(ripple_results([531] * 4, [530.4] * 4))
