@@ -173,3 +173,28 @@ A reading of the work orders for the model, the logic and the datasheet added th
        read from the counter. The bench prints both gains beside the figure, and reads the model's gain
        between the same two column signals.
      - model at every corner
+
+A reading of the drawn core on cases that no bench ran added the case R19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R19
+     - Ground bounce moves the code. 30 mV peak-to-peak at 100 MHz through 1 ohm on the core's own VSS,
+       everything else on the bench ground, moved the 500 mV code by -3 to +3 LSB at ff_hot and its trip by
+       -5.3 to +3.2 LSB. On the whole column's VSS the code moved by up to 5 LSB at tt. The VREF and VTRIP
+       decoupling returned to the core's VSS while their sources, the ramp and the column sat on the bench
+       ground.
+     - high
+     - The core's devices return to VSS_CORE, the column side and bias to VSS, and the reference decoupling
+       and the array's dummy ring to VSS_REF, which carries no current and reaches no tap. The ota's output
+       load still returns to VSS and carries most of the bounce to AOUT, so the row stands in the pending
+       list. With that load on VSS_REF, trials on copies met it on the schematic at every corner and on the
+       extracted netlist at ff_hot (design notes). The case on the whole column's VSS was not rerun.
+     - ground at every corner (ground_30mv)

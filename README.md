@@ -35,6 +35,22 @@ its trip point holds while the counter beside it switches.
 | counter | rtl/counter.sv | 10-bit counter with preload, stops on DEC, saturates at 1023 |
 | column model | model/column.sv | real-number model from the column signal to DEC, parameters from block runs |
 
+### Grounds
+
+The column has three grounds, so that the bounce of the counter's ground stays out of the loop that the
+ramp, the references and the summing node share.
+
+| Pin | Returns | Tied in a sensor to |
+|---|---|---|
+| VSS | column side, bias and column wire | the pixel array's ground |
+| VSS_CORE | the core's devices (ota, preamp, latch, AZ gate) | the ground that the column's counter uses |
+| VSS_REF | the VREF and VTRIP decoupling and the array's dummy ring only | the ground of the generator that drives RAMP, VREF and VTRIP |
+
+VSS_REF carries no DC current. A sensor runs it from every column on its own line to the ground of the
+reference and ramp generator, and joins it to the other grounds only there. Tied to VSS_CORE beside the
+column, it would bring the counter's bounce back into both references. In the core's layout VSS_REF
+reaches only MIM plates and metal, because a tap on it would join it to VSS through the substrate.
+
 ## Results
 
 The core (ota, preamp, latch, C1, C2, Cr, the AZ gate and the reference decoupling) is drawn in Magic by
@@ -142,7 +158,8 @@ between the two samples, so the ota stays in range when COL_EN falls, and is res
 clocks the latch and the counter only in a 32-code window placed 16 codes before it, with the counter
 preloaded through LOAD. A conversion counts only if DEC is low at the first counted edge, rises inside the
 window and agrees with the clock edges. The photocurrent stays on to the end, and is set per level
-from three short runs so that the levels hold at every corner. Every simulation runs at reltol=1e-4.
+from three short runs so that the levels hold at every corner. Every simulation runs at reltol=1e-4, the
+ripple and ground benches at reltol=1e-5.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -151,6 +168,7 @@ from three short runs so that the levels hold at every corner. Every simulation 
 | gain5 | five levels, 50 to 850 mV | gain_code_per_mv |
 | inl8 | eight levels, 50 to 850 mV | inl_lsb |
 | ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz at 0, 90, 180 and 270 deg of the clock, 1 ns steps | shift_30mv_lsb, shift_100mv_lsb, with the trip shift of each run |
+| ground | quiet ground, then 30 mV at 100 MHz through 1 ohm on VSS_CORE at the same four phases, 1 ns steps | shift_30mv_lsb, with the trip shift of each run |
 | dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
