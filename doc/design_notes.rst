@@ -295,6 +295,53 @@ Layout
   one decision and applies 0.5 mV either side of it, and prints the offset. Its cause in the layout is not
   found yet.
 
+Ground bounce
+-------------
+
+* With 30 mV peak-to-peak at 100 MHz through 1 ohm on the core's own ground, and the column side, the bias,
+  the wire loads and every source on the bench ground, the 500 mV code moved by up to 3 LSB at ff_hot. The
+  core had one ground then, and the VREF and VTRIP decoupling returned to it while their sources, the ramp
+  and the column sat on the bench ground. The ground bench now runs this case at four phases of the clock.
+  On the schematic at tt, with the decoupling on the core's ground, it read codes -2, 0, +2 and 0 at 0, 90,
+  180 and 270 deg, with clock-off trips moving from -3.0 to +1.5 LSB.
+* The core's device ground is now a column pin of its own (VSS_CORE), and the decoupling and the array's
+  dummy ring return to VSS_REF, which carries no current. In the layout the via stacks that tied the ring and
+  the decoupling to the VSS rail are gone and VSS_REF leaves on the ring's metal 3. It reaches no tap,
+  because two grounds that both tap the substrate are one net in extraction.
+* This moved the figures little, so the decoupling was not the main path:
+
+  ========= ========================== ================= =================
+  Corner    Core                        Codes              Trips (LSB)
+  ========= ========================== ================= =================
+  tt        schematic                   -1, -1, +1, +1    -3.18 to +1.35
+  tt        extracted                   0, -1, +1, +1     -3.29 to +1.15
+  ss_cold   extracted                   0, -1, -1, 0      -0.98 to -0.26
+  ff_hot    extracted                   -3, +2, +3, -2    -5.43 to +3.07
+  ========= ========================== ================= =================
+
+* The main path is the ota's 0.82 pF output load, which returns to VSS. The ota has little loop gain left at
+  100 MHz, so AOUT divides the bounce between that load and C2 in series with Cr. An .ac of the extracted
+  core in the conversion phase puts 0.62 to 0.63 of the core's ground on AOUT at 100 MHz at every corner,
+  and 0.02 on VREF and VTRIP. AOUT also has 70 fF of wiring to VSS in the extracted core, 17 fF of it in the
+  array (C2's bottom plates and their lines) and most of the rest in the ota's cell.
+* With the ota's load returned to VSS_REF, as a trial on copies, the row holds:
+
+  - on the schematic no code moved at any corner, and the trips moved by at most 0.23 LSB at tt, 0.08 at
+    ss_cold and 0.33 at ff_hot;
+  - on a copy of the extracted netlist at ff_hot, with that one device moved, no code moved and the trips
+    moved from -0.50 to +0.84 LSB;
+  - the .ac gain from the core's ground to the comparator input at 100 MHz fell from 0.62 to 0.08 at tt on the
+    extracted netlist and to 0.03 on the schematic.
+
+  The load belongs to the ota's cell, which this change leaves alone, so ground_30mv stays in the pending
+  list until the load has a VSS_REF port of its own and is drawn to the array's ring.
+* The bench converges at its reltol=1e-5 with 1 ns steps. At ff_hot on the extracted core, with reltol=1e-6,
+  abstol=1e-13, vntol=1e-7 and chgtol=1e-15, the codes were the same and every trip shift stayed within
+  0.13 LSB (-5.55, +1.15, +2.96 and -3.32 LSB against -5.43, +1.27, +3.07 and -3.19). That run took 21 min
+  of one thread, so it is no bench of its own.
+* The ground bench took 7 min 33 s of one thread at tt, 6 min 56 s at ss_cold and 6 min 19 s at ff_hot on
+  the extracted core, while other runs shared the machine.
+
 Model, logic and flow
 ---------------------
 

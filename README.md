@@ -93,6 +93,12 @@ The ripple bench prints the shift of the sub-LSB trip beside each code shift. On
 trip moved by at most 0.07 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
 shift at tt comes from a quiet trip close to a clock edge.
 
+The ground bench puts 30 mV at 100 MHz on VSS_CORE alone. It has not been part of a CI run yet. Its row
+(ground_30mv, at most 1 LSB) stands in signoff/pending: on the extracted core the code moved by 1 LSB at tt
+and ss_cold and by 3 LSB at ff_hot (trip -5.4 LSB), because the ota's output load still returns to the
+core's ground. Trials with that load on VSS_REF met the row (design notes). After this change the ripple
+bench read 1 LSB at tt and 0 at ff_hot with 30 mV, with trip shifts of at most 0.08 LSB.
+
 On the extracted core the comparator trips 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), a
 systematic offset of the layout that the latch bench prints and that no row exceeds; its cause in the layout
 is not found yet. Beside the readout noise the noise bench reports the photodiode's hard-reset noise at the
