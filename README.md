@@ -35,6 +35,22 @@ its trip point holds while the counter beside it switches.
 | counter | rtl/counter.sv | 10-bit counter with preload, stops on DEC, saturates at 1023 |
 | column model | model/column.sv | real-number model from the column signal to DEC, parameters from block runs |
 
+### Grounds
+
+The column has three grounds, so that the bounce of the counter's ground stays out of the loop that the
+ramp, the references and the summing node share.
+
+| Pin | Returns | Tied in a sensor to |
+|---|---|---|
+| VSS | column side, bias and column wire | the pixel array's ground |
+| VSS_CORE | the core's devices (ota, preamp, latch, AZ gate) | the ground that the column's counter uses |
+| VSS_REF | the VREF and VTRIP decoupling and the array's dummy ring only | the ground of the generator that drives RAMP, VREF and VTRIP |
+
+VSS_REF carries no DC current. A sensor runs it from every column on its own line to the ground of the
+reference and ramp generator, and joins it to the other grounds only there. Tied to VSS_CORE beside the
+column, it would bring the counter's bounce back into both references. In the core's layout VSS_REF
+reaches only MIM plates and metal, because a tap on it would join it to VSS through the substrate.
+
 ## Results
 
 The core (ota, preamp, latch, C1, C2, Cr, the AZ gate and the reference decoupling) is drawn in Magic by
@@ -76,6 +92,12 @@ switch. The datasheet (doc/datasheet.rst) gives the model's figures at each corn
 The ripple bench prints the shift of the sub-LSB trip beside each code shift. On the extracted core the
 trip moved by at most 0.07 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
 shift at tt comes from a quiet trip close to a clock edge.
+
+The ground bench puts 30 mV at 100 MHz on VSS_CORE alone. It has not been part of a CI run yet. Its row
+(ground_30mv, at most 1 LSB) stands in signoff/pending: on the extracted core the code moved by 1 LSB at tt
+and ss_cold and by 3 LSB at ff_hot (trip -5.4 LSB), because the ota's output load still returns to the
+core's ground. Trials with that load on VSS_REF met the row (design notes). After this change the ripple
+bench read 1 LSB at tt and 0 at ff_hot with 30 mV, with trip shifts of at most 0.08 LSB.
 
 On the extracted core the comparator trips 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), a
 systematic offset of the layout that the latch bench prints and that no row exceeds; its cause in the layout
@@ -142,7 +164,8 @@ between the two samples, so the ota stays in range when COL_EN falls, and is res
 clocks the latch and the counter only in a 32-code window placed 16 codes before it, with the counter
 preloaded through LOAD. A conversion counts only if DEC is low at the first counted edge, rises inside the
 window and agrees with the clock edges. The photocurrent stays on to the end, and is set per level
-from three short runs so that the levels hold at every corner. Every simulation runs at reltol=1e-4.
+from three short runs so that the levels hold at every corner. Every simulation runs at reltol=1e-4, the
+ripple and ground benches at reltol=1e-5.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -151,6 +174,7 @@ from three short runs so that the levels hold at every corner. Every simulation 
 | gain5 | five levels, 50 to 850 mV | gain_code_per_mv |
 | inl8 | eight levels, 50 to 850 mV | inl_lsb |
 | ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz at 0, 90, 180 and 270 deg of the clock, 1 ns steps | shift_30mv_lsb, shift_100mv_lsb, with the trip shift of each run |
+| ground | quiet ground, then 30 mV at 100 MHz through 1 ohm on VSS_CORE at the same four phases, 1 ns steps | shift_30mv_lsb, with the trip shift of each run |
 | dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
