@@ -19,11 +19,12 @@ xinvn enable_n COL_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 
 xinvp enable_n COL_EN VDDPIX VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one small gate
 
 * COLUMN SWITCH
-* The nfet is long because a bright pixel can take COL to ground during the ramp. At L = 0.5
-* its leakage at 125 C is then several hundred pA and CIN droops by about 1 mV.
 * The photodiode keeps integrating while CIN is sampled, so CIN lags the column by Ron C1. The lag differs
 * between the two samples because Ron depends on the level, which bows the transfer, so Ron is kept low.
-xswn COL COL_EN CIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 30 pA at 125 C with COL at ground
+* At ss_cold the pfet fades below about 1.45 V, where its well sits 1.5 V above its source, and the nfet
+* alone carries CIN from there down. A bright pixel can take COL to ground during the ramp, so the nfet is
+* 1 um long rather than 0.5 um, where it leaks several hundred pA at 125 C.
+xswn COL COL_EN CIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ under 10 kohm from 1.3 to 1.5 V at ss_cold, about 100 pA at 125 C with COL at ground
 xswp COL enable_n CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the reset level. At w=2.8 CIN lagged a 950 mV column by 10 mV at ss_cold
 
 
