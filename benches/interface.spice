@@ -7,7 +7,7 @@
 
 * TIMING
 .param period=10n
-.param t_reset=0.5u t_sample=4.5u t_step=4.6u t_reset2=4.7u t_reset2_end=5.0u
+.param t_reset=0.5u t_sample=4.5u t_step=4.7u t_reset2=4.7u t_reset2_end=5.0u
 .param t_hold=5.7u t_restore=5.8u t_ramp=6.2u
 .param ramp_top=1.6 ramp_step=0.25 ramp_slope=0.1e6 ramp_length=10.5u $ 1050 codes, past full scale
 .param vref_level=1.0 vtrip_level=1.032
@@ -61,6 +61,9 @@ raz az_src az 500
 
 * RAMP
 * The ramp steps down while the column is reset, so the ota stays linear when COL_EN falls, and is restored before it runs.
+* The step starts with the reset, so its swing at AOUT and the column's largely cancel and the ota slews by their
+* difference. Stepped 0.1 us earlier, the ota slewed 1 V at about 1 V/us and was still slewing when COL_EN fell
+* at 990 mV and ss_cold.
 vramp ramp_src 0 pwl(0 {ramp_top} {t_step} {ramp_top} {t_step+50n} {ramp_top-ramp_step} {t_restore} {ramp_top-ramp_step} {t_restore+50n} {ramp_top} {t_ramp} {ramp_top} {t_ramp+ramp_length} {ramp_top-ramp_slope*ramp_length})
 rramp ramp_src ramp 200
 

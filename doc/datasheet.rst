@@ -88,10 +88,9 @@ Times are from the start of the row, as the conversion benches drive them.
      - RST rises, the pixel is hard-reset and then integrates; AZ and COL_EN are high
    * - 4.5 us
      - AZ falls, C1 holds the integrated level
-   * - 4.6 us
-     - the ramp steps down by 0.25 V, so the ota stays in range when COL_EN falls
    * - 4.7 to 5.0 us
-     - second reset of the pixel
+     - second reset of the pixel, with the ramp stepping down by 0.25 V as it starts so that the ota stays
+       in range when COL_EN falls
    * - 5.7 us
      - COL_EN falls, C1 holds the reset level and SUM carries the difference
    * - 5.8 us
