@@ -6,7 +6,7 @@ set in_w 8;      set in_l 1.5;    set in_nf 2
 set src_w 30;    set src_l 4;     set src_nf 4
 set cas_w 4;     set cas_l 0.5;   set cas_nf 2
 set ncas_w 2;    set ncas_l 1;    set ncas_nf 2
-set mir_w 4;     set mir_l 4;     set mir_nf 2
+set mir_w 4;     set mir_l 2;     set mir_nf 2
 set vbpn_w 4;    set vbpn_l 4;    set vbpn_nf 1
 set vbpp_w 8;    set vbpp_l 4;    set vbpp_nf 2
 set vcpn_w 1;    set vcpn_l 4;    set vcpn_nf 1
