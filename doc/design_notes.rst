@@ -117,6 +117,60 @@ Ota and the conversion at 950 mV
 * Left as it is: at ss_cold and 950 mV, SUM is back within 1 mV of its final value 0.11 us before COL_EN
   falls, and AOUT slews at 1.5 V/us while the input pair is fully steered.
 
+Both ends of the code range at every corner
+--------------------------------------------
+
+* The INL was 4.70 LSB at ss_cold on the extracted core, with the codes of 50 and 164 mV high by up to
+  5 LSB. A clock-off run of the column side showed that CIN lagged the column at the AZ sample by 0.4 mV
+  at 76 mV of signal, 4.9 mV at 280 mV and 4.1 mV at 850 mV. The pfet's well sits at VDDPIX, so below
+  about 1.45 V its threshold outgrows its gate drive, and the 0.84/2 nfet had 47 kohm at 1.4 V. Ron C1
+  peaked near 50 ns between 120 and 280 mV of signal, where the sample falls into that gap. The nfet is
+  now 2.5/1, and the switch stays under 9.2 kohm from 1.3 to 1.6 V at ss_cold. The lag at the sample is
+  then 0.04 to 0.67 mV. Its leakage with COL at ground is 105 pA at 125 C (18 pA before), about 0.4 mV of
+  droop for a 990 mV pixel whose column reaches ground late in the ramp.
+* Wider nfets flattened the lag further but kicked the column itself, and the benches read the column
+  signal where COL_EN crosses mid-swing. An 8/2 nfet with a 4/2 nfet dummy on CIN read 11.3 LSB at 500 mV
+  and tt. The kick 0.5 ns into the COL_EN edge at ss_cold was 0.56 mV with 0.84/2, 0.65 mV with 1.5/1,
+  1.13 mV with 2.5/1 and 2.18 mV with 3/2. With 1.5/1 the INL at ss_cold was 1.81 LSB and with 2.5/1
+  1.36 LSB (both with the ramp step below).
+* The 990 mV code at ss_cold was 15.1 LSB off. The ota's static range is not the cause: with DC feedback
+  it holds SUM within 0.3 mV of its value at 1.0 V from 0.18 to 1.35 V at ss_cold. A transient at 990 mV
+  showed AOUT slewing at about 1 V/us from 4.75 us until COL_EN fell, with fold_n collapsed near 0.27 V
+  and SUM up to 0.31 V above VREF. The PMOS sources carry 6.9 uA at ss_cold against an 11.3 uA tail, so
+  with fold_n collapsed xinp still takes 4.4 uA of the tail and only 2.5 uA is left to pull AOUT down.
+  The ramp step came 0.1 us before the reset and added its 0.25 V to that swing.
+* The ramp step now starts with the second reset, so the two swings at AOUT largely cancel and a 990 mV
+  pixel moves AOUT by 0.74 V instead of 1.0 V. The step stays 0.25 V, which keeps AOUT at the column
+  sample between 0.26 V (990 mV) and 1.28 V (dark) inside the 0.18 to 1.35 V range. With the old ota and
+  the new switch the 990 mV code error was 0.56 LSB at ss_cold, 0.59 at tt and 4.35 at ff_hot. The change
+  costs nothing in noise, phase margin or power, whose benches do not use the step (power 115.0 uW at tt).
+* At ss_cold the auto-zero phase had 62.0 deg of phase margin on the extracted core, set by the cascode
+  mirror's pole. Its 4/4 devices carry about 1.3 uA in weak inversion, where gm does not depend on size,
+  so the mirror is now 4/2. The margin at ss_cold rose to 67.4 deg (tt 82.2, ff_hot 82.8), the noise
+  estimate at ff_hot fell from 516.8 to 512.5 uV, and the power at tt stayed at 115.0 uW. The drawn ota
+  keeps its footprint.
+* Ota variants with the sources nearer or above the tail slew faster, but cost noise and output range.
+  On the schematic core (sources at 6.9 uA at ss_cold):
+
+  ============================ =========== ============ ============ ==========================
+  Variant                       Tail, ss    Noise ff_hot  Margin ss    Range within 0.3 mV, ss
+  ============================ =========== ============ ============ ==========================
+  as drawn before, tail 20/4    11.3 uA     530.5 uV      64.6 deg     0.18 to 1.35 V
+  tail 20/5                     9.7 uA      537.0 uV      71.7 deg     0.23 to 1.35 V
+  tail 20/6                     8.4 uA      542.9 uV      76.5 deg     0.27 to 1.34 V
+  tail 15/4                     8.5 uA      543.0 uV      76.2 deg     0.27 to 1.34 V
+  tail 10/4                     5.6 uA      567.2 uV      85.6 deg     0.62 to 1.28 V
+  tail 16/4, sources 8.9 uA     9.1 uA      549.6 uV      77.3 deg     0.58 to 1.26 V
+  mirror 4/2 (kept)             11.3 uA     530.0 uV      70.4 deg     0.19 to 1.35 V
+  ============================ =========== ============ ============ ==========================
+
+  Drawn and extracted, the tail at 20/5 gave 70.8 deg and 521.4 uV, but its lower gain near the ends of
+  the range raised the INL at ss_cold to 2.10 LSB (1.38 from the clock-off trips) and the 990 mV error
+  there to 3.4 LSB, so it was not kept.
+* At ff_hot the 990 mV code is 5.1 LSB low. The clock-off trip is 1.9 LSB below the ideal code and the
+  counter stops about 3 codes before the trip, which is the drawn comparator's offset that the latch bench
+  prints.
+
 Accuracy
 --------
 

@@ -173,3 +173,42 @@ A reading of the work orders for the model, the logic and the datasheet added th
        read from the counter. The bench prints both gains beside the figure, and reads the model's gain
        between the same two column signals.
      - model at every corner
+
+A reading of the drawn core, as a user and a layout reviewer would read it, added the cases R19 to R31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R20
+     - The INL on the extracted core was 4.70 LSB at ss_cold (1.25 at tt), from the difference that CIN
+       carries onto C1. The row bound at tt alone, so nothing reported it.
+     - high
+     - CIN lagged the moving column by Ron C1, and Ron peaked near 47 kohm between 1.3 and 1.45 V at
+       ss_cold, where the pfet of the column switch fades and the 0.84/2 nfet was too weak. The nfet is now
+       2.5/1. Extracted INL 1.32 LSB at ss_cold, 0.91 at tt and 0.74 at ff_hot (design notes).
+     - inl_every_corner, inl8 at every corner
+   * - R21
+     - At ss_cold the 990 mV code was 15.1 LSB off, with AOUT at 0.29 V and SUM 3.9 mV off VREF when COL_EN
+       fell.
+     - high
+     - The ota was still slewing. Its DC range reaches 0.18 to 1.35 V at ss_cold, but its sources carry less
+       than its tail, so only 2.5 uA pulled AOUT down. The ramp step now starts with the reset, so the ota
+       swings by 0.74 V instead of 1.0 V. The ota's mirror is 4/2, which raised the phase margin at
+       ss_cold from 62.0 to 67.4 deg. Variants with more source current than tail current cost noise or
+       output range (design notes). Extracted 990 mV error 0.51 LSB at ss_cold, 0.59 at tt and 5.13 at
+       ff_hot, where about 3 LSB is the drawn comparator's offset.
+     - function_990mv and function_950mv at every corner, ota_stability
+   * - R28
+     - The 990 mV row could not read a high error, because the counter saturates at 1023 and the ideal
+       code is 1022.
+     - high
+     - The error is read from the decision edge (preset plus counted edges, not capped), and the ramp and
+       the first pass run to 1050 codes. Schematic-core runs at ss_cold read 1024 and 1025 while the ota
+       was varied, codes that the saturated counter could not have given.
+     - function_990mv at every corner
