@@ -37,7 +37,7 @@ xdtrip_c VTRIP VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xdtrip_d VTRIP VSS_REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * AMPLIFIER AND COMPARATOR
-xota VDDA VSS VREF SUM AOUT IB_OTA ota
+xota VDDA VSS VSS_REF VREF SUM AOUT IB_OTA ota
 xpre VDDA VSS AOUT VTRIP OUTP OUTN IB_PRE preamp
 xlatch VDDA VSS CLK LOAD OUTP OUTN DEC latch
 

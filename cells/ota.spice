@@ -1,4 +1,4 @@
-.subckt ota VDDA VSS INP INN OUT IB
+.subckt ota VDDA VSS VSS_REF INP INN OUT IB
 
 * REFERENCE AND TAIL
 xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, unit is w=1 at 0.5 uA
@@ -39,5 +39,5 @@ xvcn_c vcn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF to VSS
 
 * OUTPUT LOAD
 * The extra load narrows the noise bandwidth. A 0.9 V step still settles to 1 mV in under 0.7 us.
-xload OUT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.82 pF
+xload OUT VSS_REF sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.82 pF on the reference ground, so the core's ground bounce stays off AOUT
 .ends ota

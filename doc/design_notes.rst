@@ -401,14 +401,21 @@ Ground bounce
   - the .ac gain from the core's ground to the comparator input at 100 MHz fell from 0.62 to 0.08 at tt on the
     extracted netlist and to 0.03 on the schematic.
 
-  The load belongs to the ota's cell, which this change leaves alone, so ground_30mv stays in the pending
-  list until the load has a VSS_REF port of its own and is drawn to the array's ring.
+* The ota now has a VSS_REF port and its load returns to it, drawn as a metal 2 line along the core's
+  bottom edge from the load's bottom plate to the decoupling column's plate. DRC and LVS stay clean, and
+  the extracted core reads the load between AOUT and VSS_REF. The ground bench on the extracted core then
+  read codes 0, 0, 0, 0 at tt (trips within 0.38 LSB), 0, 0, -1, 0 at ss_cold (within 0.23 LSB, the quiet
+  trip at 533.10 sits 0.1 LSB past a clock edge) and 0, 0, 0, 0 at ff_hot (within 0.66 LSB). In every
+  other bench VSS_REF and the core's ground are both the bench ground, so the move changes nothing there
+  but the extracted wiring.
 * The bench converges at its reltol=1e-5 with 1 ns steps. At ff_hot on the extracted core, with reltol=1e-6,
   abstol=1e-13, vntol=1e-7 and chgtol=1e-15, the codes were the same and every trip shift stayed within
   0.13 LSB (-5.55, +1.15, +2.96 and -3.32 LSB against -5.43, +1.27, +3.07 and -3.19). That run took 21 min
   of one thread, so it is no bench of its own.
-* The ground bench took 7 min 33 s of one thread at tt, 6 min 56 s at ss_cold and 6 min 19 s at ff_hot on
-  the extracted core, while other runs shared the machine.
+* The serial ground bench took 7 min 33 s of one thread at tt, 6 min 56 s at ss_cold and 6 min 19 s at
+  ff_hot on the extracted core, while other runs shared the machine. It now runs each conversion as a process
+  of its own, as the ripple bench does, about 6.5 min of CPU and under 2 min of wall time a corner.
+* The convergence run above was made before the ota's load moved to VSS_REF and was not repeated after.
 
 Model, logic and flow
 ---------------------

@@ -185,6 +185,15 @@ A reading of the drawn core, as a user and a layout reviewer would read it, adde
      - Severity
      - Fix or reason for none
      - Test or run that covers it
+   * - R19
+     - The counter's library did not build in a checkout whose path held capitals, nor under ``make -s``.
+       ngspice lowercased the path of the mended shim given by ``set sourcepath``, so vlnggen took the
+       shipped shim, and the check grepped compiler lines that ``make -s`` hides.
+     - critical
+     - The shim is given by a relative path, which holds no capital, and the recipe reads a marker that the
+       mend exports from the built library with nm. The old absolute path in a folder with capitals now
+       stops the build.
+     - CI builds the library a second time under ``make -s`` from a copy in build/Mixed_Case
    * - R20
      - The INL on the extracted core was 4.70 LSB at ss_cold (1.25 at tt), from the difference that CIN
        carries onto C1. The row bound at tt alone, so nothing reported it.
@@ -213,10 +222,26 @@ A reading of the drawn core, as a user and a layout reviewer would read it, adde
      - high
      - The core's devices return to VSS_CORE, the column side and bias to VSS, and the reference decoupling
        and the array's dummy ring to VSS_REF, which carries no current and reaches no tap. The ota's output
-       load still returns to VSS and carries most of the bounce to AOUT, so the row stands in the pending
-       list. With that load on VSS_REF, trials on copies met it on the schematic at every corner and on the
-       extracted netlist at ff_hot (design notes). The case on the whole column's VSS was not rerun.
+       load, which had carried most of the bounce to AOUT, returns to VSS_REF too. Extracted, the code moves
+       by at most 1 LSB at every corner and the trip by at most 0.66 LSB. The case on the whole column's VSS
+       was not rerun.
      - ground at every corner (ground_30mv)
+   * - R23
+     - The pixel spread did not measure the pixels. It came from the clocked pass's preamp crossing, which
+       the latch's kickback snaps to half clock periods, so four extracted samples read 0.005 LSB sigma
+       while their clock-off trips differed by up to 0.28 LSB.
+     - high
+     - The spread comes from the two clock-off first passes (0.12 LSB sigma over four samples at tt).
+     - a measurement test whose clocked crossings are snapped alike; dark, 30 samples
+   * - R27
+     - CI time. The ripple bench took about 20 minutes of one thread at ss_cold, the longest run of the
+       sign-off, and the ground bench, inl8 at two more corners and three 990 mV conversions add about
+       50 minutes of one thread.
+     - critical
+     - The ripple and ground benches run each conversion as a process of its own (measure.split), each
+       calibrated on a quiet rail so that every conversion of a level sees one photocurrent. The split ripple
+       bench gives the same codes and trips as the serial deck at tt.
+     - CI wall and CPU time in each closing note
    * - R28
      - The 990 mV row could not read a high error, because the counter saturates at 1023 and the ideal
        code is 1022.
@@ -225,3 +250,10 @@ A reading of the drawn core, as a user and a layout reviewer would read it, adde
        the first pass run to 1050 codes. Schematic-core runs at ss_cold read 1024 and 1025 while the ota
        was varied, codes that the saturated counter could not have given.
      - function_990mv at every corner
+   * - R30
+     - A shim check by symbols or by a run passes with the shipped shim, which exports the same symbols and
+       showed no symptom in runs.
+     - medium
+     - The mend appends an exported constant, counter_shim_keeps_context, and the build fails unless nm
+       finds it in the library.
+     - CI's second build of the library

@@ -131,6 +131,12 @@ vwire metal3 $track_vtrip_pre $pre_inn_y $vtrip_cross_y
 via2 $track_vtrip_pre $pre_inn_y
 hwire metal2 $pre_inn_y [expr {$track_vtrip_pre - 0.3}] [expr {$preamp_x + 0.5}]
 
+# REFERENCE GROUND TO THE OTA
+# The ota's output load returns to the decoupling column's VSS_REF plate on met2 under the bottom edge.
+set ref_x [expr {$caps_x + 93.16}]
+via2 $ref_x 0.49
+rect metal2 $ref_x 0.24 [expr {$ota_x + 0.5}] 0.74
+
 # PORTS
 # VREF and VTRIP leave at the top edge and the bias inputs at the bottom edge, on their met3 tracks.
 vwire metal3 $track_vref $ota_inp_y $height

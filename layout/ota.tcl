@@ -558,7 +558,11 @@ set x [expr {[lindex $cap(load) 2] + 2.35}]
 topplate vcnc {n2,vcn n3,vcn p1,vcn} $x
 set x [expr {[lindex $cap(vbpc) 2] + 2.35}]
 topplate vcpc {p1,vcp n1,vcp} $x
-botplate load {n2,VSS n3,VSS}
+# The output load returns to VSS_REF, the reference ground, on met2 along the bottom edge to the cell's
+# left side, so the core's ground bounce does not reach AOUT through it.
+set lane(ref,VSS_REF) 0.49
+botplate load {ref,VSS_REF}
+rect metal2 0 0.24 [expr {[lindex $cap(load) 2] + 0.65}] 0.74
 botplate vcnc {n2,VSS n3,VSS}
 botplate vbpc {p1,VDDA}
 botplate vcpc {p1,VDDA}
@@ -611,6 +615,7 @@ foreach net $lines {
 # PORTS
 pin VSS metal1 0 0 $W $rail
 pin VDDA metal1 0 [expr {$H - $rail}] $W $H
+pin VSS_REF metal2 0 0.24 1.0 0.74
 foreach {tag net} {n1 IB n3 INP n3 INN n2 OUT} {
     set y $lane($tag,$net)
     pin $net metal2 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]

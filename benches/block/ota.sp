@@ -21,7 +21,7 @@ vaz vdda_az 0 {vdd}
 iaz vdda_az ib_az 2u
 rref_az vref_src inp_az 1k
 cref_az inp_az 0 2p
-xota_az vdda_az 0 inp_az inn_az out_az ib_az ota
+xota_az vdda_az 0 0 inp_az inn_az out_az ib_az ota
 lbreak_az sum_az inn_az 1e9
 cinject_az inn_az inject_az 1
 vinject_az inject_az 0 0 ac 1
@@ -44,7 +44,7 @@ vconv vdda_conv 0 {vdd}
 iconv vdda_conv ib_conv 2u
 rref_conv vref_src inp_conv 1k
 cref_conv inp_conv 0 2p
-xota_conv vdda_conv 0 inp_conv inn_conv out_conv ib_conv ota
+xota_conv vdda_conv 0 0 inp_conv inn_conv out_conv ib_conv ota
 lbreak_conv sum_conv inn_conv 1e9
 cinject_conv inn_conv inject_conv 1
 vinject_conv inject_conv 0 0 ac 1
@@ -68,7 +68,7 @@ vpsr vdda_psr 0 {vdd} ac 1
 ipsr vdda_psr ib_psr 2u
 rref_psr vref_src inp_psr 1k
 cref_psr inp_psr 0 2p
-xota_psr vdda_psr 0 inp_psr sum_psr out_psr ib_psr ota
+xota_psr vdda_psr 0 0 inp_psr sum_psr out_psr ib_psr ota
 xc1_psr sum_psr cin_psr sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xcr_psr sum_psr ramp_psr sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xc2_psr sum_psr out_psr sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
@@ -89,7 +89,7 @@ vstep vdda_step 0 {vdd}
 istep vdda_step ib_step 2u
 rref_step vref_src inp_step 1k
 cref_step inp_step 0 2p
-xota_step vdda_step 0 inp_step sum_step out_step ib_step ota
+xota_step vdda_step 0 0 inp_step sum_step out_step ib_step ota
 xc1_step sum_step cin_step sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xcr_step sum_step ramp_step sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xc2_step sum_step out_step sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
