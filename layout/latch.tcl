@@ -65,25 +65,35 @@ set width 29.4
 set height 22.6
 set vdda_y [expr {$height - 2.0}]
 set well_y 12.0
-set mid 8.4
-set clk_x [expr {$mid + 6.55}]
+set mid 10.0
 
-set row1 5.6
+# StrongARM rows and lanes
+set tail_row 2.75
+set clk_y 2.45
+set vss_y 3.25
+set inp_y 4.25
+set inn_y 4.8
+set row_a 5.5
+set tail_y 6.125
+set mid1 7.2
+set mid2 7.75
+set row_b 8.2
+set upper_y 10.3
+set row_c 10.45
+set lat1 11.9
+set lat2 12.45
+set row_arm 13.4
+set pre_y 14.8
+
+# logic rows and lanes
 set row2 9.3
 set rowp 14.0
-
-set clk_y 2.7
-set inp_y 3.9
-set inn_y 5.1
-set tail_y 6.6
-set vss_y 7.1
-set jog_y 8.6
-set lane1 11.2    ;# lat_p, set, dec_b
-set lane2 11.7    ;# lat_n, load_b
+set lane1 11.2    ;# dec_b
+set lane2 11.7    ;# load_b
 set lane3 12.2    ;# set_b
 set lane4 12.7    ;# DEC
-set pre_y 15.4
 set join_y 10.7
+set set_y 1.0
 
 # RAILS, GUARD RINGS AND WELL
 rect metal1 0 0 $width 2.0
@@ -109,110 +119,177 @@ for {set x 1.2} {$x < $width - 1.0} {set x [expr {$x + 0.6}]} {
 }
 
 # STRONGARM
-# Left half is the INP side, right half its mirror image. The pair and
-# the tail share one row with a dummy at each end.
+# The two halves are mirror images about x = mid, INP's side on the left.
+# Every net that crosses the axis does so once on metal2 under the clock,
+# and the pairs that change sides (mid and lat) cross just right of it.
+proc side {s d} {global mid; expr {$mid + $s * $d}}
+
+# Lower-left net p and upper-left net n change lanes between y1 and y2.
+proc twist {y1 y2 p_left p_right n_left n_right} {
+    global mid
+    set jog [expr {$mid + 0.65}]
+    set n_up [expr {$mid + 0.15}]
+    set n_down [expr {$mid + 1.15}]
+    hwire metal2 $y1 $p_left [expr {$jog + 0.16}]
+    vwire metal2 $jog [expr {$y1 - 0.16}] [expr {$y2 + 0.16}] 0.32
+    hwire metal2 $y2 [expr {$jog - 0.16}] $p_right
+    hwire metal2 $y2 $n_left [expr {$n_up + 0.16}]
+    via1 $n_up $y2
+    hwire metal1 $y2 $n_up $n_down 0.3
+    vwire metal1 $n_down $y1 $y2 0.3
+    via1 $n_down $y1
+    hwire metal2 $y1 [expr {$n_down - 0.16}] $n_right
+}
+
 set n sky130_fd_pr__nfet_01v8
-mos xd0 $n [expr {$mid - 5.3}] $row1 w 2.5 l 1 nf 1 guard 0 topc 1 botc 0
-mos xinp $n [expr {$mid - 2.72}] $row1 w 2.5 l 1 nf 2 guard 0 topc 0 botc 1
-mos xtail_a $n [expr {$mid - 0.55}] [expr {$row1 + 0.75}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-mos xtail_b $n [expr {$mid + 0.55}] [expr {$row1 + 0.75}] w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-mos xinn $n [expr {$mid + 2.72}] $row1 w 2.5 l 1 nf 2 guard 0 topc 0 botc 1
-mos xd1 $n [expr {$mid + 5.3}] $row1 w 2.5 l 1 nf 1 guard 0 topc 1 botc 0
+set p sky130_fd_pr__pfet_01v8
+
+# tail: two halves of one device, gates joined on the axis
+mos xtail_a $n [side -1 0.55] $tail_row w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+mos xtail_b $n [side 1 0.55] $tail_row w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+set left [gatebox xtail_a 0]
+set right [gatebox xtail_b 0]
+rect metal1 [lindex $left 0] [bot $left] [lindex $right 2] [top $left]
+rect metal1 [expr {$mid - 0.13}] [expr {$clk_y - 0.16}] [expr {$mid + 0.13}] [bot $left]
+foreach {name i s} {xtail_a 0 -1 xtail_b 1 1} {
+    via1n [colx $name $i] $vss_y
+    via1 [side $s 1.3] $vss_y
+    vwire metal1 [side $s 1.3] 2.0 $vss_y 0.3
+}
+hwire metal2 $vss_y [side -1 1.46] [side 1 1.46]
+
+# Input pair, common-centroid: INP at lower left and upper right. Each
+# unit has its drain in the middle and its sources outside.
+set unit 3.0
+set dummy 5.58
+mos xinp_a $n [side -1 $unit] $row_a w 1.25 l 1 nf 2 guard 0 topc 0 botc 1
+mos xinn_a $n [side 1 $unit] $row_a w 1.25 l 1 nf 2 guard 0 topc 0 botc 1
+mos xinn_b $n [side -1 $unit] $row_b w 1.25 l 1 nf 2 guard 0 topc 1 botc 0
+mos xinp_b $n [side 1 $unit] $row_b w 1.25 l 1 nf 2 guard 0 topc 1 botc 0
+foreach {name s} {xda0 -1 xda1 1} {mos $name $n [side $s $dummy] $row_a w 1.25 l 1 nf 1 guard 0 topc 1 botc 0}
+foreach {name s} {xdb0 -1 xdb1 1} {mos $name $n [side $s $dummy] $row_b w 1.25 l 1 nf 1 guard 0 topc 1 botc 0}
 
 # dummies: gate, drain and source together, then down to the rail
-foreach name {xd0 xd1} {
-    set g [gatebox $name 0]
-    rect metal1 [expr {[colx $name 0] - 0.115}] [expr {[coltop $name 0] - 0.2}] [expr {[colx $name 1] + 0.115}] [top $g]
-    stretch $name 0 2.0
-    stretch $name 1 2.0
+foreach {a b} {xda0 xdb0 xda1 xdb1} {
+    foreach name [list $a $b] {
+        set g [gatebox $name 0]
+        rect metal1 [expr {[colx $name 0] - 0.115}] [expr {[coltop $name 0] - 0.2}] [expr {[colx $name 1] + 0.115}] [top $g]
+    }
+    foreach i {0 1} {
+        stretch $a $i 2.0
+        stretch $b $i [coltop $a $i]
+    }
 }
-via1 [colx xd0 1] $vss_y
-via1 [colx xd1 0] $vss_y
-hwire metal2 $vss_y [colx xd0 1] [colx xd1 0]
-via1n [colx xtail_a 0] $vss_y
-via1n [colx xtail_b 1] $vss_y
 
-# tail node
-foreach {name i} {xinp 0 xinp 2 xinn 0 xinn 2} {via1 [colx $name $i] $tail_y}
-via1n [colx xtail_a 1] $tail_y
-via1n [colx xtail_b 0] $tail_y
-hwire metal2 $tail_y [colx xinp 0] [colx xinn 2]
+# sources: columns run through both rows, the tail lane in the lower one
+foreach {a b} {xinp_a xinn_b xinn_a xinp_b} {
+    foreach i {0 2} {
+        stretch $b $i [coltop $a $i]
+        via1n [colx $a $i] $tail_y
+    }
+}
+foreach name {xtail_a xtail_b} i {1 0} {
+    stretch $name $i [expr {$tail_y + 0.16}]
+    via1n [colx $name $i] $tail_y
+}
+hwire metal2 $tail_y [expr {[colx xinp_a 0] - 0.13}] [expr {[colx xinn_a 2] + 0.13}]
 
-# input gates and clock: pads joined, then down to their lanes
-foreach {left right lane x} [list [gatebox xinp 0] [gatebox xinp 1] $inp_y [expr {$mid - 2.72}] \
-                                 [gatebox xinn 0] [gatebox xinn 1] $inn_y [expr {$mid + 2.72}] \
-                                 [gatebox xtail_a 0] [gatebox xtail_b 0] $clk_y $mid] {
+# drains onto the mid lanes between the rows
+foreach name {xinp_a xinn_a} {
+    stretch $name 1 [expr {$mid1 + 0.16}]
+    via1n [colx $name 1] $mid1
+}
+foreach name {xinn_b xinp_b} {
+    stretch $name 1 [expr {$mid2 - 0.16}]
+    via1n [colx $name 1] $mid2
+}
+set edge [expr {$unit + 0.16}]
+twist $mid1 $mid2 [side -1 $edge] [side 1 $edge] [side -1 $edge] [side 1 $edge]
+
+# gates: lower row strapped below, upper row above, each to its lane
+set tap 3.8
+foreach {name s lane} [list xinp_a -1 $inp_y xinn_a 1 $inn_y xinn_b -1 $upper_y xinp_b 1 $upper_y] {
+    set left [gatebox $name 0]
+    set right [gatebox $name 1]
     rect metal1 [lindex $left 0] [bot $left] [lindex $right 2] [top $left]
-    vwire metal1 $x $lane [top $left] 0.3
-    via1 $x $lane
+    set y [expr {$lane < [bot $left] ? [top $left] : [bot $left]}]
+    vwire metal1 [side $s $tap] $lane $y 0.3
+    via1 [side $s $tap] $lane
 }
 
-# cross-coupled inverters, the nfet source on the pair drain
-mos xcross_np $n [expr {$mid - 2.5}] $row2 w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
-mos xcross_nn $n [expr {$mid + 2.5}] $row2 w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
-set p sky130_fd_pr__pfet_01v8
-mos xcross_pp $p [expr {$mid - 2.5}] $rowp w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
-mos xcross_pn $p [expr {$mid + 2.5}] $rowp w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
+# inputs: both lower lanes cross the axis, and a riser on the far side of
+# each takes it up to its upper unit
+set riser 6.7
+hwire metal2 $inp_y 1.0 [expr {[side 1 $riser] + 0.16}]
+hwire metal2 $inn_y 1.6 [expr {[side 1 $tap] + 0.16}]
+foreach {s lane} [list -1 $inn_y 1 $inp_y] {
+    vwire metal1 [side $s $riser] $lane $upper_y 0.3
+    via1 [side $s $riser] $lane
+    via1 [side $s $riser] $upper_y
+    hwire metal2 $upper_y [side $s $riser] [side $s $tap]
+}
 
-# precharge, gates on top to the clock lane
-foreach {name x} [list xpre_mp [expr {$mid - 3.5}] xpre_lp [expr {$mid - 1.5}] xpre_ln [expr {$mid + 1.5}] xpre_mn [expr {$mid + 3.5}]] {
-    mos $name $p $x $rowp w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+# inputs from the left edge, level with the preamp outputs
+set inp_pin 11.74
+set inn_pin 13.1
+foreach {x lane pin} [list 1.0 $inp_y $inp_pin 1.6 $inn_y $inn_pin] {
+    vwire metal1 $x $lane $pin 0.3
+    via1 $x $lane
+    via1 $x $pin
+    hwire metal2 $pin 0 $x
+}
+
+# cross-coupled pair over precharge, nfet sources on the mid nodes
+mos xcross_np $n [side -1 2.5] $row_c w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
+mos xcross_nn $n [side 1 2.5] $row_c w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
+mos xcross_pp $p [side -1 2.5] $row_arm w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
+mos xcross_pn $p [side 1 2.5] $row_arm w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
+foreach {name x} [list xpre_mp [side -1 3.5] xpre_lp [side -1 1.5] xpre_ln [side 1 1.5] xpre_mn [side 1 3.5]] {
+    mos $name $p $x $row_arm w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
     set g [gatebox $name 0]
     vwire metal1 [cx $g] [bot $g] [expr {$pre_y + 0.16}] 0.29
     via1 [cx $g] $pre_y
 }
-hwire metal2 $pre_y [colx xpre_mp 0] $clk_x
+hwire metal2 $pre_y [cx [gatebox xpre_mp 0]] [cx [gatebox xpre_mn 0]]
 
-# pair drains up through the cross nfets
-stretch xinp 1 [colbot xcross_np 0]
-stretch xinn 1 [colbot xcross_nn 1]
-stretch xcross_np 1 [colbot xcross_pp 1]
-stretch xcross_nn 0 [colbot xcross_pn 0]
+# mid nodes up over the upper row on metal3
+set via_y [expr {$row_c + 0.5}]
+foreach {name i} {xcross_np 0 xcross_nn 1} {
+    set x [colx $name $i]
+    via2 $x $mid1
+    vwire metal3 $x $mid1 $via_y
+    via2 $x $via_y
+    via1n $x $via_y
+}
+foreach {name i cross j} {xpre_mp 0 xcross_np 0 xpre_mn 1 xcross_nn 1} {
+    stretch $name $i [expr {$via_y + 0.1}]
+    set x1 [colx $name $i]
+    set x2 [colx $cross $j]
+    hwire metal1 [expr {$via_y + 0.25}] [expr {min($x1, $x2) - 0.115}] [expr {max($x1, $x2) + 0.115}] 0.3
+}
 
-# precharge drains: latch nodes bridged, middle nodes down to the pair drains
-set pb [expr {$rowp + 0.21}]
+# latch nodes: nfet drain up to the pfet, onto the lower lat lane
+foreach {name i pfet} {xcross_np 1 xcross_pp xcross_nn 0 xcross_pn} {
+    stretch $name $i [colbot $pfet $i]
+    via1n [colx $name $i] $lat1
+}
+set pb [expr {$row_arm + 0.21}]
 bridge xcross_pp 1 xpre_lp 0 $pb
 bridge xpre_ln 1 xcross_pn 0 $pb
 bridge xpre_mp 1 xcross_pp 0 $pb
 bridge xcross_pn 1 xpre_mn 0 $pb
 bridge xpre_lp 1 xpre_ln 0 $pb
-stretch xpre_mp 0 [expr {$jog_y - 0.15}]
-stretch xpre_mn 1 [expr {$jog_y - 0.15}]
-hwire metal1 $jog_y [expr {[colx xpre_mp 0] - 0.115}] [expr {[colx xinp 1] + 0.115}] 0.3
-hwire metal1 $jog_y [expr {[colx xinn 1] - 0.115}] [expr {[colx xpre_mn 1] + 0.115}] 0.3
-
-# supply to VDDA
 stretch xcross_pp 0 $vdda_y
 stretch xcross_pn 1 $vdda_y
 vwire metal1 $mid [expr {$pb - 0.16}] $vdda_y 0.3
 
-# cross coupling: each gate line tapped towards the middle
-gateline xcross_np xcross_pp [expr {$mid - 1.7}] $lane2
-gateline xcross_nn xcross_pn [expr {$mid + 1.7}] $lane1
-via1 [colx xcross_np 1] $lane1
-via1 [colx xcross_nn 0] $lane2
+# cross coupling: each gate line tapped on the upper lat lane
+set gate_tap 1.7
+gateline xcross_np xcross_pp [side -1 $gate_tap] $lat2
+gateline xcross_nn xcross_pn [side 1 $gate_tap] $lat2
 
-# clock from its bottom pin up the right side to the precharge lane
-hwire metal2 $clk_y $mid $clk_x
-vwire metal2 $mid 0 $clk_y 0.32
-vwire metal1 $clk_x [expr {$clk_y - 0.16}] [expr {$pre_y + 0.16}] 0.3
-via1 $clk_x $clk_y
-via1 $clk_x $pre_y
-
-# inputs from the left edge, level with the preamp outputs
-set inp_pin 11.74
-set inn_pin 13.1
-vwire metal1 1.3 [expr {$inp_y - 0.16}] [expr {$inp_pin + 0.16}] 0.3
-vwire metal1 1.9 [expr {$inn_y - 0.16}] [expr {$inn_pin + 0.16}] 0.3
-foreach {x y} [list 1.3 $inp_y 1.3 $inp_pin 1.9 $inn_y 1.9 $inn_pin] {via1 $x $y}
-hwire metal2 $inp_y 1.3 [expr {$mid - 2.72}]
-hwire metal2 $inn_y 1.9 [expr {$mid + 2.72}]
-hwire metal2 $inp_pin 0 1.3
-hwire metal2 $inn_pin 0 1.9
-
-# LOGIC
-# One nfet under one pfet per input, joined by a poly gate line that is
-# tapped on a lane between the rows.
+# set and spare inverters, one on each side; source outside, output inside
+set inverter 7.5
 proc column {name x nw pw} {
     global row2 rowp
     nmos ${name}_n $x $row2 $nw 0.15 topc 0 botc 0
@@ -225,17 +302,34 @@ proc rails {name i j} {
     stretch ${name}_p $j $vdda_y
 }
 
-# Inverters: source on the left, output on the right. The load inverter
-# is tapped further out to leave room for the LOAD riser beside its nfet.
-foreach {name x in_y} [list xset 16.0 $lane1 xspare 17.4 $lane2 xload 19.0 $join_y] {
-    column $name $x 0.42 0.84
-    rails $name 0 0
-    rect metal1 [expr {[colx ${name}_n 1] - 0.115}] [coltop ${name}_n 1] [expr {[colx ${name}_n 1] + 0.115}] [colbot ${name}_p 1]
-    set tap [expr {$name eq "xload" ? $x - 0.75 : $x - 0.6}]
-    gateline ${name}_n ${name}_p $tap $in_y
+foreach {name s outer inner} {xset -1 0 1 xspare 1 1 0} {
+    column $name [side $s $inverter] 0.42 0.84
+    rails $name $outer $outer
+    stretch ${name}_n $inner [colbot ${name}_p $inner]
+    stretch ${name}_n $inner [expr {$clk_y - 0.1}]
+    via1 [colx ${name}_n $inner] [expr {$clk_y + 0.05}]
+    via2 [colx ${name}_n $inner] [expr {$clk_y + 0.05}]
+    vwire metal3 [colx ${name}_n $inner] [expr {$name eq "xset" ? $set_y - 0.17 : $set_y + 0.5}] [expr {$clk_y + 0.05}] 0.34
+    gateline ${name}_n ${name}_p [side $s [expr {$inverter - 0.7}]] $lat1
 }
-hwire metal2 $lane1 [colx xcross_np 1] 15.4
-hwire metal2 $lane2 [expr {$mid - 1.7}] 16.8
+twist $lat1 $lat2 [side -1 [expr {$inverter - 0.7}]] [side 1 $gate_tap] [side -1 $gate_tap] [side 1 [expr {$inverter - 0.7}]]
+
+# clock from its bottom pin up the axis to the precharge lane
+set clk_pin 8.4
+hwire metal2 0.5 $clk_pin $mid
+vwire metal2 $mid 0.5 $clk_y 0.32
+via1n $mid $clk_y
+via2 $mid $clk_y
+vwire metal3 $mid $clk_y $pre_y
+via2 $mid $pre_y
+
+# LOGIC
+# Inverter on LOAD, tapped further out to leave room for the LOAD riser
+# beside its nfet. Source on the left, output on the right.
+column xload 19.0 0.42 0.84
+rails xload 0 0
+rect metal1 [expr {[colx xload_n 1] - 0.115}] [coltop xload_n 1] [expr {[colx xload_n 1] + 0.115}] [colbot xload_p 1]
+gateline xload_n xload_p 18.25 $join_y
 
 # load pin from the bottom edge
 vwire metal1 18.25 2.24 $join_y 0.3
@@ -268,8 +362,7 @@ gateline xdec_1_n xdec_1_p 25.8 $lane3
 gateline xdec_2_n xdec_2_p 27.2 $lane1
 
 # logic lanes
-foreach {name i lane x2} [list xset_n 1 $lane1 20.0 \
-                              xload_n 1 $lane2 22.9 \
+foreach {name i lane x2} [list xload_n 1 $lane2 22.9 \
                               xsg_1_p 1 $lane3 25.8 \
                               xdecb_1_p 1 $lane1 27.2] {
     via1 [colx $name $i] $lane
@@ -278,12 +371,17 @@ foreach {name i lane x2} [list xset_n 1 $lane1 20.0 \
 via1 [colx xdec_1_p 1] $lane4
 hwire metal2 $lane4 24.3 $width
 
+# set runs on metal3 under the rail, clear of the StrongARM
+hwire metal3 $set_y [expr {[colx xset_n 1] - 0.17}] 20.17 0.34
+vwire metal3 20.0 [expr {$set_y - 0.17}] $lane1 0.34
+via2 20.0 $lane1
+
 # PINS
 pin VSS metal1 0 0 $width 2.0
 pin VDDA metal1 0 $vdda_y $width $height
 pin INP metal2 0 [expr {$inp_pin - 0.5}] 1.0 [expr {$inp_pin + 0.5}]
 pin INN metal2 0 [expr {$inn_pin - 0.5}] 1.0 [expr {$inn_pin + 0.5}]
-pin CLK metal2 [expr {$mid - 0.5}] 0 [expr {$mid + 0.5}] 1.0
+pin CLK metal2 [expr {$clk_pin - 0.5}] 0 [expr {$clk_pin + 0.5}] 1.0
 pin LOAD metal2 17.75 0 18.75 1.0
 pin DEC metal2 [expr {$width - 1.0}] [expr {$lane4 - 0.5}] $width [expr {$lane4 + 0.5}]
 
