@@ -93,7 +93,6 @@ set lane2 11.7    ;# load_b
 set lane3 12.2    ;# set_b
 set lane4 12.7    ;# DEC
 set join_y 10.7
-set set_y 1.0
 
 # RAILS, GUARD RINGS AND WELL
 rect metal1 0 0 $width 2.0
@@ -121,15 +120,16 @@ for {set x 1.2} {$x < $width - 1.0} {set x [expr {$x + 0.6}]} {
 # STRONGARM
 # The two halves are mirror images about x = mid, INP's side on the left.
 # Every net that crosses the axis does so once on metal2 under the clock,
-# and the pairs that change sides (mid and lat) cross just right of it.
+# and the pairs that change sides (inputs, mid and lat) cross right of it.
 proc side {s d} {global mid; expr {$mid + $s * $d}}
 
-# Lower-left net p and upper-left net n change lanes between y1 and y2.
-proc twist {y1 y2 p_left p_right n_left n_right} {
+# Lower-left net p and upper-left net n change lanes between y1 and y2,
+# at an offset from the axis.
+proc twist {y1 y2 p_left p_right n_left n_right {offset 0.15} {trim 0}} {
     global mid
-    set jog [expr {$mid + 0.65}]
-    set n_up [expr {$mid + 0.15}]
-    set n_down [expr {$mid + 1.15}]
+    set n_up [expr {$mid + $offset}]
+    set jog [expr {$n_up + 0.5}]
+    set n_down [expr {$n_up + 1.0}]
     hwire metal2 $y1 $p_left [expr {$jog + 0.16}]
     vwire metal2 $jog [expr {$y1 - 0.16}] [expr {$y2 + 0.16}] 0.32
     hwire metal2 $y2 [expr {$jog - 0.16}] $p_right
@@ -139,6 +139,13 @@ proc twist {y1 y2 p_left p_right n_left n_right} {
     vwire metal1 $n_down $y1 $y2 0.3
     via1 $n_down $y1
     hwire metal2 $y1 [expr {$n_down - 0.16}] $n_right
+
+    # metal1 under p's own lane, to balance the metal1 that n takes
+    if {$trim > 0} {
+        set end [expr {$mid - 0.45}]
+        via1 $end $y1
+        hwire metal1 $y1 [expr {$end - $trim}] $end 0.3
+    }
 }
 
 set n sky130_fd_pr__nfet_01v8
@@ -204,11 +211,11 @@ foreach name {xinn_b xinp_b} {
     via1n [colx $name 1] $mid2
 }
 set edge [expr {$unit + 0.16}]
-twist $mid1 $mid2 [side -1 $edge] [side 1 $edge] [side -1 $edge] [side 1 $edge]
+twist $mid1 $mid2 [side -1 $edge] [side 1 $edge] [side -1 $edge] [side 1 $edge] 0.15 0.8
 
 # gates: lower row strapped below, upper row above, each to its lane
 set tap 3.8
-foreach {name s lane} [list xinp_a -1 $inp_y xinn_a 1 $inn_y xinn_b -1 $upper_y xinp_b 1 $upper_y] {
+foreach {name s lane} [list xinp_a -1 $inp_y xinn_a 1 $inp_y xinn_b -1 $upper_y xinp_b 1 $upper_y] {
     set left [gatebox $name 0]
     set right [gatebox $name 1]
     rect metal1 [lindex $left 0] [bot $left] [lindex $right 2] [top $left]
@@ -217,12 +224,12 @@ foreach {name s lane} [list xinp_a -1 $inp_y xinn_a 1 $inn_y xinn_b -1 $upper_y 
     via1 [side $s $tap] $lane
 }
 
-# inputs: both lower lanes cross the axis, and a riser on the far side of
-# each takes it up to its upper unit
+# inputs: the lower lanes change sides past the tail, and a riser at each
+# outer edge takes the upper lane up to the upper unit
 set riser 6.7
-hwire metal2 $inp_y 1.0 [expr {[side 1 $riser] + 0.16}]
-hwire metal2 $inn_y 1.6 [expr {[side 1 $tap] + 0.16}]
-foreach {s lane} [list -1 $inn_y 1 $inp_y] {
+twist $inp_y $inn_y 1.0 [expr {[side 1 $riser] + 0.16}] 1.6 [expr {[side 1 $tap] + 0.16}] 1.2
+foreach s {-1 1} {
+    set lane $inn_y
     vwire metal1 [side $s $riser] $lane $upper_y 0.3
     via1 [side $s $riser] $lane
     via1 [side $s $riser] $upper_y
@@ -288,7 +295,8 @@ set gate_tap 1.7
 gateline xcross_np xcross_pp [side -1 $gate_tap] $lat2
 gateline xcross_nn xcross_pn [side 1 $gate_tap] $lat2
 
-# set and spare inverters, one on each side; source outside, output inside
+# Set and spare inverters, one on each side with the source outside. The
+# set inverter sits on the right, next to the gate that it drives.
 set inverter 7.5
 proc column {name x nw pw} {
     global row2 rowp
@@ -302,17 +310,16 @@ proc rails {name i j} {
     stretch ${name}_p $j $vdda_y
 }
 
-foreach {name s outer inner} {xset -1 0 1 xspare 1 1 0} {
+foreach {name s outer inner} {xspare -1 0 1 xset 1 1 0} {
     column $name [side $s $inverter] 0.42 0.84
     rails $name $outer $outer
     stretch ${name}_n $inner [colbot ${name}_p $inner]
-    stretch ${name}_n $inner [expr {$clk_y - 0.1}]
-    via1 [colx ${name}_n $inner] [expr {$clk_y + 0.05}]
-    via2 [colx ${name}_n $inner] [expr {$clk_y + 0.05}]
-    vwire metal3 [colx ${name}_n $inner] [expr {$name eq "xset" ? $set_y - 0.17 : $set_y + 0.5}] [expr {$clk_y + 0.05}] 0.34
-    gateline ${name}_n ${name}_p [side $s [expr {$inverter - 0.7}]] $lat1
+    via1 [colx ${name}_n $inner] $lane1
+    hwire metal2 $lane1 [colx ${name}_n $inner] [side $s [expr {$inverter + 2.5 - ($s < 0 ? 1.25 : 0)}]]
+    gateline ${name}_n ${name}_p [side $s [expr {$inverter - 0.7}]] $lat2
 }
-twist $lat1 $lat2 [side -1 [expr {$inverter - 0.7}]] [side 1 $gate_tap] [side -1 $gate_tap] [side 1 [expr {$inverter - 0.7}]]
+set edge [expr {2.28 + 0.16}]
+twist $lat1 $lat2 [side -1 $edge] [side 1 [expr {$inverter - 0.7}]] [side -1 [expr {$inverter - 0.7}]] [side 1 $edge] 0.15 0.8
 
 # clock from its bottom pin up the axis to the precharge lane
 set clk_pin 8.4
@@ -370,11 +377,6 @@ foreach {name i lane x2} [list xload_n 1 $lane2 22.9 \
 }
 via1 [colx xdec_1_p 1] $lane4
 hwire metal2 $lane4 24.3 $width
-
-# set runs on metal3 under the rail, clear of the StrongARM
-hwire metal3 $set_y [expr {[colx xset_n 1] - 0.17}] 20.17 0.34
-vwire metal3 20.0 [expr {$set_y - 0.17}] $lane1 0.34
-via2 20.0 $lane1
 
 # PINS
 pin VSS metal1 0 0 $width 2.0
