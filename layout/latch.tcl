@@ -123,29 +123,29 @@ for {set x 1.2} {$x < $width - 1.0} {set x [expr {$x + 0.6}]} {
 # and the pairs that change sides (inputs, mid and lat) cross right of it.
 proc side {s d} {global mid; expr {$mid + $s * $d}}
 
-# Lower-left net p and upper-left net n change lanes between y1 and y2,
-# at an offset from the axis.
-proc twist {y1 y2 p_left p_right n_left n_right {offset 0.15} {trim 0}} {
-    global mid
-    set n_up [expr {$mid + $offset}]
-    set jog [expr {$n_up + 0.5}]
-    set n_down [expr {$n_up + 1.0}]
+# Lower-left net p and upper-left net n change lanes between y1 and y2.
+# Their paths are mirror images about x = jog, p's on metal2 and n's on
+# metal1 under it.
+proc twist {y1 y2 p_left p_right n_left n_right jog} {
+    set n_up [expr {$jog - 0.5}]
+    set n_down [expr {$jog + 0.5}]
     hwire metal2 $y1 $p_left [expr {$jog + 0.16}]
     vwire metal2 $jog [expr {$y1 - 0.16}] [expr {$y2 + 0.16}] 0.32
     hwire metal2 $y2 [expr {$jog - 0.16}] $p_right
     hwire metal2 $y2 $n_left [expr {$n_up + 0.16}]
     via1 $n_up $y2
-    hwire metal1 $y2 $n_up $n_down 0.3
-    vwire metal1 $n_down $y1 $y2 0.3
+    hwire metal1 $y2 $n_up $jog 0.3
+    vwire metal1 $jog $y1 $y2 0.3
+    hwire metal1 $y1 $jog $n_down 0.3
     via1 $n_down $y1
     hwire metal2 $y1 [expr {$n_down - 0.16}] $n_right
+}
 
-    # metal1 under p's own lane, to balance the metal1 that n takes
-    if {$trim > 0} {
-        set end [expr {$mid - 0.45}]
-        via1 $end $y1
-        hwire metal1 $y1 [expr {$end - $trim}] $end 0.3
-    }
+# Metal1 under a lane of p, joined at x2, to match the metal1 that n takes
+# in the crossing.
+proc balance {y x1 x2} {
+    via1 $x2 $y
+    hwire metal1 $y $x1 $x2 0.3
 }
 
 set n sky130_fd_pr__nfet_01v8
@@ -211,7 +211,8 @@ foreach name {xinn_b xinp_b} {
     via1n [colx $name 1] $mid2
 }
 set edge [expr {$unit + 0.16}]
-twist $mid1 $mid2 [side -1 $edge] [side 1 $edge] [side -1 $edge] [side 1 $edge] 0.15 0.8
+twist $mid1 $mid2 [side -1 $edge] [side 1 $edge] [side -1 $edge] [side 1 $edge] $mid
+balance $mid1 [side -1 1.3] [side -1 0.8]
 
 # gates: lower row strapped below, upper row above, each to its lane
 set tap 3.8
@@ -227,7 +228,7 @@ foreach {name s lane} [list xinp_a -1 $inp_y xinn_a 1 $inp_y xinn_b -1 $upper_y 
 # inputs: the lower lanes change sides past the tail, and a riser at each
 # outer edge takes the upper lane up to the upper unit
 set riser 6.7
-twist $inp_y $inn_y 1.0 [expr {[side 1 $riser] + 0.16}] 1.6 [expr {[side 1 $tap] + 0.16}] 1.2
+twist $inp_y $inn_y 1.0 [expr {[side 1 $riser] + 0.16}] 1.6 [expr {[side 1 $tap] + 0.16}] [side 1 1.7]
 foreach s {-1 1} {
     set lane $inn_y
     vwire metal1 [side $s $riser] $lane $upper_y 0.3
@@ -319,16 +320,27 @@ foreach {name s outer inner} {xspare -1 0 1 xset 1 1 0} {
     gateline ${name}_n ${name}_p [side $s [expr {$inverter - 0.7}]] $lat2
 }
 set edge [expr {2.28 + 0.16}]
-twist $lat1 $lat2 [side -1 $edge] [side 1 [expr {$inverter - 0.7}]] [side -1 [expr {$inverter - 0.7}]] [side 1 $edge] 0.15 0.8
+twist $lat1 $lat2 [side -1 $edge] [side 1 [expr {$inverter - 0.7}]] [side -1 [expr {$inverter - 0.7}]] [side 1 $edge] $mid
+balance $lat1 [side -1 1.3] [side -1 0.8]
 
-# clock from its bottom pin up the axis to the precharge lane
+# Clock from its bottom pin to the axis, then up on metal4 as two mirrored
+# risers that pass either side of the crossings to the precharge lane.
 set clk_pin 8.4
+set clk_riser 1.0
 hwire metal2 0.5 $clk_pin $mid
 vwire metal2 $mid 0.5 $clk_y 0.32
 via1n $mid $clk_y
 via2 $mid $clk_y
-vwire metal3 $mid $clk_y $pre_y
-via2 $mid $pre_y
+rect metal3 [expr {$mid - 0.17}] [expr {$clk_y - 0.36}] [expr {$mid + 0.17}] [expr {$clk_y + 0.36}]
+via3 $mid $clk_y
+hwire metal4 $clk_y [side -1 $clk_riser] [side 1 $clk_riser] 0.3
+foreach s {-1 1} {
+    set x [side $s $clk_riser]
+    vwire metal4 $x [expr {$clk_y - 0.15}] $pre_y 0.3
+    via3 $x $pre_y
+    rect metal3 [expr {$x - 0.19}] [expr {$pre_y - 0.36}] [expr {$x + 0.19}] [expr {$pre_y + 0.36}]
+    via2 $x $pre_y
+}
 
 # LOGIC
 # Inverter on LOAD, tapped further out to leave room for the LOAD riser
