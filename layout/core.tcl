@@ -131,6 +131,15 @@ vwire metal3 $track_vtrip_pre $pre_inn_y $vtrip_cross_y
 via2 $track_vtrip_pre $pre_inn_y
 hwire metal2 $pre_inn_y [expr {$track_vtrip_pre - 0.3}] [expr {$preamp_x + 0.5}]
 
+# VTRIP is shared by every column, so a VSS track runs between it and AOUT along the crossing and down
+# between their drops to the preamp, to a via stack on the rail.
+set shield_y [expr {($aout_cross_y + $vtrip_cross_y) / 2.0}]
+set shield_x [expr {($track_aout_pre + $track_vtrip_pre) / 2.0}]
+rect metal3 [expr {$track_vtrip + 0.8}] [expr {$shield_y - 0.15}] [expr {$shield_x + 0.15}] [expr {$shield_y + 0.15}]
+rect metal3 [expr {$shield_x - 0.15}] 0.7 [expr {$shield_x + 0.15}] [expr {$shield_y + 0.15}]
+via2 $shield_x 1.0
+rect via1 [expr {$shield_x - 0.13}] 0.87 [expr {$shield_x + 0.13}] 1.13
+
 # PORTS
 # VREF and VTRIP leave at the top edge and the bias inputs at the bottom edge, on their met3 tracks.
 vwire metal3 $track_vref $ota_inp_y $height
