@@ -9,8 +9,11 @@ xinp OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinp
 
 * LOADS
-xloadn VDDA OUTN VSS sky130_fd_pr__res_high_po w=1 l=140 $ about 46 kohm, gain above 5 at ff_hot
-xloadp VDDA OUTP VSS sky130_fd_pr__res_high_po w=1 l=140 $ matched to xloadn
+* Each load is drawn as two halves placed A B B A, so each half is a device of its own.
+xloadn_a loadn_mid OUTN VSS sky130_fd_pr__res_high_po w=1 l=70 $ with xloadn_b about 46 kohm, gain above 5 at ff_hot
+xloadn_b VDDA loadn_mid VSS sky130_fd_pr__res_high_po w=1 l=70
+xloadp_a loadp_mid OUTP VSS sky130_fd_pr__res_high_po w=1 l=70 $ matched to xloadn
+xloadp_b VDDA loadp_mid VSS sky130_fd_pr__res_high_po w=1 l=70
 
 * KICKBACK FILTER
 * The latch pulls its inputs down by several hundred mV when it fires. These caps cut that kick and set the

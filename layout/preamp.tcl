@@ -34,10 +34,13 @@ set height 22.6
 set vdda_y [expr {$height - 2.0}]
 
 # RAILS AND GUARD RING
+# The ring's top side stops short of the load resistors, which take the
+# full height under the VDDA rail.
 rect metal1 0 0 $width 2.0
 rect metal1 0 $vdda_y $width $height
 foreach {x1 y1 x2 y2} [list 0.3 0.8 [expr {$width - 0.3}] 1.21 \
-                           0.3 [expr {$height - 1.21}] [expr {$width - 0.3}] [expr {$height - 0.8}] \
+                           0.3 [expr {$height - 1.21}] 17.4 [expr {$height - 0.8}] \
+                           50.44 [expr {$height - 1.21}] [expr {$width - 0.3}] [expr {$height - 0.8}] \
                            0.3 0.8 0.71 [expr {$height - 0.8}] \
                            [expr {$width - 0.71}] 0.8 [expr {$width - 0.3}] [expr {$height - 0.8}]] {
     rect psubdiff $x1 $y1 $x2 $y2
@@ -116,36 +119,67 @@ rect metal1 [colx xd1 1] [expr {[coltop xd1 1] - 0.2}] [expr {$vss_x + 0.15}] [t
 vwire metal1 $vss_x 2.0 [top [gatebox xd1 0]]
 
 # LOADS
-# Two snakes of eleven segments, OUT at the lower left and VDDA at the
-# upper right, with a shorted straight dummy at each side. The segment
-# length is trimmed so that Magic extracts l = 140 um across the bends.
-set res_y 11.53
-set res_l 13.09
-device xloadn sky130_fd_pr__res_high_po_0p69 25.78 $res_y w 1 wmax 1 l $res_l nx 11 snake 1 guard 0
-set heads [lsort -real -index 0 [shapes [instance list celldef xloadn] xpolycontact]]
-device xloadp sky130_fd_pr__res_high_po_0p69 42.06 $res_y w 1 wmax 1 l $res_l nx 11 snake 1 guard 0
-device xdummy0 sky130_fd_pr__res_high_po_0p69 16.9 $res_y w 1 wmax 1 l 13.74 nx 1 guard 0
-set dummy_heads [lsort -real -index 1 [shapes [instance list celldef xdummy0] xpolycontact]]
-device xdummy1 sky130_fd_pr__res_high_po_0p69 50.94 $res_y w 1 wmax 1 l 13.74 nx 1 guard 0
+# Each load is two snakes of five segments in series, placed A B B A on
+# one segment pitch so that the two loads share a centroid, with a
+# shorted straight dummy at each end. Every snake has its OUT or joint
+# head at the lower left and its joint or VDDA head at the upper right;
+# the joints run on metal2 under the snakes. The segment length is
+# trimmed so that Magic extracts l = 70 um for each snake.
+set res_y 11.6
+set res_l 14.18
+set pitch 1.48
+set centre 33.92
+proc slot {k} {global centre pitch; expr {$centre + ($k - 10.5) * $pitch}}
 
-# the snake heads carry no metal of their own
-foreach {x lane} [list 25.78 $outn_y 42.06 $outp_y] {
-    foreach head $heads end [list [expr {$lane + 0.16}] $vdda_y] {
-        lassign [shift $head $x $res_y] x1 y1 x2 y2
-        rect locali $x1 $y1 $x2 $y2
-        set hx [expr {($x1 + $x2) / 2.0}]
-        set hy [expr {($y1 + $y2) / 2.0}]
-        mcon $hx $hy
-        vwire metal1 $hx [expr {$hy - 0.15}] $end 0.32
-    }
-    via1 [expr {$x + [cx [lindex $heads 0]]}] $lane
+foreach {name k} {xloadn_a 3 xloadp_a 8 xloadp_b 13 xloadn_b 18} {
+    device $name sky130_fd_pr__res_high_po_0p69 [slot $k] $res_y w 1 wmax 1 l $res_l nx 5 snake 1 guard 0
+}
+set heads [lsort -real -index 0 [shapes [instance list celldef xloadn_a] xpolycontact]]
+foreach {name k} {xdummy0 0 xdummy1 21} {
+    device $name sky130_fd_pr__res_high_po_0p69 [slot $k] $res_y w 1 wmax 1 l $res_l nx 1 guard 0
+}
+set dummy_heads [lsort -real -index 1 [shapes [instance list celldef xdummy0] xpolycontact]]
+
+# heads: li over each contact, then an mcon at the given height
+proc head {x head y} {
+    global res_y
+    lassign [shift $head $x $res_y] x1 y1 x2 y2
+    rect locali $x1 $y1 $x2 $y2
+    set hx [expr {($x1 + $x2) / 2.0}]
+    mcon $hx $y
+    return $hx
 }
 
-# dummies: lower head to the rail, upper head to the ring
-foreach x {16.9 50.94} {
+# OUT heads sit under the VDDA rail, so their mcon is dropped below it
+set out_mcon [expr {$vdda_y - 0.3}]
+foreach {k lane} [list 3 $outn_y 8 $outp_y] {
+    set hx [head [slot $k] [lindex $heads 1] $out_mcon]
+    rect locali [expr {$hx - 0.5}] [expr {$out_mcon - 0.2}] [expr {$hx + 0.5}] [expr {$res_y + [bot [lindex $heads 1]]}]
+    vwire metal1 $hx [expr {$lane - 0.16}] [expr {$out_mcon + 0.15}] 0.32
+    via1 $hx $lane
+}
+
+# VDDA heads straight onto the rail
+foreach k {13 18} {
+    set hx [head [slot $k] [lindex $heads 1] [expr {$vdda_y + 0.3}]]
+    vwire metal1 $hx $vdda_y [expr {$vdda_y + 0.45}] 0.32
+}
+
+# joints at the lower heads, each on its own metal2 lane
+set joint_n 3.0
+set joint_p 3.5
+foreach {a b lane} [list 3 18 $joint_n 8 13 $joint_p] {
+    foreach k [list $a $b] {
+        set hx [head [slot $k] [lindex $heads 0] $lane]
+        via1 $hx $lane
+    }
+    hwire metal2 $lane [expr {[slot $a] + [cx [lindex $heads 0]]}] [expr {[slot $b] + [cx [lindex $heads 0]]}]
+}
+
+# dummies: shorted by li along the body, upper head under the VDDA rail
+foreach k {0 21} {
     lassign $dummy_heads low high
-    vwire metal1 $x 2.0 [expr {$res_y + [top $low]}] 0.32
-    vwire locali $x [expr {$res_y + [bot $high]}] [expr {$height - 0.9}] 0.5
+    vwire locali [slot $k] [expr {$res_y + [bot $low]}] [expr {$res_y + [top $high]}] 0.5
 }
 
 # OUTPUT LANES TO THE RIGHT EDGE
