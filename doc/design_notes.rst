@@ -292,8 +292,30 @@ Layout
 * On the extracted core the latch bench found DEC high with AOUT 0.5 mV below VTRIP. The comparator's trip
   point sat 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), and it has no static part: with the clock
   stopped the preamp outputs agree within 2 uV. The latch bench now finds the trip point by bisection over
-  one decision and applies 0.5 mV either side of it, and prints the offset. Its cause in the layout is not
-  found yet.
+  one decision and applies 0.5 mV either side of it, and prints the offset.
+* That offset came from the latch's wiring. The clock rose beside INN's half only, lat_n alone ran past the
+  set inverter, and the two halves were drawn with different lanes, so mid_n carried 0.116 fF from CLK
+  against 0.021 fF on mid_p and lat_n 0.2 fF more load than lat_p. The latch is now drawn as two mirror
+  halves about one axis. The clock enters on the axis and rises on two mirrored metal4 risers, the set
+  and spare inverters sit one on each side, and the input pair is a cross-quad (INP at lower left and
+  upper right), which makes it common-centroid and leaves each half a mirror image of the other. The
+  mid, latch and input lanes change sides in a crossing whose two paths are mirror images, one on metal1
+  and one on metal2, with a short metal1 strip under the lower lane to balance the two.
+* The first mirrored drawing still read 0.64 mV at tt. Copies of its extracted netlist with the mirrored
+  pairs of capacitance averaged showed what mattered. With the crossings 0.65 um right of the axis, the
+  lanes on the left were longer than their mirror images, and lat_p to mid_n carried 0.016 fF more than
+  lat_n to mid_p, which alone moved the trip point by 0.28 mV at ff_hot. The crossings now sit on the
+  axis, and the clock risers pass either side of them.
+* The offset of the drawn core is now -0.065 mV at tt, -0.045 mV at ss_cold and -0.055 mV at ff_hot, and
+  the resolve time is unchanged (0.58 ns at tt).
+* The preamp's two load resistors were drawn side by side, with centroids 16.3 um apart. Each is now two
+  series halves of five segments, placed A B B A on one segment pitch, so the centroids coincide. The
+  halves take the full height under the VDDA rail, and the high-resistance poly must keep 0.48 um from
+  diffusion, so the ring's top side stops short of the resistors. The segment length is 14.18 um, for
+  which Magic extracts l = 70.02 um per half.
+* AOUT and VTRIP crossed the ota as metal3 tracks 3 um apart for 67 um (4.2 fF), and VTRIP is shared by
+  every column. A VSS track now runs between them over the ota and down between their drops to the
+  preamp. The coupling left is 1.84 fF, of which 0.75 fF is inside the preamp between its input lanes.
 
 Model, logic and flow
 ---------------------

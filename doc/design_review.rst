@@ -173,3 +173,30 @@ A reading of the work orders for the model, the logic and the datasheet added th
        read from the counter. The bench prints both gains beside the figure, and reads the model's gain
        between the same two column signals.
      - model at every corner
+
+A reading of the drawn core, block by block with its extracted netlist, added the cases R22 and R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R22
+     - The drawn latch tripped 1.0 to 3.4 mV off AOUT (0.02 mV on the schematic). The clock riser ran on
+       the INN side only (CLK to mid_n 0.116 fF against 0.021 fF to mid_p), and lat_n alone ran past the
+       set inverter (0.201 fF).
+     - medium
+     - The latch is drawn as two mirror halves about one axis, with the clock entering on the axis, the set
+       and spare inverters one on each side and the lanes crossing on the axis (design notes).
+     - latch_offset in the core's configuration, within 0.5 mV at every corner on the extracted core
+   * - R23
+     - The latch input pair was mirrored side by side, the preamp's two load resistors sat side by side with
+       centroids 16.3 um apart, and AOUT ran beside VTRIP, which every column shares, for 67 um (4.2 fF).
+     - medium
+     - The latch pair is a cross-quad, each preamp load is two halves placed A B B A, and a VSS track runs
+       between AOUT and VTRIP.
+     - DRC and LVS of the core, and latch_offset
