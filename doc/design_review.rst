@@ -174,7 +174,8 @@ A reading of the work orders for the model, the logic and the datasheet added th
        between the same two column signals.
      - model at every corner
 
-A reading of the drawn core, as a user and a layout reviewer would read it, added the cases R19 to R31.
+A reading of the drawn core, as a user and a layout reviewer would read it, added the cases R19 to R25,
+R27, R28 and R30. Its cases R26, R29 and R31 bear on the counter at transistor level and come with it.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +234,21 @@ A reading of the drawn core, as a user and a layout reviewer would read it, adde
      - high
      - The spread comes from the two clock-off first passes (0.12 LSB sigma over four samples at tt).
      - a measurement test whose clocked crossings are snapped alike; dark, 30 samples
+   * - R24
+     - The drawn latch tripped 1.0 to 3.4 mV off AOUT (0.02 mV on the schematic). The clock riser ran on
+       the INN side only (CLK to mid_n 0.116 fF against 0.021 fF to mid_p), and lat_n alone ran past the
+       set inverter (0.201 fF).
+     - medium
+     - The latch is drawn as two mirror halves about one axis, with the clock entering on the axis, the set
+       and spare inverters one on each side and the lanes crossing on the axis (design notes).
+     - latch_offset in the core's configuration, within 0.5 mV at every corner on the extracted core
+   * - R25
+     - The latch input pair was mirrored side by side, the preamp's two load resistors sat side by side with
+       centroids 16.3 um apart, and AOUT ran beside VTRIP, which every column shares, for 67 um (4.2 fF).
+     - medium
+     - The latch pair is a cross-quad, each preamp load is two halves placed A B B A, and a VSS track runs
+       between AOUT and VTRIP.
+     - DRC and LVS of the core, and latch_offset
    * - R27
      - CI time. The ripple bench took about 20 minutes of one thread at ss_cold, the longest run of the
        sign-off, and the ground bench, inl8 at two more corners and three 990 mV conversions add about

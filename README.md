@@ -44,12 +44,15 @@ ramp, the references and the summing node share.
 |---|---|---|
 | VSS | column side, bias and column wire | the pixel array's ground |
 | VSS_CORE | the core's devices (ota, preamp, latch, AZ gate) | the ground that the column's counter uses |
-| VSS_REF | the VREF and VTRIP decoupling and the array's dummy ring only | the ground of the generator that drives RAMP, VREF and VTRIP |
+| VSS_REF | the VREF and VTRIP decoupling, the ota's output load and the array's dummy ring only | the ground of the generator that drives RAMP, VREF and VTRIP |
 
 VSS_REF carries no DC current. A sensor runs it from every column on its own line to the ground of the
 reference and ramp generator, and joins it to the other grounds only there. Tied to VSS_CORE beside the
-column, it would bring the counter's bounce back into both references. In the core's layout VSS_REF
-reaches only MIM plates and metal, because a tap on it would join it to VSS through the substrate.
+column, it would bring the counter's bounce back into both references and into AOUT. In the core's layout
+VSS_REF reaches only MIM plates and metal, because a tap on it would join it to VSS through the substrate.
+The ramp and the column signal reach the summing node only through Cr and C1, so with the references and
+the ota's load on VSS_REF the summing node, the ramp and both references share the generator's ground, and
+the core's own ground bounce reaches the decision only through the ota's and the preamp's rejection.
 
 ## Results
 
