@@ -32,7 +32,14 @@ The column cell (cells/column.spice) and the counter (rtl/counter.sv):
      - pixel and column supply, 3.3 V nominal
    * - VSS
      - supply
-     - ground
+     - ground of the column side, the bias and the column wire; tied to the pixel array's ground
+   * - VSS_CORE
+     - supply
+     - ground of the core's devices; tied to the ground that the column's counter uses
+   * - VSS_REF
+     - supply
+     - reference ground of the VREF and VTRIP decoupling and the ota's output load, no DC current; run on
+       its own line to the ground of the generator that drives RAMP, VREF and VTRIP
    * - COL
      - analog
      - column line, driven by the pixel's follower
@@ -141,125 +148,120 @@ ramp, 50 ohm for the clock, 1 kohm for each reference). The column line carries 
 Results
 -------
 
-The worst corner of each row, from one ``bash scripts/project.sh check`` run (CI) on a fresh clone of the
-committed sources. "Extracted core" means the whole column with the core extracted from its layout
+Every row at each corner, from one ``signoff run`` of both configurations on the committed sources, the run
+that CI repeats. Every figure comes from the whole column with the core extracted from its layout
 (capacitance only) and the pixel, the column side and the bias as schematics with junction areas and
-estimated wire loads. The model's figures come from the real-number model with parameters from block
-runs of the same netlists at the same corner.
+estimated wire loads, except the model's, which come from the real-number model with parameters from block
+runs of the same netlists at the same corner. The power limit and the two mismatch rows bind at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 16 12 14
+   :widths: 40 18 14 14 14
 
    * - Row
      - Limit
-     - Worst
-     - Corner
-     - Source
+     - tt
+     - ss_cold
+     - ff_hot
    * - code error at 500 mV, typical alone and every corner
      - at most 8 LSB
-     - 0.52 LSB
-     - tt
-     - extracted core
+     - 2.19
+     - 2.63
+     - 1.28
    * - analog power, both supplies, counter excluded
-     - at most 180 uW
-     - 115.0 uW
-     - tt
-     - extracted core
+     - at most 180 uW at tt
+     - 114.8 uW
+     - 91.8 uW
+     - 136.7 uW
    * - INL, end-point, eight levels over 0.8 V
      - at most 2 LSB
-     - 1.25 LSB
-     - tt
-     - extracted core
+     - 0.78
+     - 1.31
+     - 0.53
    * - gain over five levels
      - 0.95 to 1.05 code/mV
-     - 0.989 code/mV
-     - tt
-     - extracted core
-   * - code shift, 30 mV ripple at 100 MHz, four phases
+     - 0.996
+     - 0.998
+     - 0.995
+   * - code shift, 30 mV ripple on VDDA at 100 MHz, four phases
      - at most 1 LSB
-     - 0 LSB (trip 0.07 LSB)
-     - all
-     - extracted core
+     - 0
+     - 0
+     - 1
    * - latch resolve, 0.5 mV at the preamp input
      - at most 4 ns
-     - 0.92 ns
-     - ss_cold
-     - extracted core
+     - 0.58 ns
+     - 0.89 ns
+     - 0.48 ns
    * - pixel spread, sigma of 30 samples
      - at most 1 LSB
-     - 0.21 LSB
-     - tt
-     - extracted core
+     - 0.11
+     - --
+     - --
    * - column offset, sigma of 30 samples
      - at most 4 LSB
-     - 2.63 LSB
-     - tt
-     - extracted core
+     - 2.76
+     - --
+     - --
    * - readout noise, estimate from .noise plus kT/C
      - at most 600 uV rms
-     - 517 uV rms
-     - ff_hot
-     - extracted core
+     - 424 uV
+     - 352 uV
+     - 511 uV
    * - model against transistors, conversion gain
      - at most 2%
-     - 0.93%
-     - ss_cold
-     - model and extracted core
+     - 0.74%
+     - 0.84%
+     - 0.68%
    * - ota phase margin, worse phase
      - at least 60 deg
-     - 62.1 deg
-     - ss_cold
-     - extracted core
+     - 82.2 deg
+     - 67.4 deg
+     - 82.8 deg
    * - bias start-up settling
      - at most 20 us
+     - 1.78 us
      - 4.26 us
-     - ss_cold
-     - extracted core
-   * - counter testbench failures
-     - 0
-     - 0
-     - none
-     - RTL in Icarus
-   * - unknown outputs after reset
-     - 0
-     - 0
-     - none
-     - RTL in Icarus
-   * - route violations in the stock flow
-     - 0
-     - 0
-     - none
-     - routed counter
-   * - setup slack, slow and fast, 5% derate
-     - at least 0 ns
-     - 2.79 ns
-     - ss_n40C_1v60
-     - routed counter
-   * - hold slack, slow and fast, 5% derate
-     - at least 0 ns
-     - 0.144 ns
-     - ff_n40C_1v95
-     - routed counter
+     - 1.27 us
    * - code error at 950 mV (project row)
      - at most 8 LSB
-     - 5.29 LSB
-     - ss_cold
-     - extracted core
+     - 1.39
+     - 2.51
+     - 0.03
+   * - code error at 990 mV, from the decision edge (project row)
+     - at most 8 LSB
+     - 1.46
+     - 1.55
+     - 1.07
+   * - code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row)
+     - at most 1 LSB
+     - 0
+     - 1
+     - 1
+   * - drawn comparator's offset (project row)
+     - -0.5 to +0.5 mV
+     - -0.07 mV
+     - -0.04 mV
+     - -0.05 mV
    * - stretch: code shift, 100 mV ripple
      - at most 1 LSB
-     - 1 LSB (trip 0.13 LSB)
-     - tt
-     - extracted core
+     - 0
+     - 0
+     - 1
    * - stretch: readout noise
      - at most 400 uV rms
-     - 517 uV rms, missed
-     - ff_hot
-     - extracted core
+     - 424 uV
+     - 352 uV
+     - 511 uV, missed
+
+The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
+unknown outputs, and the routed counter has no route violation, 2.79 ns of setup slack at ss_n40C_1v60 and
+0.144 ns of hold slack at ff_n40C_1v95 with a 5% derate.
 
 The photodiode's hard-reset noise at the column line is 572 uV at tt, 499 uV at ss_cold and 663 uV at
-ff_hot, reported beside the readout noise and not in it. The comparator trips 1.0 to 3.4 mV above AOUT on
-the extracted core, a systematic offset of the layout whose cause is not found yet.
+ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
+trip moves by at most 0.08 and 0.54 LSB, and the 1 LSB code shifts come from quiet trips close to a clock
+edge.
 
 The model at each corner:
 
@@ -274,27 +276,29 @@ The model at each corner:
      - Full-ramp DNL
      - Full-ramp INL
    * - tt
-     - 0.9974 code/mV
-     - 0.9905 code/mV
-     - 0.69%
+     - 1.0034 code/mV
+     - 0.9961 code/mV
+     - 0.74%
      - 0.05 LSB
-     - 2.02 LSB
+     - 0.74 LSB
    * - ss_cold
-     - 1.0053 code/mV
-     - 0.9960 code/mV
-     - 0.93%
-     - 0.05 LSB
-     - 3.90 LSB
+     - 1.0073 code/mV
+     - 0.9989 code/mV
+     - 0.84%
+     - 0.04 LSB
+     - 1.09 LSB
    * - ff_hot
-     - 1.0020 code/mV
-     - 0.9945 code/mV
-     - 0.76%
+     - 1.0029 code/mV
+     - 0.9961 code/mV
+     - 0.68%
      - 0.05 LSB
-     - 1.04 LSB
+     - 0.23 LSB
 
 Both gains are read between the same two column signals, about 150 and 850 mV. The DNL is resolved to the
-model's 0.05 mV sweep step. The transistor INL binds at tt over eight levels from 50 to 850 mV, while the
-model's INL spans the full ramp from code 1 to 1023.
+model's 0.05 mV sweep step. The transistor INL binds at tt over eight levels from 50 to 850 mV and is held
+at every corner as a project row, while the model's INL spans the full ramp from code 1 to 1023. The
+model's INL is that of the transistor column side, whose sampled difference on C1 it reads from a block
+run at each corner.
 
 The counter through the stock flow (``make flow-final``) closes at 100 MHz with 2.81 ns of setup slack in
 the flow's own final report, a shortest period of 7.19 ns, 1041 um2 of die at 59% utilization and no
@@ -316,8 +320,8 @@ simulates the extracted core with the pixel, the column side and the bias as sch
 
    DNL and end-point INL of every code over the full ramp, from the real-number model with its parameters
    taken from block runs at each corner. The DNL is resolved to the sweep's 0.05 mV step. The INL follows
-   the difference that CIN carries onto C1, which falls by about 2 mV between 485 and 600 mV of column
-   signal at tt. Runs: model at tt, ss_cold and ff_hot, model with extracted core.
+   the difference that CIN carries onto C1 in the transistor column side, which bends near 150 and 280
+   codes at ss_cold and near 620 codes at tt. Runs: model at tt, ss_cold and ff_hot, model with extracted core.
 
 .. figure:: ripple.png
 

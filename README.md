@@ -61,51 +61,52 @@ layout/*.tcl and is 256.6 x 74.1 um (19,016 um2). It is DRC clean in Magic and i
 matches its schematic in LVS. Every column bench simulates the extracted core (capacitance only) with the
 pixel, colside and bias as schematics carrying junction areas and estimated wire loads.
 
-Every figure below is the worst corner of one `bash scripts/project.sh check` run (CI) of the committed
-sources on a fresh clone, 24 min 33 s on 8 cores. "Extracted core" is the whole column with the core
-extracted from its layout and the other cells as schematics; "model" is the real-number model with its
-parameters from block runs of the same netlists at the same corner; the logic rows come from the RTL in
-Icarus and from the routed counter. Both configurations end in SIGNOFF PASS. Rows that are not met stand in
-signoff/pending.
+Every figure below comes from one `signoff run` of signoff/column.toml and signoff/core.toml on the committed
+sources, the run that CI repeats (11 min 17 s and 77 min of CPU on 8 cores for both). "Extracted core" is the
+whole column with the core extracted from its layout and the other cells as schematics; "model" is the
+real-number model with its parameters from block runs of the same netlists at the same corner; the logic
+rows come from the RTL in Icarus and from the routed counter. Both configurations end in SIGNOFF PASS. Rows
+that are not met stand in signoff/pending.
 
-| Row | Limit | Worst | Source |
-|---|---|---|---|
-| function: code error at 500 mV | at most 8 LSB | 0.52 (tt) | extracted core |
-| power, both supplies, counter excluded, tt | at most 180 uW | 115.0 | extracted core |
-| INL, end-point, eight levels over 0.8 V, tt | at most 2 LSB | 1.25 | extracted core |
-| gain over five levels | 0.95 to 1.05 code/mV | 0.989 (tt) | extracted core |
-| code shift, 30 mV ripple at 100 MHz, four phases | at most 1 LSB | 0 | extracted core |
-| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.92 (ss_cold) | extracted core |
-| pixel spread, sigma of 30 samples, tt | at most 1 LSB | 0.21 | extracted core |
-| column offset, sigma of 30 samples, tt | at most 4 LSB | 2.63 | extracted core |
-| readout noise, estimate | at most 600 uV rms | 517 (ff_hot) | extracted core |
-| model against transistors, conversion gain | at most 2% | 0.93 (ss_cold) | model and extracted core |
-| ota phase margin, worse phase | at least 60 deg | 62.1 (ss_cold) | extracted core |
-| bias start-up settling | at most 20 us | 4.26 (ss_cold) | extracted core |
-| counter testbench failures, reset unknowns | 0 | 0, 0 | RTL in Icarus |
-| route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 2.79 ns, 0.144 ns | routed counter |
-| code error at 950 mV (project row) | at most 8 LSB | 5.29 (ss_cold) | extracted core |
-| stretch: code shift, 100 mV ripple | at most 1 LSB | 1 (tt) | extracted core |
-| stretch: readout noise | at most 400 uV rms | 517 (missed) | extracted core |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| function: code error at 500 mV | at most 8 LSB | 2.19 | 2.63 | 1.28 | extracted core |
+| power, both supplies, counter excluded | at most 180 uW at tt | 114.8 | 91.8 | 136.7 | extracted core |
+| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.78 | 1.31 | 0.53 | extracted core |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.996 | 0.998 | 0.995 | extracted core |
+| code shift, 30 mV ripple on VDDA at 100 MHz, four phases | at most 1 LSB | 0 | 0 | 1 | extracted core |
+| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.58 | 0.89 | 0.48 | extracted core |
+| pixel spread, sigma of 30 samples | at most 1 LSB | 0.11 | | | extracted core |
+| column offset, sigma of 30 samples | at most 4 LSB | 2.76 | | | extracted core |
+| readout noise, estimate | at most 600 uV rms | 424 | 352 | 511 | extracted core |
+| model against transistors, conversion gain | at most 2% | 0.74 | 0.84 | 0.68 | model and extracted core |
+| ota phase margin, worse phase | at least 60 deg | 82.2 | 67.4 | 82.8 | extracted core |
+| bias start-up settling | at most 20 us | 1.78 | 4.26 | 1.27 | extracted core |
+| counter testbench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus |
+| route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 2.79 ns, 0.144 ns | | | routed counter |
+| code error at 950 mV (project row) | at most 8 LSB | 1.39 | 2.51 | 0.03 | extracted core |
+| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 1.46 | 1.55 | 1.07 | extracted core |
+| code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 0 | 1 | 1 | extracted core |
+| drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.07 | -0.04 | -0.05 | extracted core |
+| stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 0 | 1 | extracted core |
+| stretch: readout noise | at most 400 uV rms | 424 | 352 | 511 (missed) | extracted core |
 
-The model's full-ramp DNL is 0.05 LSB at every corner (its sweep's resolution) and its INL is 2.02 LSB at
-tt, 3.90 at ss_cold and 1.04 at ff_hot, from the difference that CIN carries onto C1 through the column
-switch. The datasheet (doc/datasheet.rst) gives the model's figures at each corner and the main curves.
+The ripple and ground benches print the shift of the sub-LSB trip, taken from the clock-off first passes,
+beside each code shift. The trip moved by at most 0.08 LSB with 30 mV on VDDA and 0.10 LSB with 100 mV, and
+by at most 0.54 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from quiet
+trips close to a clock edge (532.02 LSB for the ground bench at ff_hot, 533.05 at ss_cold).
 
-The ripple bench prints the shift of the sub-LSB trip beside each code shift. On the extracted core the
-trip moved by at most 0.07 LSB with 30 mV and 0.13 LSB with 100 mV at any phase and corner; the 100 mV code
-shift at tt comes from a quiet trip close to a clock edge.
+The model's full-ramp DNL is 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL is 0.74
+LSB at tt, 1.09 at ss_cold and 0.23 at ff_hot. The INL comes from the transistors: the model reads the
+difference that CIN carries onto C1 from a clock-off run of the transistor column side at each corner, so its
+INL is that of the column side, swept over the full ramp. The datasheet (doc/datasheet.rst) gives the model's
+figures at each corner and the main curves.
 
-The ground bench puts 30 mV at 100 MHz on VSS_CORE alone. It has not been part of a CI run yet. Its row
-(ground_30mv, at most 1 LSB) stands in signoff/pending: on the extracted core the code moved by 1 LSB at tt
-and ss_cold and by 3 LSB at ff_hot (trip -5.4 LSB), because the ota's output load still returns to the
-core's ground. Trials with that load on VSS_REF met the row (design notes). After this change the ripple
-bench read 1 LSB at tt and 0 at ff_hot with 30 mV, with trip shifts of at most 0.08 LSB.
-
-On the extracted core the comparator trips 1.0 to 3.4 mV above AOUT (0.02 mV on the schematic), a
-systematic offset of the layout that the latch bench prints and that no row exceeds; its cause in the layout
-is not found yet. Beside the readout noise the noise bench reports the photodiode's hard-reset noise at the
-column line (kT/C of 10 fF through the follower gain): 572 uV at tt, 499 uV at ss_cold and 663 uV at ff_hot.
+The drawn comparator trips within 0.07 mV of AOUT at every corner. Its two halves are mirror images about
+the clock's axis, the latch's input pair is a cross-quad, the preamp's loads are interleaved and a grounded
+track runs between AOUT and VTRIP. Beside the readout noise the noise bench reports the photodiode's
+hard-reset noise at the column line (kT/C of 10 fF through the follower gain): 572 uV at tt, 499 uV at
+ss_cold and 663 uV at ff_hot.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -123,8 +124,9 @@ bash scripts/project.sh check      # measurement tests, then signoff run on sign
 ```
 
 Both install what is missing (make, g++, perl and Icarus from Debian's packages, pytest from PyPI), build the
-counter from source and draw the core. CI runs the second one, which fails when either configuration
-ends in SIGNOFF FAIL.
+counter from source and draw the core, from any folder. CI runs the second one, which also builds the
+counter's library a second time under `make -s` from a copy in a folder whose name holds capitals, and fails
+when either configuration ends in SIGNOFF FAIL.
 
 The project needs these tools on the machine:
 
@@ -142,7 +144,9 @@ The project needs these tools on the machine:
 The counter runs in ngspice through d_cosim as a Verilator library rather than under Icarus, because
 Icarus's engine runs only once in an ngspice process and each conversion bench runs the circuit several
 times. The Makefile builds the library from a copy of ngspice's Verilator shim that keeps the Verilator
-context alive, which the shipped shim frees as soon as the model is built.
+context alive, which the shipped shim frees as soon as the model is built. vlnggen finds that copy through a
+relative path, because ngspice lowercases the paths of its `set` commands, and the build fails unless the
+library exports the marker that the mended copy adds (`counter_shim_keeps_context`, read with nm).
 
 Make targets outside CI:
 
@@ -162,23 +166,27 @@ Each block also has a short testbench in benches/block, run at one corner with
 
 A conversion bench resets the pixel, lets it integrate for 4 us, samples the integrated level when AZ falls,
 resets the pixel again and holds the reset level when COL_EN falls 1 us later. The ramp steps down by 0.25 V
-between the two samples, so the ota stays in range when COL_EN falls, and is restored before it runs at
-0.1 V/us. A first pass with the clock off finds the trip from the preamp's zero crossing. The second pass
+as the second reset starts, so the ota swings only by the difference and stays in range when COL_EN falls,
+and is restored before it runs at 0.1 V/us to 1050 codes, past full scale. A first pass with the clock off finds the trip from the preamp's zero crossing. The second pass
 clocks the latch and the counter only in a 32-code window placed 16 codes before it, with the counter
 preloaded through LOAD. A conversion counts only if DEC is low at the first counted edge, rises inside the
-window and agrees with the clock edges. The photocurrent stays on to the end, and is set per level
-from three short runs so that the levels hold at every corner. Every simulation runs at reltol=1e-4, the
-ripple and ground benches at reltol=1e-5.
+window and agrees with the clock edges. The code is read from the decision edge (preset plus counted edges),
+so a decision past full scale still shows its error, and the counter must then hold 1023. The photocurrent stays on to the end, and is set per level
+from three short runs on a quiet rail so that the levels hold at every corner. Every simulation runs at
+reltol=1e-4, the ripple and ground benches at reltol=1e-5. Those two run each conversion as an ngspice
+process of its own (`python3 -m measure.split`), which gives the same codes as one process and shortens the
+sign-off's longest run.
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | convert | one level at 500 mV | code_error_lsb, power_uw |
 | convert950 | one level at 950 mV | code_error_lsb |
+| convert990 | one level at 990 mV, ideal code 1022 | code_error_lsb |
 | gain5 | five levels, 50 to 850 mV | gain_code_per_mv |
 | inl8 | eight levels, 50 to 850 mV | inl_lsb |
 | ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz at 0, 90, 180 and 270 deg of the clock, 1 ns steps | shift_30mv_lsb, shift_100mv_lsb, with the trip shift of each run |
 | ground | quiet ground, then 30 mV at 100 MHz through 1 ohm on VSS_CORE at the same four phases, 1 ns steps | shift_30mv_lsb, with the trip shift of each run |
-| dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb |
+| dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb (from the clock-off trips) |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
 | stability | closed-loop response at VREF in both phases | phase_margin_deg |
