@@ -344,6 +344,14 @@ Benches and tools
   snaps that crossing to half clock periods. Four extracted samples read a sigma of 0.005 LSB while their
   clock-off trips differed by up to 0.28 LSB. The spread now comes from the two clock-off first passes, as the
   ripple bench's trip shifts do, and reads 0.12 LSB sigma over four samples at tt.
+* The ripple bench, nine conversions at reltol=1e-5 and 1 ns steps in one ngspice process, was the
+  sign-off's longest run (about 12 minutes at ss_cold here, 20 on a slower machine), and the ground bench
+  added five more conversions of the same kind. Both now run through ``python3 -m measure.split``, which
+  runs each conversion of the deck as a process of its own behind signoff's header and netlist, moves the
+  waveforms into the run folder and measures them together. Each process calibrates its photocurrent, so the
+  calibration now runs on a quiet rail in every deck, which the rippled runs of the serial deck had
+  inherited from the quiet run anyway. At tt the split ripple bench gave the same codes and the same trips
+  to the printed digit as the serial deck, in 1 min 47 s of wall time and 7 min 15 s of CPU.
 * The start-up bench printed no settling time when the bias ended away from its design values, so the
   planted start-up fault read as a bench that gave no value, which is no catch. A case that does not
   settle now counts as settling over the whole run, which fails the row.
