@@ -175,7 +175,8 @@ A reading of the work orders for the model, the logic and the datasheet added th
      - model at every corner
 
 A reading of the drawn core, as a user and a layout reviewer would read it, added the cases R19 to R25,
-R27, R28 and R30. Its cases R26, R29 and R31 bear on the counter at transistor level and come with it.
+R27, R28 and R30. Its cases R26 (the model's codes against the transistors') and R29 and R31 (the counter at
+transistor level) are not built yet and come with that work.
 
 .. list-table::
    :header-rows: 1
