@@ -445,7 +445,10 @@ Ground bounce
 * The serial ground bench took 7 min 33 s of one thread at tt, 6 min 56 s at ss_cold and 6 min 19 s at
   ff_hot on the extracted core, while other runs shared the machine. It now runs each conversion as a process
   of its own, as the ripple bench does, about 6.5 min of CPU and under 2 min of wall time a corner.
-* The convergence run above was made before the ota's load moved to VSS_REF and was not repeated after.
+* After the ota's load moved to VSS_REF the ground bench was run again at ff_hot with reltol=1e-6,
+  abstol=1e-13, vntol=1e-7 and chgtol=1e-15: the worst trip shift read 0.557 LSB against 0.540 at the bench's
+  own tolerances and the worst code shift 1 LSB in both, from a quiet trip 0.02 LSB past a clock edge. The
+  latch bench at reltol=1e-5 gave the same offset as at 1e-4 at tt and ff_hot (-0.070 and -0.055 mV).
 
 Model, logic and flow
 ---------------------
