@@ -11,11 +11,16 @@ rtl: build/rtl/counter_cosim.so
 
 # ngspice's Verilator shim frees the Verilator context as soon as the model is built, and the model goes on
 # using it. A copy in build/ keeps the context and exports a marker, which the library must then carry.
+# The shim also keeps, in a static table, the last output bits it reported, and reports only a change from
+# them. That table outlives ngspice's reset, while d_cosim's own copy of the output nodes starts a new run
+# unset, and a bit on which the two disagreed was never driven: a counter bit went missing in 8 of 300
+# preset-and-count runs of tests/cases/counter_resets.sp. The mended setup makes every bit differ from the
+# table, so the first step of a run reports all of them and d_cosim's copy matches the nodes from then on.
 SHIM_SOURCE := $(dir $(VLNGGEN))src
 SHIM := build/rtl/shim/src
 SHIM_MARKER := counter_shim_keeps_context
 
-$(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp
+$(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp Makefile
 	rm -rf build/rtl/shim
 	mkdir -p $(SHIM)
 	cp -r $(SHIM_SOURCE)/verilator_shim.cpp $(SHIM_SOURCE)/verilator_main.cpp $(SHIM_SOURCE)/ngspice $(SHIM)/
@@ -23,6 +28,8 @@ $(SHIM)/verilator_shim.cpp: $(SHIM_SOURCE)/verilator_shim.cpp
 	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $@
 	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $@
 	grep -q 'new Vlng{contextp}' $@
+	sed -i -e 's|^    pinfo->handle = topp;$$|    pinfo->handle = topp;\n    for (i = 0; i < (int)(outs + inouts); ++i) previous_output[i] = 2; // no bit is 2: report all|' $@
+	grep -q 'previous_output\[i\] = 2; // no bit is 2: report all' $@
 	echo 'extern "C" { extern const int $(SHIM_MARKER); const int $(SHIM_MARKER) = 1; }' >> $@
 
 # vlnggen names its library after the first source and wants the .v suffix. ngspice lowercases the words of a

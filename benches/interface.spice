@@ -91,9 +91,9 @@ rload load_src load 500
 xcol vdda vddpix 0 vss_core 0 col col_en ramp vref vtrip az load clk dec column
 
 * COUNTER
-* A conversion once read a code with bits missing, exactly those high at the end of the run before and in
-* the new preset, so the co-simulated counter and the nodes it drives had parted across ngspice's reset.
-* rst_n falls after t = 0 in every run, so the counter clears inside the run and sends every high bit low.
+* rst_n falls after t = 0 in every run, so every run starts the counter from a known clear state. The
+* counter library's mended shim reports every output bit at the first step of a run, so the nodes it drives
+* cannot part from it across ngspice's reset (Makefile; tests/cases/counter_resets.sp).
 vrst_n rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 5n 0 5.2n {vdd})
 vpre9 pre9 0 {b9*vdd}
 vpre8 pre8 0 {b8*vdd}

@@ -464,6 +464,18 @@ Model, logic and flow
   and read 0.45 LSB at every corner, which was the sweep's counting statistics. A transition level is
   where half the codes of a noisy input lie above it, which is the noise-free transition, so the sweep now
   runs without the draw. DNL is then resolved to the 0.05 mV step.
+* A conversion of inl8 at ss_cold failed in a CI run with the counter reading 57 where the clock edges gave
+  313, which is 57 with bit 8 set; the same deck had passed in other runs. A deck that loads a new preset
+  after each ngspice reset lost a bit in 8 of 300 runs, 10 of 600 with other presets and 9 of 300 in the form
+  kept as tests/cases/counter_resets.sp, and in the eight runs read bit by bit each lost bit was one that rose
+  in that run. Read in the two sources: Verilator's shim keeps the last bits it reported in a static table,
+  which outlives the reset, and reports only changes from it; d_cosim drives a node only where a reported bit
+  differs from its own copy of the outputs, which no code sets at the start of a run. Where that copy already
+  held the new value the bit was never driven, and it stayed wrong until the counter toggled it again.
+  Clearing the counter inside each run, the earlier repair, brought the shim's table back to zero but not
+  d_cosim's copy. The mended shim now fills its table with a value no bit takes, so the first step of a run
+  reports every output and d_cosim's copy matches the nodes. The same three decks then gave no wrong code in
+  1200 runs, and the last runs in the tests.
 * Icarus 13 does not pass a string parameter of the top module down to an instance ("Unable to bind
   variable"), so the model's table is read by a task that the testbench calls with a plusarg path.
 * Icarus 13 returns 1 from ``$isunknown`` on a concatenation whose bits are all known. The counter's

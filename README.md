@@ -146,7 +146,10 @@ Icarus's engine runs only once in an ngspice process and each conversion bench r
 times. The Makefile builds the library from a copy of ngspice's Verilator shim that keeps the Verilator
 context alive, which the shipped shim frees as soon as the model is built. vlnggen finds that copy through a
 relative path, because ngspice lowercases the paths of its `set` commands, and the build fails unless the
-library exports the marker that the mended copy adds (`counter_shim_keeps_context`, read with nm).
+library exports the marker that the mended copy adds (`counter_shim_keeps_context`, read with nm). The copy
+also reports every output bit at the first step of each run, because the shipped shim reports only changes
+from a table that outlives ngspice's reset, and a counter bit could then stay undriven for a whole run; the
+tests run 300 presets across 300 resets (tests/cases/counter_resets.sp) and read every code.
 
 Make targets outside CI:
 
