@@ -16,13 +16,15 @@ DECKS = Path("benches/model")
 NOISE_DECK = Path("benches/noise.sp")
 MODEL_SOURCES = ("model/column_tb.sv", "model/column.sv", "rtl/counter.sv")
 FULL_SCALE = 1023
-LEVEL_SPAN_MV = 600     # least spread of the two transistor levels
+TRANSISTOR_LEVELS = 4
+LEVEL_SPAN_MV = 600     # least spread of the lowest and highest transistor levels
 STEP_MV = 0.05          # column signal step of the full-ramp sweep
 SEED = 1
 RIPPLE_MV = 30.0        # the specification's ripple, at the phase where it moves the trip most
 RIPPLE_PHASE_DEG = 90.0
-SAMPLING_LEVELS = 9
+SAMPLING_LEVELS = 11
 SAMPLING_LAG_LIMIT_MV = 20
+FIRST_CODE_LIMIT = 32   # code of a zero column signal, the pedestal
 
 
 # SIMULATIONS
@@ -69,20 +71,24 @@ def read_sampling(table):
         raise MeasurementError(f"{table} holds {len(pairs)} levels, not {SAMPLING_LEVELS}")
     if any(second[0] <= first[0] for first, second in zip(pairs, pairs[1:])):
         raise MeasurementError(f"the column signals of {table} do not rise")
+    if pairs[0][0] > 0:
+        raise MeasurementError(f"the lowest column signal of {table} is {pairs[0][0]:g} mV, above zero")
     if any(abs(sampled - column) > SAMPLING_LAG_LIMIT_MV for column, sampled in pairs):
         raise MeasurementError(f"CIN leaves the column by more than {SAMPLING_LAG_LIMIT_MV} mV in {table}")
     return pairs
 
 
 def transistor_runs(folder, environment):
-    """Whole column at two levels: column signals and counter codes of windowed conversions."""
+    """Whole column at four levels: column signals and counter codes of windowed conversions."""
     ngspice(deck_text(DECKS / "conversion.sp", environment), folder)
     results = conversions(folder)
-    if len(results) != 2:
-        raise MeasurementError(f"the conversion deck gave {len(results)} conversions, not 2")
+    if len(results) != TRANSISTOR_LEVELS:
+        raise MeasurementError(f"the conversion deck gave {len(results)} conversions, not {TRANSISTOR_LEVELS}")
     levels = [result.signal_mv for result, _ in results]
-    if abs(levels[1] - levels[0]) < LEVEL_SPAN_MV:
-        raise MeasurementError(f"the column signals {levels[0]:.1f} and {levels[1]:.1f} mV lie less than {LEVEL_SPAN_MV} mV apart")
+    if any(second <= first for first, second in zip(levels, levels[1:])):
+        raise MeasurementError(f"the column signals {', '.join(f'{level:.1f}' for level in levels)} mV do not rise")
+    if levels[-1] - levels[0] < LEVEL_SPAN_MV:
+        raise MeasurementError(f"the column signals {levels[0]:.1f} and {levels[-1]:.1f} mV lie less than {LEVEL_SPAN_MV} mV apart")
     return levels, [result.code for result, _ in results]
 
 
@@ -149,48 +155,66 @@ def read_transfer(text):
 
 
 def transitions(pairs):
-    """Transition level into each code, from the code density of an even sweep.
+    """Transition level into each code entered within an even sweep, from its code density.
 
-    The transition into code k lies where the sweep has given k codes below it.
+    The transition into code k lies where the sweep has given k codes below it. The sweep starts at the lowest
+    column signal that the column side gives, inside a code, so the codes up to the first one have no
+    transition in it and stand as None.
     """
     if len(pairs) < 2:
         raise MeasurementError("the sweep holds fewer than two conversions")
     step = pairs[1][0] - pairs[0][0]
     if step <= 0:
         raise MeasurementError("the sweep does not rise")
-    if pairs[0][1] != 0 or pairs[-1][1] != FULL_SCALE:
-        raise MeasurementError(f"the codes run from {pairs[0][1]} to {pairs[-1][1]}, and must rise from 0 to {FULL_SCALE}")
+    first = pairs[0][1]
+    if pairs[-1][1] != FULL_SCALE or first > FIRST_CODE_LIMIT:
+        raise MeasurementError(f"the codes run from {first} to {pairs[-1][1]}, and must rise from "
+                               f"{FIRST_CODE_LIMIT} or less to {FULL_SCALE}")
+    if any(second[1] < first_pair[1] for first_pair, second in zip(pairs, pairs[1:])):
+        raise MeasurementError("the codes of the sweep do not rise")
     counts = [0] * (FULL_SCALE + 1)
     for _, code in pairs:
         counts[code] += 1
-    if missing := [code for code, count in enumerate(counts) if not count]:
+    if missing := [code for code in range(first, FULL_SCALE + 1) if not counts[code]]:
         raise MeasurementError(f"{len(missing)} codes never occur, the first {missing[0]}")
-    levels, below = [], 0
-    for code in range(FULL_SCALE + 1):
+    levels, below = [None] * (first + 1), counts[first]
+    for code in range(first + 1, FULL_SCALE + 1):
         levels.append(pairs[0][0] + (below - 0.5) * step)
         below += counts[code]
     return levels
 
 
-def linearity(pairs):
-    """DNL and end-point INL in LSB and the gain in code/mV over the full ramp.
+def lowest_code(levels):
+    """The first code whose lower transition lies inside the sweep."""
+    return next(code for code, level in enumerate(levels) if level is not None)
 
-    Codes 0 and 1023 run past the ends of the range, so the widths are those of codes 1 to 1022.
+
+def linearity(pairs):
+    """DNL and end-point INL in LSB and the gain in code/mV over the sweep.
+
+    Code 1023 runs past the top of the range, so the widths are those of the whole codes below it.
     """
     levels = transitions(pairs)
-    lsb = (levels[FULL_SCALE] - levels[1]) / (FULL_SCALE - 1)
-    dnl = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(1, FULL_SCALE)]
-    inl = [(levels[code] - levels[1]) / lsb - (code - 1) for code in range(1, FULL_SCALE + 1)]
+    low = lowest_code(levels)
+    lsb = (levels[FULL_SCALE] - levels[low]) / (FULL_SCALE - low)
+    dnl = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(low, FULL_SCALE)]
+    inl = [(levels[code] - levels[low]) / lsb - (code - low) for code in range(low, FULL_SCALE + 1)]
     return {"dnl_lsb": max(map(abs, dnl)), "inl_lsb": max(map(abs, inl)), "gain_code_per_mv": 1 / lsb,
-            "dnl": dnl, "inl": inl}
+            "dnl": dnl, "inl": inl, "first_code": low}
 
 
 def code_at(levels, signal_mv):
     """Code of a column signal, interpolated between the transition levels."""
-    if not levels[1] <= signal_mv < levels[FULL_SCALE]:
-        raise MeasurementError(f"{signal_mv:.1f} mV lies outside the model's full ramp")
-    code = max(k for k in range(1, FULL_SCALE + 1) if levels[k] <= signal_mv)
+    low = lowest_code(levels)
+    if not levels[low] <= signal_mv < levels[FULL_SCALE]:
+        raise MeasurementError(f"{signal_mv:.1f} mV lies outside the model's sweep")
+    code = max(k for k in range(low, FULL_SCALE + 1) if levels[k] <= signal_mv)
     return code + (signal_mv - levels[code]) / (levels[code + 1] - levels[code])
+
+
+def model_code(levels, signal_mv):
+    """The model's whole code at a column signal."""
+    return int(code_at(levels, signal_mv) // 1)
 
 
 def gain_between(pairs, low_mv, high_mv):
@@ -224,15 +248,17 @@ def run_model(folder, values, sampling_file):
     (folder / "transfer").write_text(run.stdout)
     if run.returncode:
         said = (run.stdout + run.stderr).strip().splitlines()
+        said = [line for line in said if "FATAL" in line] or said
         raise MeasurementError(f"vvp stopped with exit code {run.returncode}: {said[-1] if said else 'no output'}")
     return read_transfer(run.stdout)
 
 
 def write_linearity(path, result):
-    """DNL and INL of every code, for the datasheet's plot."""
+    """DNL and INL of every whole code of the sweep, for the datasheet's plot."""
     lines = ["code dnl_lsb inl_lsb"]
-    for code in range(1, FULL_SCALE):
-        lines.append(f"{code} {result['dnl'][code - 1]:.5f} {result['inl'][code - 1]:.5f}")
+    low = result["first_code"]
+    for code in range(low, FULL_SCALE):
+        lines.append(f"{code} {result['dnl'][code - low]:.5f} {result['inl'][code - low]:.5f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -263,28 +289,36 @@ def measure(folder):
     sampling_file, sampling = timed("sampling", sampling_runs, folder / "sampling", environment)
     values = parameters(block, latch, noise)
     levels, codes = timed("transistors", transistor_runs, folder / "conversion", environment)
-    transistor_gain = gain(levels, codes)
+    transistor_gain = gain([levels[0], levels[-1]], [codes[0], codes[-1]])
     transfer = timed("model", run_model, folder / "model", values, sampling_file)
     result = linearity(transfer)
-    model_gain = gain_between(transfer, levels[0], levels[1])
+    model_gain = gain_between(transfer, levels[0], levels[-1])
+    model_codes = [model_code(transitions(transfer), level) for level in levels]
     write_linearity(folder / "model" / "linearity", result)
 
     figures["gain_agreement_pct"] = agreement_pct(model_gain, transistor_gain)
+    figures["code_difference_lsb"] = max(abs(model - transistor) for model, transistor in zip(model_codes, codes))
     figures["gain_model_code_per_mv"] = model_gain
     figures["gain_transistor_code_per_mv"] = transistor_gain
     figures["gain_full_ramp_code_per_mv"] = result["gain_code_per_mv"]
     figures["dnl_lsb"] = result["dnl_lsb"]
+    figures["sweep_first_code"] = result["first_code"]
     figures["inl_lsb"] = result["inl_lsb"]
     figures["sampling_lag_worst_mv"] = max((sampled - column for column, sampled in sampling), key=abs)
     for name, value in values.items():
         figures[name.lower()] = value
     figures["hold_corner_hz"] = block["hold_corner_hz"]
-    for (level, code), index in zip(zip(levels, codes), ("low", "high")):
+    for index, (level, code, model) in enumerate(zip(levels, codes, model_codes), start=1):
         figures[f"signal_{index}_mv"] = level
-        figures[f"code_{index}"] = code
-    notes = ["model parameters from block runs at this corner, transistor gain from the counter's codes at two levels",
-             "the model's gain is read between the same two column signals, from its noise-free full-ramp transfer",
-             f"DNL and INL are resolved to the sweep step, {STEP_MV} mV",
+        figures[f"code_transistors_{index}"] = code
+        figures[f"code_model_{index}"] = model
+    notes = ["model parameters from block runs at this corner, transistor codes from the counter at four levels",
+             "the transistor gain is read between the lowest and highest level, and the model's between the same two "
+             "column signals, from its noise-free full-ramp transfer",
+             "code_difference_lsb is the largest difference between the transistors' code and the model's at the same "
+             "column signal",
+             f"DNL and INL are resolved to the sweep step, {STEP_MV} mV, over the codes from sweep_first_code to "
+             "full scale, the sweep starting at the lowest column signal of the sampling table",
              "noise_uv is the readout noise estimate from .noise plus kT/C, without the photodiode's reset noise"]
     notes += [f"{label} took {seconds:.1f} s of CPU" for label, seconds in times.items()]
     return figures, notes

@@ -34,8 +34,8 @@ module column_model #(
 
     // SAMPLED DIFFERENCE
     // The column side's transfer comes from its block run as a table of column signal against the difference
-    // on CIN (mV), read by read_sampling before the first conversion and interpolated linearly, extended
-    // along the end segments. Without a table C1 takes the column signal as it is.
+    // on CIN (mV), read by read_sampling before the first conversion and interpolated linearly. A signal
+    // outside the table stops the run rather than extending it. Without a table C1 takes the column signal as it is.
     task automatic read_sampling(input string path);
         integer file;
         integer found;
@@ -67,6 +67,9 @@ module column_model #(
         integer segment;
         if (table_size < 2)
             return column_mv;
+        if (column_mv < table_column[0] || column_mv > table_column[table_size - 1])
+            $fatal(1, "a column signal of %0.3f mV lies outside the sampling table, %0.3f to %0.3f mV",
+                   column_mv, table_column[0], table_column[table_size - 1]);
         segment = 0;
         while (segment < table_size - 2 && column_mv > table_column[segment + 1])
             segment = segment + 1;

@@ -62,7 +62,8 @@ module column_tb #(
 
     // SWEEP
     // The sweep runs from a few codes below code 0 to a few above full scale, taken from the model's own
-    // gains and offset, so every code occurs at any corner.
+    // gains and offset, so every code occurs at any corner. With a sampling table it starts no lower than the
+    // table's first column signal, the lowest that the column side gives, since a dark pixel reads well above code 0.
     string sampling;
 
     initial begin
@@ -71,6 +72,8 @@ module column_tb #(
 
         first_mv = -OFFSET_MV - MARGIN_CODES * GAIN_RAMP / GAIN_SIGNAL;
         last_mv = (FULL_SCALE + MARGIN_CODES) * GAIN_RAMP / GAIN_SIGNAL - OFFSET_MV;
+        if (column.table_size > 1 && column.table_column[0] > first_mv)
+            first_mv = column.table_column[0];
         steps = $rtoi((last_mv - first_mv) / STEP_MV) + 1;
         $display("step_mv = %0.6f", STEP_MV);
         $display("conversions = %0d", steps);

@@ -160,12 +160,38 @@ def test_model_codes_of_known_signals(tmp_path, monkeypatch):
     values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 3000.0, "SUPPLY_GAIN": 0.0,
               "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
     table = tmp_path / "sampling_values"
-    table.write_text("column_mv sampled_mv\n0 10\n1000 1010\n")
+    table.write_text("column_mv sampled_mv\n-100 -90\n2100 2110\n")
     pairs = run_model(tmp_path, values, table)
     for signal, code in pairs:
         expected = max(0, math.ceil(0.5 * (signal + 10.0 + 32.0) - 0.005))
         assert code == min(expected, 1023), signal
     assert pairs[0][1] == 0 and pairs[-1][1] == 1023
+
+
+def test_sweep_starts_at_the_sampling_table(tmp_path, monkeypatch):
+    """A table that starts at -12 mV: the sweep starts there, inside code 15, and the linearity from code 16."""
+    monkeypatch.setattr(model, "STEP_MV", 0.5)
+    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
+              "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+    table = tmp_path / "sampling_values"
+    table.write_text("column_mv sampled_mv\n-12 -2\n2100 2110\n")
+    pairs = run_model(tmp_path, values, table)
+    assert pairs[0][0] == pytest.approx(-12.0) and pairs[0][1] == 15
+    result = linearity(pairs)
+    assert result["first_code"] == 16
+    assert result["gain_code_per_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert result["inl_lsb"] < 0.06
+
+
+def test_signal_outside_the_sampling_table_stops_the_model(tmp_path, monkeypatch):
+    """The sweep of gain 0.5 reaches 2030 mV, past a table that ends at 1000 mV."""
+    monkeypatch.setattr(model, "STEP_MV", 5.0)
+    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
+              "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+    table = tmp_path / "sampling_values"
+    table.write_text("column_mv sampled_mv\n-100 -90\n1000 1010\n")
+    with pytest.raises(MeasurementError, match="outside the sampling table"):
+        run_model(tmp_path, values, table)
 
 
 def test_ngspice_error_fails_the_bench(tmp_path):
@@ -179,12 +205,13 @@ def test_ngspice_error_fails_the_bench(tmp_path):
 
 def test_sampling_table_reads_back(tmp_path):
     table = tmp_path / "sampling_values"
-    rows = [(15.0 + 115 * k, 14.0 + 115 * k - 0.2 * k) for k in range(9)]
+    rows = [(-20.0 + 110 * k, -23.0 + 110 * k - 0.2 * k) for k in range(11)]
     table.write_text("column_mv sampled_mv\n" + "".join(f"{c} {s}\n" for c, s in rows))
     assert model.read_sampling(table) == rows
 
 
-@pytest.mark.parametrize("body", ["15 14\n120 oops\n", "", "500 499\n100 99\n" * 5, "0 0\n100 150\n" * 5])
+@pytest.mark.parametrize("body", ["15 14\n120 oops\n", "", "500 499\n100 99\n" * 5, "0 0\n100 150\n" * 5,
+                                  "".join(f"{10 + 100 * k} {8 + 100 * k}\n" for k in range(11))])
 def test_garbled_or_short_sampling_table_fails(tmp_path, body):
     table = tmp_path / "sampling_values"
     table.write_text("column_mv sampled_mv\n" + body)
