@@ -46,9 +46,9 @@ make -s -C "$mixed" rtl
 echo "counter library built again under make -s in $mixed, with the mended shim's marker"
 
 # SIGN-OFF
-# The column with the extracted core, then the drawn core alone. Either one failing fails the check.
+# The column with the extracted core, then the drawn core, pixel and colside alone. Any one failing fails the check.
 status=0
-for config in column core; do
+for config in column core pixel3t colside; do
   signoff run signoff/$config.toml | tee build/signoff-$config.log || status=1
   verdict=$(tail -n 1 build/signoff-$config.log)
   case $verdict in

@@ -120,13 +120,13 @@ Two commands do all set-up on a fresh machine and run the project:
 
 ```
 bash scripts/project.sh convert    # one conversion of a 500 mV column signal at typical, prints the code
-bash scripts/project.sh check      # measurement tests, then signoff run on signoff/column.toml and signoff/core.toml
+bash scripts/project.sh check      # measurement tests, then signoff run on every configuration in signoff/
 ```
 
 Both install what is missing (make, g++, perl and Icarus from Debian's packages, pytest from PyPI), build the
 counter from source and draw the core, from any folder. CI runs the second one, which also builds the
 counter's library a second time under `make -s` from a copy in a folder whose name holds capitals, and fails
-when either configuration ends in SIGNOFF FAIL.
+when any configuration ends in SIGNOFF FAIL.
 
 The project needs these tools on the machine:
 
