@@ -66,7 +66,7 @@ crossings:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := caps ota preamp latch
 
-layout: build/layout/core.mag
+layout: build/layout/core.mag build/layout/bias/done
 
 build/layout/%/done: layout/%.tcl
 	$(MAGIC) layout/$*.tcl > build/layout-$*.log 2>&1 || (tail -20 build/layout-$*.log; exit 1)

@@ -155,7 +155,7 @@ Make targets outside CI:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the four blocks and the core into build/layout/ |
+| `make layout` | draws the four blocks and the core, and the bias, into build/layout/ |
 | `make plots` | doc/core_layout.png from the built GDS, by scripts/plot_layout.py in KLayout |
 | `make crossings` | each block's testbench at the four crossings, summary in build/crossings/ (doc/crossings.rst) |
 | `make convergence` | every conversion at tt and ss_cold at the sign-off tolerances and ten times tighter |
