@@ -49,7 +49,7 @@ foreach case 0 1 2 3
   end
   reset
   save v(vdda) i(vota) i(vpre) i(vcol)
-  save @m.xbias.xms1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+  save v(xbias.start)
   if $case < 2
     tran 10n 40u 0 20n
   else
@@ -64,8 +64,7 @@ foreach case 0 1 2 3
   let ota_end = iota[last]
   let pre_end = ipre[last]
   let col_end = icol[last]
-  let istart = @m.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
-  let icore = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let vstart = v(xbias.start)
 
   * SETTLING FROM VDDA AT 90%
   let t90 = vecmin(time + tend * (v(vdda) lt 0.9 * vfinal))
@@ -77,7 +76,7 @@ foreach case 0 1 2 3
   let ota_ua = 1e6 * ota_end
   let pre_ua = 1e6 * pre_end
   let col_ua = 1e6 * col_end
-  let start_share = abs(istart[last] / icore[last])
+  let start_mv = 1000 * vstart[last]
   let case_failures = 0
   if abs(ota_ua / 2 - 1) > 0.2
     let case_failures = case_failures + 1
@@ -88,7 +87,9 @@ foreach case 0 1 2 3
   if abs(col_ua / 1 - 1) > 0.2
     let case_failures = case_failures + 1
   end
-  if start_share > 0.01
+  * The start-up branch is off once its node is under 0.1 V. The node is read rather than the branch current,
+  * because the extracted bias renumbers its devices.
+  if start_mv > 100
     let case_failures = case_failures + 1
   end
 
@@ -98,7 +99,7 @@ foreach case 0 1 2 3
     let settle_case = 1e6 * (tend - t90)
     let failures = failures + case_failures
   end
-  echo "case $case: ib_ota $&ota_ua uA, ib_pre $&pre_ua uA, ib_col $&col_ua uA, start-up share $&start_share, settle $&settle_case us"
+  echo "case $case: ib_ota $&ota_ua uA, ib_pre $&pre_ua uA, ib_col $&col_ua uA, start node $&start_mv mV, settle $&settle_case us"
   if settle_case > worst
     let worst = settle_case
   end

@@ -48,7 +48,7 @@ echo "counter library built again under make -s in $mixed, with the mended shim'
 # SIGN-OFF
 # The column with the extracted core, then the drawn core, pixel and colside alone. Any one failing fails the check.
 status=0
-for config in column core pixel3t colside; do
+for config in column core pixel3t colside bias; do
   signoff run signoff/$config.toml | tee build/signoff-$config.log || status=1
   verdict=$(tail -n 1 build/signoff-$config.log)
   case $verdict in
