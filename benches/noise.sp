@@ -17,18 +17,13 @@ efrozen frozen frozen_sum xcore.aout 0 -1
 * Noise below 10 kHz is taken out by the double sampling, whose two samples lie about 10 us apart.
 
 * SAMPLING PHASE, COLUMN AND OTA AT THE SAMPLED NODES
+* An extracted cell numbers its devices, so the follower, the select and the column switches are found in
+* the netlist by their terminals, and their small-signal values are read from this table (measure.noise).
 op
-let gm_follower = @m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gmbs_follower = @m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
-let gds_select = @m.xpix.xselect.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_switch = @m.xcolside.xswn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xcolside.xswp.msky130_fd_pr__pfet_g5v0d10v5[gds]
+show m : gm gmbs gds > devices_op
 let temp_c = v(temperature)
 let aout = v(xcore.aout)
 echo "temperature_c = $&temp_c" > noise_values
-echo "gm_follower = $&gm_follower" >> noise_values
-echo "gmbs_follower = $&gmbs_follower" >> noise_values
-echo "gds_select = $&gds_select" >> noise_values
-echo "gds_switch = $&gds_switch" >> noise_values
 echo "aout_sampling_v = $&aout" >> noise_values
 noise v(cin) vramp dec 20 10k 1g 1
 setplot noise2

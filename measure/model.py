@@ -45,7 +45,7 @@ def noise_runs(folder, environment):
     title = "model noise: readout noise at the column line, an estimate from .noise plus kT/C\n"
     includes = f".include {environment['SIGNOFF_HEADER']}\n.include {environment['SIGNOFF_NETLIST']}\n"
     ngspice(title + includes + deck_text(NOISE_DECK, environment, skip_title=True), folder)
-    terms, _ = estimate(folder)
+    terms, _ = estimate(folder, environment["SIGNOFF_NETLIST"])
     return terms
 
 

@@ -12,8 +12,8 @@ BOLTZMANN = 1.380649e-23
 SAMPLING_CAPACITOR = 0.995e-12    # each of C1, C2 and Cr
 COLUMN_CAPACITANCE = 3e-12        # column wire and C1 behind the closed switch
 PHOTODIODE_CAPACITANCE = 10e-15   # photodiode node at tt, from the pixel testbench
-ON_SWITCHES = ("xpix.xselect.", "xcolside.xswn.", "xcolside.xswp.")
-RESET_DEVICE = "xpix.xreset."
+PIXEL = "xpix"                   # instance names in benches/small_signal.spice
+COLSIDE = "xcolside"
 SUFFIXES = ("_thermal", "_1overf", "_id", "_rs", "_shot")
 HOLD_CORNER_LIMIT = 1e3          # Hz, a decade below the 10 kHz where the gain is read
 
@@ -45,6 +45,84 @@ def read_summary(path):
     return devices
 
 
+def subcircuit_devices(netlist, name):
+    """Instance, terminals and model of each device line in one subcircuit of a netlist."""
+    devices, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "x":
+            devices.append((head, words[1:-1], words[-1]))
+    if not devices:
+        raise MeasurementError(f"{netlist} holds no device of subcircuit {name}")
+    return devices
+
+
+def roles(netlist):
+    """Instance names of the pixel's reset, follower and select devices and of the column switches.
+
+    They are found by their terminals, because an extracted cell numbers its devices.
+    """
+    found = {}
+    pixel = [(instance, [word for word in words if "=" not in word])
+             for instance, words, _ in subcircuit_devices(netlist, "pixel3t")]
+    for role, gate in (("reset", "RST"), ("follower", "PD"), ("select", "SEL")):
+        matches = [instance for instance, terminals in pixel if len(terminals) >= 4 and terminals[1] == gate]
+        if len(matches) != 1:
+            raise MeasurementError(f"pixel3t in {netlist} has {len(matches)} devices with the gate on {gate}, not 1")
+        found[role] = f"{PIXEL}.{matches[0]}."
+    switches = []
+    for instance, words, _ in subcircuit_devices(netlist, "colside"):
+        terminals = [word for word in words if "=" not in word]
+        if len(terminals) >= 4 and {terminals[0], terminals[2]} == {"COL", "CIN"}:
+            switches.append(f"{COLSIDE}.{instance}.")
+    if len(switches) != 2:
+        raise MeasurementError(f"colside in {netlist} has {len(switches)} devices between COL and CIN, not 2")
+    found["switches"] = switches
+    return found
+
+
+def read_shown(path):
+    """gm, gmbs and gds of each MOS from ngspice's `show m : gm gmbs gds`, keyed by the truncated device name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    table, names = {}, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            names = words[1:]
+            for name in names:
+                table[name] = {}
+        elif words[0] in ("gm", "gmbs", "gds"):
+            if len(words) != len(names) + 1:
+                raise MeasurementError(f"a {words[0]} row of {path} does not match its device row")
+            for name, text in zip(names, words[1:]):
+                try:
+                    table[name][words[0]] = float(text)
+                except ValueError:
+                    raise MeasurementError(f"{path} gives {words[0]} = {text!r} for {name}") from None
+    if not table:
+        raise MeasurementError(f"{path} lists no device")
+    return table
+
+
+def device_value(table, prefix, quantity):
+    """One small-signal value of the device whose simulator name starts with m.PREFIX."""
+    matches = [values for name, values in table.items() if name.startswith("m." + prefix)]
+    if len(matches) != 1 or quantity not in matches[0]:
+        raise MeasurementError(f"the operating point lists {len(matches)} devices m.{prefix}*, not one with {quantity}")
+    return matches[0][quantity]
+
+
 def power(devices, keep, notes, label):
     """Sum of squares of the kept devices; negative or NaN ones are reported and left out."""
     total = 0.0
@@ -58,9 +136,16 @@ def power(devices, keep, notes, label):
     return total
 
 
-def estimate(folder):
+def estimate(folder, netlist=None):
     folder = Path(folder)
     values = read_values(folder / "noise_values")
+    found = roles(netlist or folder / "cells.spice")
+    shown = read_shown(folder / "devices_op")
+    values["gm_follower"] = device_value(shown, found["follower"], "gm")
+    values["gmbs_follower"] = device_value(shown, found["follower"], "gmbs")
+    values["gds_select"] = device_value(shown, found["select"], "gds")
+    values["gds_switch"] = sum(device_value(shown, prefix, "gds") for prefix in found["switches"])
+    on_switches = (found["select"], *found["switches"])
     column = read_summary(folder / "noise_column")
     autozero = read_summary(folder / "noise_autozero")
     conversion = read_summary(folder / "noise_conversion")
@@ -69,7 +154,7 @@ def estimate(folder):
         kelvin = values["temperature_c"] + 273.15
         gain = values["gain_ramp_to_preamp"]
         gm = values["gm_follower"]
-        on_conductance = {"xpix.xselect.": values["gds_select"], "xcolside.xsw": values["gds_switch"]}
+        on_conductance = {found["select"]: values["gds_select"], " and ".join(found["switches"]): values["gds_switch"]}
         corner = values["hold_corner_hz"]
     except KeyError as missing:
         raise MeasurementError(f"noise_values lacks {missing}") from None
@@ -83,8 +168,8 @@ def estimate(folder):
 
     # COLUMN, SAMPLED AT AZ AND AT COL_EN
     def column_device(name):
-        return name.startswith(("xpix.", "xcolside.", "xbias.")) and not name.startswith(RESET_DEVICE) \
-            and not name.startswith(ON_SWITCHES)
+        return name.startswith((f"{PIXEL}.", f"{COLSIDE}.", "xbias.")) and not name.startswith(found["reset"]) \
+            and not name.startswith(on_switches)
     column_power = power(column, column_device, notes, "column")
     bandwidth = math.pi / 2 * gm / (2 * math.pi * COLUMN_CAPACITANCE)
     for prefix, conductance in on_conductance.items():

@@ -5,7 +5,7 @@ import pytest
 from measure.conversion import Setup, windowed
 from measure.convergence import Point, compare
 from measure.linearity import endpoint_inl, gain, worst_shift
-from measure.noise import estimate, read_summary
+from measure.noise import estimate, read_summary, roles
 from measure.post import main as post_main
 from measure.waveform import MeasurementError, read_values, read_wrdata
 
@@ -239,16 +239,49 @@ def test_dark_without_a_first_pass_trip_fails(tmp_path, capsys):
 # NOISE
 
 
+EXTRACTED_CELLS = """\
+.subckt pixel3t VDDPIX RST SEL PD COL VSS
+X0 source PD VDDPIX VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X1 PD RST VDDPIX VDDPIX sky130_fd_pr__pfet_g5v0d10v5 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.5
+X2 COL SEL source VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+Cw0 COL PD 6.14e-18
+.ends pixel3t
+.subckt colside VDDPIX VSS COL CIN COL_EN IB_COL
+X6 CIN enable_d CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+X10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+X11 CIN COL_EN COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1
+X15 COL enable_n CIN VDDPIX sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+X8 enable_n COL_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+.ends colside
+"""
+
+SHOWN = """\
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xpix.x2.msky130_fd_ m.xpix.x1.msky130_fd_ m.xpix.x0.msky130_fd_
+      model  xpix.x2:nhv_model.42  xpix.x1:phv_model.49  xpix.x0:nhv_model.49
+         gm                 1e-06                 1e-13                 5e-05
+       gmbs                 1e-07                 1e-14                 5e-06
+        gds                 6e-05                 1e-15                 1e-06
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xcolside.x11.msky130 m.xcolside.x15.msky130 m.xcolside.x1.msky130_
+      model  xcolside.x11:nhv_mod  xcolside.x15:phv_mod  xcolside.x1:nhv_mode
+         gm                 1e-07                 1e-07                 1e-07
+       gmbs                 1e-08                 1e-08                 1e-08
+        gds                 3e-05                 1e-05                 1e-09
+"""
+
+
 def noise_folder(tmp_path, select=1e-5, conversion_total=1e-3, corner=100):
     (tmp_path / "noise_values").write_text(
-        "temperature_c = 27\ngm_follower = 5e-05\ngmbs_follower = 5e-06\ngds_select = 6e-05\n"
-        f"gds_switch = 4e-05\ngain_ramp_to_preamp = 8\nhold_corner_hz = {corner}\n"
+        f"temperature_c = 27\ngain_ramp_to_preamp = 8\nhold_corner_hz = {corner}\n"
     )
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CELLS)
+    (tmp_path / "devices_op").write_text(SHOWN)
     common = (
         "onoise_total = 1e-3\n"
-        "onoise_total.m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5 = 1e-04\n"
-        "onoise_total.m.xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5.id = 1e-04\n"
-        f"onoise_total.m.xpix.xselect.msky130_fd_pr__nfet_g5v0d10v5 = {select}\n"
+        "onoise_total.m.xpix.x0.msky130_fd_pr__nfet_g5v0d10v5 = 1e-04\n"
+        "onoise_total.m.xpix.x0.msky130_fd_pr__nfet_g5v0d10v5.id = 1e-04\n"
+        f"onoise_total.m.xpix.x2.msky130_fd_pr__nfet_g5v0d10v5 = {select}\n"
         "onoise_total.m.xcolside.xinvn.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
         "onoise_total.m.xcore.xota.xinp.msky130_fd_pr__nfet_01v8 = 1e-04\n"
         "onoise_total_rvref = 0\n"
@@ -267,7 +300,7 @@ def noise_folder(tmp_path, select=1e-5, conversion_total=1e-3, corner=100):
 
 def test_noise_summary_keeps_device_totals_only(tmp_path):
     devices = read_summary(noise_folder(tmp_path) / "noise_column")
-    assert "xpix.xfollow.msky130_fd_pr__nfet_g5v0d10v5" in devices
+    assert "xpix.x0.msky130_fd_pr__nfet_g5v0d10v5" in devices
     assert not any(name.endswith(".id") or name.endswith("_thermal") for name in devices)
     assert math.isnan(devices["xcolside.xinvn.msky130_fd_pr__nfet_g5v0d10v5"])
 
@@ -279,6 +312,29 @@ def test_noise_terms_of_known_values(tmp_path):
     assert terms["decision_uv"] == pytest.approx(125.0, rel=1e-6)
     assert any("xinvn" in note for note in notes)
     assert any("4kT/Ron" in note for note in notes)
+
+
+def test_noise_finds_the_extracted_devices_by_their_terminals(tmp_path):
+    found = roles(noise_folder(tmp_path) / "cells.spice")
+    assert found == {"reset": "xpix.x1.", "follower": "xpix.x0.", "select": "xpix.x2.",
+                     "switches": ["xcolside.x11.", "xcolside.x15."]}
+    terms, notes = estimate(tmp_path)
+    assert any("Ron 1.667e+04 ohm" in note and "xpix.x2." in note for note in notes)
+    assert any("Ron 2.5e+04 ohm" in note for note in notes)
+
+
+def test_noise_refuses_a_pixel_without_one_follower(tmp_path):
+    folder = noise_folder(tmp_path)
+    (folder / "cells.spice").write_text(EXTRACTED_CELLS.replace("X0 source PD", "X0 source RST"))
+    with pytest.raises(MeasurementError, match="with the gate on .*, not 1"):
+        estimate(folder)
+
+
+def test_noise_refuses_a_device_missing_from_the_operating_point(tmp_path):
+    folder = noise_folder(tmp_path)
+    (folder / "devices_op").write_text(SHOWN.replace("m.xcolside.x15.msky130", "m.xcolside.x16.msky130"))
+    with pytest.raises(MeasurementError, match="xcolside.x15"):
+        estimate(folder)
 
 
 def test_noise_refuses_a_shallow_hold(tmp_path):
