@@ -393,6 +393,40 @@ Layout
   every column. A VSS track now runs between them over the ota and down between their drops to the
   preamp. The coupling left is 1.84 fF, of which 0.75 fF is inside the preamp between its input lanes.
 
+Pixel, colside and bias layout
+------------------------------
+
+* A 0.40 um tap strip left a 0.16 um contact, which Magic cut nothing into, so the substrate read untied in
+  LVS and DRC flagged LU.2 and LU.3. The pixel's tap strips are 0.41 um, which gives 0.17 um contacts.
+* The pixel's well tap at the tile's edge lacked the 0.33 um of nwell beyond it (diff/tap.19) once tiles
+  abutted. It now stops 0.4 um short of the tile edges.
+* An edge-to-edge substrate tap grows 0.185 um of thick-oxide marker and 0.125 um of implant past the
+  tile, so the pixel measured 10.37 um wide. Inset by 0.2 um it left a 0.03 um notch in the array's marker
+  (hvi.2a). It is inset by exactly 0.185 um, so each tile's marker ends on its edge and meets its neighbour's.
+* Colside measured 40.32 um, because Magic widened the 0.2 um sliver of thick-oxide marker beyond its
+  well to 0.84 um. The nwell now runs out to the right edge.
+* The via stack of colside's filter MIM sat 0.81 um from its bottom plate (capm.2b asks 1.2 um) and too
+  close to the MIM (capm.11, 1.34 um). The capacitor moved up, which made the block 0.4 um taller.
+* Colside's inverter pfets sat more than 15 um from a well tap (LU.3). A second well tap above them is
+  reached by their source columns.
+* The bias's VDDA rail first overlapped the top 0.08 um of the upper mirror row and shorted every drain
+  column to VDDA, which LVS reported as VDDA joined to all three outputs. The rail now starts 0.3 um
+  above that row.
+* The bias's 64 kohm resistor is sixteen series segments. Each segment adds a contact head of about
+  300 ohm, so sixteen segments of 12.25 um read 3 to 7% high. They are 11.155 um long, which matches the
+  single l = 196 device within 0.01% at tt, +0.21% at -40 C and -0.40% at 125 C (op runs).
+* The bias's extracted start-up settles in 5.57 us at ss_cold against 4.25 us on the schematic. The
+  difference is the 205 fF of wiring on pbias and nbias. The settling time holds at tighter tolerances
+  (5.63 us with reltol=1e-5, chgtol=1e-17 and a 5 ns step).
+* With the drawn cells in the column, the noise bench's probes by device name (``@m.xpix.xfollow...``)
+  and the start-up bench's branch currents found nothing, because an extracted cell numbers its devices.
+  The noise bench now writes the operating point of every MOS and measure.noise finds the follower, the
+  select device and the column switches by their terminals in the netlist. The start-up bench checks the
+  start-up node (under 0.1 V once the branch is off) in place of the branch current.
+* The start-up fault patched only the bias schematic, which no column bench simulates once the bias is
+  drawn. Its patch now also takes the pull-down's gate contact to the VSS rail in layout/bias.tcl and is
+  rebuilt with ``make layout``.
+
 Ground bounce
 -------------
 
@@ -485,3 +519,27 @@ Model, logic and flow
   between edge pins and the power grid's via stacks stayed through 35 router passes. The die is now fixed
   at 56 x 56 um and the detailed router stops after 20 iterations, so a route that does not converge
   reports its violations within the bench's time.
+* ngspice's ``compose ... values`` reads ``500 -60`` as one difference, 440, so the sampling deck's levels
+  came out one short and shifted. A negative level stands in parentheses.
+* The sampling table now spans the model's whole sweep, so the model never extends it and stops on a signal
+  outside it. Its lowest level is a photocurrent that lifts the photodiode after its reset, which gives
+  about the lowest column signal the pixel can: -26 mV at tt and -4 mV at ff_hot, where the junctions'
+  leakage alone gives 67 mV; a larger current gives less. The sweep starts there, above the model's code 0,
+  so the full-ramp DNL and INL run from the first whole code of the sweep (4 at tt, 8 at ss_cold, 26 at
+  ff_hot) to full scale.
+* The model's codes against the transistors' at four levels from 150 to 850 mV (whole column extracted)
+  differ by up to 7 LSB, against a 2 LSB limit. The transistors read 6 to 7 codes above the model at
+  150 mV and within 1 at 850 mV. Three attempts are recorded, and the row stands in the pending list:
+
+  1. The model as built from block runs: 7 / 6 / 7 LSB at tt / ss_cold / ff_hot.
+  2. The sampling table read just before the ramp starts instead of 50 ns after COL_EN falls, so that the
+     switch's injection and the ota's settling after the ramp's restore are in it: 6 LSB at tt, and the
+     full-ramp INL rose to 9.7 LSB, because at 1042 mV the table caught the ota near its floor. Not kept.
+  3. The model without its sampling table, C1 taking the column signal as it is: 4 LSB at tt. Not kept,
+     because the table is measured and the mismatch is elsewhere.
+
+  A whole-column run at tt that saved CIN, SUM, AOUT and RAMP showed where it lies. At the preamp crossing
+  SUM and AOUT are the same at 150 and 850 mV, so the charge balance gives the ratio of CIN's change to the
+  ramp's fall: 702.9 against 697.5 mV, 0.8% from unity, while the core's .ac gains give 0.06%. The same
+  ratio came out at ff_hot, so leakage is not its cause. The model's offset and gain would need a block run
+  that measures this large-signal ratio, which the model bench does not have yet.
