@@ -84,7 +84,15 @@ convergence: rtl layout
 doc/core_layout.png: build/layout/core.mag scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/core.gds -rd png=$@
 
-plots: doc/core_layout.png
+# Picture of the drawn blocks stacked as the column strip, the pixel array at the top
+STRIP_GDS := build/layout/core.gds build/layout/bias/bias.gds build/layout/colside/colside.gds \
+             build/layout/pixel3t/pixel_array.gds
+
+doc/column_strip.png: build/layout/core.mag build/layout/pixel3t/done build/layout/colside/done \
+                      build/layout/bias/done scripts/plot_strip.py
+	klayout -zz -r scripts/plot_strip.py -rd gds="$(STRIP_GDS)" -rd png=$@
+
+plots: doc/core_layout.png doc/column_strip.png
 
 # Runs behind the datasheet's curves and the plots made from them, outside CI
 datasheet: rtl layout doc/core_layout.png

@@ -306,4 +306,5 @@ puts "bias size [format %.3f $width] x [format %.3f $height]"
 box 0 0 0 0
 select clear
 writeall force
+gds write bias.gds
 quit -noprompt

@@ -218,4 +218,5 @@ pin COL metal2 [expr {$col_x - 0.16}] [expr {$height - 1.0}] [expr {$col_x + 0.1
 box 0 0 0 0
 select clear
 save colside
+gds write colside.gds
 quit -noprompt

@@ -114,4 +114,5 @@ foreach column {0 1} {
 box 0 0 0 0
 select clear
 save pixel_array
+gds write pixel_array.gds
 quit -noprompt

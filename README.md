@@ -14,12 +14,16 @@ its trip point holds while the counter beside it switches.
  VDDPIX                                                          VDDA
  RST  SEL             COL_EN             AZ                       CLK      LOAD
   |    |                 |               |                         |         |
-[pixel3t]--COL--+--[colside]--CIN--||C1--+--SUM--(-)                |         |
-   PD           |  load, switch          |          [ota]--AOUT--[preamp]--[latch]--DEC--[counter]--code
- (bench)     2 pF wire        RAMP--||Cr-+   VREF--(+)   |  VTRIP--^                  (SystemVerilog)
-                                         +-----||C2------+
+[pixel3t]*-COL--+--[colside]*-CIN--||C1--+--SUM--(-)                |         |
+   PD           |  load, switch          |          [ota]--AOUT--[preamp]--[latch]--DEC--[counter]+--code
+ (bench)     2 pF wire        RAMP--||Cr-+   VREF--(+)   |  VTRIP--^                   (SystemVerilog,
+                                         +-----||C2------+                              routed by the flow)
                                          +---[AZ gate]---+
-[bias] beta multiplier with start-up: IB_OTA, IB_PRE, IB_COL
+                                          \______________ [core]* ______________/
+[bias]* beta multiplier with start-up: IB_OTA, IB_PRE, IB_COL
+
+* drawn in Magic, DRC and LVS clean; every column bench simulates it extracted
++ the bounce bench runs the routed counter extracted at transistor level; every other bench co-simulates the RTL
 ```
 
 | Cell | File | Contents |
