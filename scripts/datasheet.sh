@@ -15,8 +15,13 @@ runs="ripple:tt inl8:tt model:tt model:ss_cold model:ff_hot noise:tt noise:ss_co
 for run in $runs; do
   echo "${run%%:*} ${run##*:}"
 done | xargs -P "$jobs" -n 2 sh -c '
-  signoff sim signoff/column.toml "$0" --corner "$1" --out build/datasheet/"$0"_"$1" > build/datasheet/"$0"_"$1".log 2>&1 \
-    || { echo "error: $0 at $1 failed, see build/datasheet/$0_$1.log" >&2; exit 255; }'
+  log=build/datasheet/"$0"_"$1".log
+  signoff sim signoff/column.toml "$0" --corner "$1" --out build/datasheet/"$0"_"$1" > "$log" 2>&1 && exit 0
+  # A row that is missed still gives its curves, while a run that gave no value gives none.
+  if grep -q "not measured" "$log" || ! grep -q "^$0 $1: " "$log"; then
+    echo "error: $0 at $1 failed, see $log" >&2
+    exit 255
+  fi'
 
 # PLOTS
 python3 scripts/datasheet_plots.py "$out" doc
