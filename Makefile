@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final
+.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final counter-spice bounce-from-zero
 
 all: rtl
 
@@ -97,3 +97,22 @@ flow-final:
 	mkdir -p $(FLOW_FINAL)
 	bash scripts/flow.sh --final $(FLOW_FINAL) > $(FLOW_FINAL)/record.txt 2>&1; status=$$?; \
 	echo "exit status $$status" >> $(FLOW_FINAL)/record.txt; cat $(FLOW_FINAL)/record.txt; exit $$status
+
+# ROUTED COUNTER AT TRANSISTOR LEVEL
+# The stock flow to its final GDS, then a flat Magic extraction with junction areas and wire capacitance
+COUNTER_SOURCES := rtl/counter.sv flow/config.mk flow/constraint.sdc scripts/counter_spice.sh \
+    scripts/counter_extract.tcl scripts/counter_netlist.py
+
+counter-spice: build/counter/counter.spice
+
+build/counter/counter.spice: $(COUNTER_SOURCES)
+	bash scripts/counter_spice.sh
+
+# The same conversion with the transistor counter counting from 0, about 540 clocks on one thread, outside CI
+FROM_ZERO := build/bounce_from_zero
+
+bounce-from-zero: build/counter/counter.spice rtl layout
+	mkdir -p $(FROM_ZERO)
+	BOUNCE_FROM_ZERO=1 signoff sim -j 1 --out $(FROM_ZERO)/signoff $(CONFIG) bounce --corner tt > $(FROM_ZERO)/record.txt 2>&1; \
+	status=$$?; echo "exit status $$status" >> $(FROM_ZERO)/record.txt; cat $(FROM_ZERO)/record.txt; \
+	grep -q '^bounce tt: .*code_shift_lsb=' $(FROM_ZERO)/record.txt

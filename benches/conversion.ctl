@@ -156,14 +156,16 @@ while index < conversions
   reset
   save v(clk) v(load) v(dec) v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)
   save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vvdda) i(vvddpix)
+  save v(xcol.xcore.aout) v(vtrip)
   tran 1n $window_stop 0 $&max_step
   let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
+  let preamp_in = v(xcol.xcore.aout) - v(vtrip)
   let ianalog = -i(vvdda)
   let ipixel = -i(vvddpix)
   meas tran ianalog_avg avg ianalog from=$window_clock to=$window_stop
   meas tran ipixel_avg avg ipixel from=$window_clock to=$window_stop
   let power = 1e6 * (ianalog_avg * vdd_v + ipixel_avg * vddpix_v)
-  wrdata wave_$&index clk load dec col az col_en pre done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
+  wrdata wave_$&index clk load dec col az col_en pre preamp_in done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
   echo "vdd = $&vdd_v" > values_$&index
   echo "vddpix = $&vddpix_v" >> values_$&index
   echo "ramp_start = $&t_ramp_v" >> values_$&index
@@ -173,6 +175,7 @@ while index < conversions
   echo "first_pass_trip = $trip_found" >> values_$&index
   echo "power_uw = $&power" >> values_$&index
   echo "level_mv = $&level" >> values_$&index
+  echo "photocurrent = $&current" >> values_$&index
   destroy all
   setplot const
   let last_level = level

@@ -33,7 +33,7 @@ if [ "$job" = convert ]; then
   exit 0
 fi
 
-make rtl layout test
+make rtl layout counter-spice test
 
 # COUNTER LIBRARY FROM A FOLDER WITH CAPITALS
 # ngspice lowercases the paths of its set commands and make -s hides every compiler line, so the library is built
