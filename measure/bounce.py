@@ -11,7 +11,7 @@ from .conversion import FULL_SCALE, Setup, counter_code, windowed
 from .figures import parser, report
 from .post import conversions
 from .spice import cpu_seconds, deck_text, ngspice
-from .waveform import MeasurementError, read_wrdata
+from .waveform import MeasurementError, Waveform, read_wrdata
 
 REFERENCE_DECK = Path("benches/convert.sp")
 BOUNCE_DECK = Path("benches/bounce.sp")
@@ -54,6 +54,15 @@ def framed(source, environment, note, control=""):
             + control + body)
 
 
+def transistor_view(wave):
+    """The record with the transistor counter's outputs (t0 ... t9, tdone) in place of the d_cosim counter's."""
+    columns = dict(wave.columns)
+    for bit in range(10):
+        columns[f"c{bit}"] = wave[f"t{bit}"]
+    columns["done"] = wave["tdone"]
+    return Waveform(columns)
+
+
 def peak_to_peak(wave, name, start, stop):
     values = [wave.at(name, start), wave.at(name, stop)]
     values += [value for time, value in zip(wave.time, wave[name]) if start < time < stop]
@@ -78,7 +87,7 @@ def count_from_zero(wave, setup):
         raise MeasurementError("DEC is high at the first counted edge or never rises")
     decided = setup.preset + edges.index(seen[0])
     read = counter_code(wave)
-    if wave.at("done", wave.time[-1]) < half or read != min(decided, FULL_SCALE):
+    if wave.at("done", wave.time[-1]) < 0.5 or read != min(decided, FULL_SCALE):
         raise MeasurementError(f"the counter reads {read}, the clock edges give {decided}")
     return decided, seen[0]
 
@@ -90,7 +99,7 @@ def measure_from_zero(folder, environment, setup, photocurrent, reference, refer
     clocks = round((reference.decision_edge - times["clock"]) / setup.period) + SETTLE_CLOCKS
     control = pass_control(zero, photocurrent, times, clocks, clocks, times["clock"] + (clocks + 0.5) * setup.period)
     ngspice(framed(BOUNCE_DECK, environment, "converting from 0", control), folder / "from_zero")
-    wave = read_wrdata(folder / "from_zero" / "wave_0")
+    wave = transistor_view(read_wrdata(folder / "from_zero" / "wave_0"))
     code, decision = count_from_zero(wave, zero)
     edge = deciding_edge(wave, decision, setup.period, setup.vdd / 2)
     span = (times["load_off"], decision + setup.period / 2)
@@ -157,6 +166,8 @@ def measure_bounce(folder):
         converting_wave, counter_wave = pool.map(run, passes)
 
     # TRANSISTOR COUNTER, CONVERTING
+    shadow = windowed(converting_wave, setup)
+    converting_wave = transistor_view(converting_wave)
     converting = windowed(converting_wave, setup)
     edge = deciding_edge(converting_wave, converting.decision_edge, period, half)
     quiet = times["clock"] - 10e-9
@@ -164,6 +175,7 @@ def measure_bounce(folder):
     figures = {
         "code": converting.code,
         "reference_code": reference.code,
+        "shadow_cosim_code": shadow.code,
         "preset": setup.preset,
         "code_shift_lsb": abs(converting.code - reference.code),
         "vdda_pp_mv": 1000 * peak_to_peak(converting_wave, "vdda", *span),
@@ -174,8 +186,12 @@ def measure_bounce(folder):
         "reference_preamp_in_mv": reference_preamp_mv,
     }
     figures["preamp_in_shift_mv"] = figures["preamp_in_mv"] - reference_preamp_mv
+    figures["preamp_in_at_reference_edge_mv"] = 1000 * converting_wave.at("preamp_in", reference_edge)
+    figures["signal_mv"] = converting.signal_mv
+    figures["reference_signal_mv"] = reference.signal_mv
 
     # TRANSISTOR COUNTER ALONE, CORE CLOCK HELD
+    counter_wave = transistor_view(counter_wave)
     load_fall = counter_wave.crossings("load", half, -1)[-1]
     counter_edges = counter_wave.crossings("clk_counter", half, +1, start=load_fall)
     if counter_wave.crossings("clk", half, +1):

@@ -161,6 +161,7 @@ Make targets outside CI:
 | `make convergence` | every conversion at tt and ss_cold at the sign-off tolerances and ten times tighter |
 | `make datasheet` | the runs behind the datasheet's curves and the PNGs in doc/ (scripts/datasheet.sh, scripts/datasheet_plots.py) |
 | `make flow-final` | the counter through the stock flow to its final reports, GDS and KLayout DRC, record in build/flow_final/ |
+| `make bounce-from-zero` | the bounce bench's conversion with the transistor counter counting from 0 at tt, record in build/bounce_from_zero/ |
 
 Each block also has a short testbench in benches/block, run at one corner with
 `scripts/block_bench.sh benches/block/ota.sp tt` (also ss_cold, ff_hot and the crossings).
@@ -189,6 +190,7 @@ sign-off's longest run.
 | inl8 | eight levels, 50 to 850 mV | inl_lsb |
 | ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz at 0, 90, 180 and 270 deg of the clock, 1 ns steps | shift_30mv_lsb, shift_100mv_lsb, with the trip shift of each run |
 | ground | quiet ground, then 30 mV at 100 MHz through 1 ohm on VSS_CORE at the same four phases, 1 ns steps | shift_30mv_lsb, with the trip shift of each run |
+| bounce | the convert conversion, then the routed counter at transistor level on VDDA and VSS_CORE through the rail model, converting and counting alone | code_shift_lsb, counter_vdda_pp_mv, the bounce on both rails and the preamp input at the deciding edge |
 | dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb (from the clock-off trips) |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
@@ -227,3 +229,49 @@ the stock OpenROAD flow on sky130hd at 100 MHz (flow/) and times the routed desi
 ff_n40C_1v95 with a 5% derate and extracted parasitics. `make flow-final` carries the same run through the
 flow's finish stage and KLayout DRC; its one run gave no DRC violation, 2.81 ns of setup slack in the
 flow's final report, a shortest period of 7.19 ns and 1041 um2 of die at 59% utilization.
+
+## Counter at transistor level
+
+`make counter-spice` takes the counter through the stock flow to its final GDS (NUM_CORES=2, about a minute)
+and extracts it flat in Magic, so the netlist carries the cells' junction areas and the routed wires'
+capacitance. scripts/counter_netlist.py then renames the bus bits for ngspice (code[3] becomes code_3),
+writes the subcircuit `counter_tr` to build/counter/counter.spice and fails on a missing or extra port, a
+port that reaches no transistor, a node that carries only capacitance, a device without junction areas,
+fewer than 1000 transistors, or less than 100 fF of wiring. As a cross-check, the transistor count and the
+total width of each device model must equal what the kit's cell netlists give for the flow's final
+netlist. The build prints the summary:
+
+| Item | Value |
+|---|---|
+| transistors | 1100 (506 nfet_01v8, 550 pfet_01v8_hvt, 44 special_nfet_01v8) in 78 cells |
+| nets | 488 |
+| extracted capacitance | 659.8 fF, of which 444.3 fF to VDD or VSS |
+
+The bounce bench (`python3 -m measure.bounce`) first runs benches/convert.sp, the d_cosim counter on the
+ordinary rails, and takes its photocurrent, its window and its code. benches/bounce.sp then runs the same
+column with the transistor counter, preloaded 16 codes before the clock-off trip, on VDDA and VSS_CORE
+that the core shares. Each rail reaches the bench supply through 0.5 ohm and 1.5 nH, with no decoupling
+beyond the capacitance of the extracted counter, the extracted core and the bias. Two passes run as
+separate processes:
+
+- converting, with the core and the counter clocked until a few clocks after the reference's decision;
+- the counter alone, with the core's clock held low and the counter clocked through the same codes, which
+  gives the counter's own bounce, so that a stiffer rail cannot pass the code row.
+
+The transistor counter's code must equal the preset plus the clock edges counted up to DEC, or the bench
+fails. The d_cosim counter runs beside it on the same DEC in the converting pass (shadow_cosim_code).
+
+| Figure | tt |
+|---|---|
+| code, transistor counter on the shared rails | 534 |
+| code of the reference conversion | 533 |
+| code_shift_lsb | 1 |
+| counter alone, VDDA and VSS_CORE peak-to-peak | 38.0 mV, 37.2 mV |
+| converting, VDDA and VSS_CORE peak-to-peak | 44.8 mV, 44.4 mV |
+| preamp input at the deciding edge, bounce and reference | 2.29 mV, 1.96 mV |
+
+The one code of shift at tt does not come from the bounce at the decision. The shadow d_cosim counter in
+the same pass also reads 534, and the column signal that this deck samples is 499.86 mV against 498.81 mV
+in the reference with the same photocurrent, which is the whole code. At the reference's deciding edge the
+preamp input of the bounce pass is 0.91 mV against 1.96 mV.
+
