@@ -261,17 +261,23 @@ separate processes:
 The transistor counter's code must equal the preset plus the clock edges counted up to DEC, or the bench
 fails. The d_cosim counter runs beside it on the same DEC in the converting pass (shadow_cosim_code).
 
-| Figure | tt |
-|---|---|
-| code, transistor counter on the shared rails | 534 |
-| code of the reference conversion | 533 |
-| code_shift_lsb | 1 |
-| counter alone, VDDA and VSS_CORE peak-to-peak | 38.0 mV, 37.2 mV |
-| converting, VDDA and VSS_CORE peak-to-peak | 44.8 mV, 44.4 mV |
-| preamp input at the deciding edge, bounce and reference | 2.29 mV, 1.96 mV |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code, transistor counter on the shared rails | 534 | 533 | 534 |
+| code of the reference conversion | 533 | 532 | 533 |
+| code_shift_lsb (at most 1) | 1 | 1 | 1 |
+| counter alone, VDDA peak-to-peak (at least 30 mV at tt) | 38.0 mV | 27.9 mV | 66.0 mV |
+| counter alone, VSS_CORE peak-to-peak | 37.2 mV | 27.4 mV | 83.5 mV |
+| converting, VDDA and VSS_CORE peak-to-peak | 44.8, 44.4 mV | 30.4, 33.5 mV | 70.2, 90.5 mV |
+| converting, VDDA and VSS_CORE at the latch's deciding edge | 5.3, 6.7 mV | 4.3, 5.6 mV | 5.7, 7.6 mV |
+| preamp input at the deciding edge, bounce and reference | 2.29, 1.96 mV | 2.46, 1.73 mV | 2.22, 1.48 mV |
+| column signal, bounce and reference | 499.86, 498.81 mV | 497.94, 497.37 mV | 500.44, 499.72 mV |
 
-The one code of shift at tt does not come from the bounce at the decision. The shadow d_cosim counter in
-the same pass also reads 534, and the column signal that this deck samples is 499.86 mV against 498.81 mV
-in the reference with the same photocurrent, which is the whole code. At the reference's deciding edge the
-preamp input of the bounce pass is 0.91 mV against 1.96 mV.
+One bench takes 17 min at tt (29 min of CPU), 18 min at ss_cold (31 min) and 14 min at ff_hot (23 min),
+almost all of it in the two transistor passes, which run side by side.
 
+The one code of shift at each corner does not come from the bounce at the decision. The shadow d_cosim
+counter in the same pass reads the same code as the transistor counter, and the column signal that
+benches/bounce.sp samples, with the photocurrent of the reference, is 0.6 to 1.05 mV above the
+reference's, long before the counter switches. At the reference's deciding edge the preamp input of the
+bounce pass is 0.91 mV at tt against 1.96 mV in the reference, which is that difference of signal.
