@@ -174,9 +174,9 @@ A reading of the work orders for the model, the logic and the datasheet added th
        between the same two column signals.
      - model at every corner
 
-A reading of the drawn core, as a user and a layout reviewer would read it, added the cases R19 to R25,
-R27, R28 and R30. Its cases R26 (the model's codes against the transistors') and R29 and R31 (the counter at
-transistor level) are not built yet and come with that work.
+A reading of the drawn core, as a user and a layout reviewer would read it, added the cases R19 to R31.
+R26 (the model's codes against the transistors') and R29 and R31 (the counter at transistor level) came
+with the drawn pixel, colside and bias and the routed counter at transistor level.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,17 @@ transistor level) are not built yet and come with that work.
      - The latch pair is a cross-quad, each preamp load is two halves placed A B B A, and a VSS track runs
        between AOUT and VTRIP.
      - DRC and LVS of the core, and latch_offset
+   * - R26
+     - No figure compared the model's codes with the transistors'. At the inl8 levels the model followed
+       the transistors' INL within 0.9 LSB, but its codes sat 6 to 7 low at 50 mV, and the full-ramp INL
+       rested on the sampling table extended beyond 15 to 920 mV.
+     - medium
+     - The model bench converts at four levels from 150 to 850 mV with the whole column extracted and
+       compares each code with the model's at the same column signal. The sampling table spans the model's
+       whole sweep, which starts at the lowest column signal the pixel gives, and a signal outside it stops
+       the model. The codes still differ by 7 / 6 / 7 LSB at tt / ss_cold / ff_hot; the row stands in the
+       pending list with three recorded attempts (design notes).
+     - model_codes at every corner (pending)
    * - R27
      - CI time. The ripple bench took about 20 minutes of one thread at ss_cold, the longest run of the
        sign-off, and the ground bench, inl8 at two more corners and three 990 mV conversions add about
