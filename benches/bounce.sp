@@ -1,11 +1,11 @@
 bounce: whole column at 500 mV with the routed counter at transistor level on the core's rails
 
 * The runner (measure/bounce.py) sets the photocurrent, the window and the preset from a d_cosim conversion
-* of the same level on quiet rails, then runs this deck once converting and once with the core's clock held.
+* of the same level on quiet rails, then runs this deck once converting and, at tt, once with the core's clock
+* held.
 
 .include benches/drive.spice
 .include build/counter/counter.spice
-.model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 * RAIL MODEL
 * VDDA and VSS_CORE reach the bench supply through 0.5 ohm and 1.5 nH each, a bond wire and package lead. No
@@ -29,10 +29,8 @@ rvddpix vddpix_src vddpix 1
 vclk_counter clk_counter_src 0 pulse(0 {vdd} {counter_clock} 100p 100p 4.9n {period} {counter_clocks})
 rclk_counter clk_counter_src clk_counter 50
 
-* COUNTERS
-* The d_cosim counter runs beside the transistor counter on the core's clock, LOAD and DEC, with its outputs
-* on nodes of their own, so each converting pass also gives the code that it reads from the same DEC.
-.include benches/counter.spice
+* COUNTER
+.include benches/counter_inputs.spice
 xcounter vdda vss_core clk_counter rst_n load dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0
 + code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 done_tr counter_tr
 
@@ -42,8 +40,7 @@ set wr_singlescale
 set wr_vecnames
 reset
 save v(clk) v(clk_counter) v(load) v(dec) v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)
-save v(xcol.xcore.aout) v(vtrip) v(vdda) v(vss_core) v(done_tr) v(done)
-save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
+save v(xcol.xcore.aout) v(vtrip) v(vdda) v(vss_core) v(done_tr)
 save v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9)
 tran 1n $bounce_stop 0 $bounce_step
 let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
@@ -59,7 +56,7 @@ let t7 = v(code_7) / vdd_v
 let t8 = v(code_8) / vdd_v
 let t9 = v(code_9) / vdd_v
 let tdone = v(done_tr) / vdd_v
-wrdata wave_0 clk clk_counter load dec col az col_en pre preamp_in vdda vss_core done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 tdone t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
+wrdata wave_0 clk clk_counter load dec col az col_en pre preamp_in vdda vss_core tdone t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
 rusage time
 .endc
 .end

@@ -5,17 +5,8 @@
 * rst_n falls after t = 0 in every run, so every run starts the counter from a known clear state. The
 * counter library's mended shim reports every output bit at the first step of a run, so the nodes it drives
 * cannot part from it across ngspice's reset (Makefile).
-vrst_n rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 5n 0 5.2n {vdd})
-vpre9 pre9 0 {b9*vdd}
-vpre8 pre8 0 {b8*vdd}
-vpre7 pre7 0 {b7*vdd}
-vpre6 pre6 0 {b6*vdd}
-vpre5 pre5 0 {b5*vdd}
-vpre4 pre4 0 {b4*vdd}
-vpre3 pre3 0 {b3*vdd}
-vpre2 pre2 0 {b2*vdd}
-vpre1 pre1 0 {b1*vdd}
-vpre0 pre0 0 {b0*vdd}
+* The reset pulse and preset sources are in counter_inputs.spice, which ngspice finds beside this file.
+.include counter_inputs.spice
 acounter_in [clk rst_n load dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0]
 + [d_clk d_rst_n d_load d_dec d_pre9 d_pre8 d_pre7 d_pre6 d_pre5 d_pre4 d_pre3 d_pre2 d_pre1 d_pre0] counter_in
 .model counter_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p

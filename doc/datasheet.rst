@@ -9,8 +9,29 @@ latch on the counter clock compare the amplifier output with a fixed VTRIP, so t
 never moves. A 10-bit counter with preload stops on the decision. One code is 1 mV at the column line, the
 clock is 100 MHz and a full ramp takes 10.24 us.
 
-The core (ota, preamp, latch, C1, C2, Cr, the AZ gate and the reference decoupling) is drawn in Magic and
-measures 256.6 x 74.1 um. The pixel, the column side and the bias are schematics.
+Every block is drawn in Magic, DRC clean and matched in LVS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Block
+     - Width x height
+     - Area
+   * - pixel3t, a tile at a 10 um pitch in both directions
+     - 10.0 x 10.0 um
+     - 100 um2
+   * - colside
+     - 40.0 x 30.1 um
+     - 1,204 um2
+   * - bias
+     - 33.7 x 54.7 um
+     - 1,845 um2
+   * - core (ota, preamp, latch, C1, C2, Cr, AZ gate, reference decoupling)
+     - 256.6 x 74.1 um
+     - 19,016 um2
+
+The routed counter is 56 x 56 um of die from the stock flow on sky130hd.
 
 Pins
 ----
@@ -148,11 +169,11 @@ ramp, 50 ohm for the clock, 1 kohm for each reference). The column line carries 
 Results
 -------
 
-Every row at each corner, from one ``signoff run`` of both configurations on the committed sources, the run
-that CI repeats. Every figure comes from the whole column with the core extracted from its layout
-(capacitance only) and the pixel, the column side and the bias as schematics with junction areas and
-estimated wire loads, except the model's, which come from the real-number model with parameters from block
-runs of the same netlists at the same corner. The power limit and the two mismatch rows bind at tt.
+Every row at each corner, from one ``signoff run`` of each configuration on the committed sources, the run
+that CI repeats. Every figure comes from the whole column with every block extracted from its layout
+(capacitance only) and the 2 pF column line as an estimate, except the model's, which come from the
+real-number model with parameters from block runs of the same netlists at the same corner. The power limit
+and the two mismatch rows bind at tt.
 
 .. list-table::
    :header-rows: 1
@@ -165,29 +186,29 @@ runs of the same netlists at the same corner. The power limit and the two mismat
      - ff_hot
    * - code error at 500 mV, typical alone and every corner
      - at most 8 LSB
-     - 2.19
-     - 2.63
-     - 1.28
+     - 0.64
+     - 1.27
+     - 0.46
    * - analog power, both supplies, counter excluded
      - at most 180 uW at tt
-     - 114.8 uW
-     - 91.8 uW
-     - 136.7 uW
+     - 114.7 uW
+     - 91.6 uW
+     - 136.9 uW
    * - INL, end-point, eight levels over 0.8 V
      - at most 2 LSB
-     - 0.78
-     - 1.31
-     - 0.53
+     - 0.84
+     - 0.99
+     - 0.66
    * - gain over five levels
      - 0.95 to 1.05 code/mV
+     - 0.993
      - 0.996
-     - 0.998
-     - 0.995
+     - 0.990
    * - code shift, 30 mV ripple on VDDA at 100 MHz, four phases
      - at most 1 LSB
      - 0
      - 0
-     - 1
+     - 0
    * - latch resolve, 0.5 mV at the preamp input
      - at most 4 ns
      - 0.58 ns
@@ -195,24 +216,24 @@ runs of the same netlists at the same corner. The power limit and the two mismat
      - 0.48 ns
    * - pixel spread, sigma of 30 samples
      - at most 1 LSB
-     - 0.11
+     - 0.13
      - --
      - --
    * - column offset, sigma of 30 samples
      - at most 4 LSB
-     - 2.76
+     - 3.52
      - --
      - --
    * - readout noise, estimate from .noise plus kT/C
      - at most 600 uV rms
-     - 424 uV
+     - 423 uV
      - 352 uV
      - 511 uV
    * - model against transistors, conversion gain
      - at most 2%
-     - 0.74%
-     - 0.84%
-     - 0.68%
+     - 1.02%
+     - 1.11%
+     - 1.26%
    * - ota phase margin, worse phase
      - at least 60 deg
      - 82.2 deg
@@ -220,29 +241,59 @@ runs of the same netlists at the same corner. The power limit and the two mismat
      - 82.8 deg
    * - bias start-up settling
      - at most 20 us
-     - 1.78 us
-     - 4.26 us
-     - 1.27 us
+     - 1.99 us
+     - 5.57 us
+     - 1.36 us
    * - code error at 950 mV (project row)
      - at most 8 LSB
-     - 1.39
-     - 2.51
-     - 0.03
+     - 1.16
+     - 0.11
+     - 4.38
    * - code error at 990 mV, from the decision edge (project row)
      - at most 8 LSB
-     - 1.46
-     - 1.55
-     - 1.07
+     - 1.11
+     - 0.61
+     - 5.40
    * - code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row)
      - at most 1 LSB
      - 0
-     - 1
+     - 0
      - 1
    * - drawn comparator's offset (project row)
      - -0.5 to +0.5 mV
      - -0.07 mV
      - -0.04 mV
      - -0.05 mV
+   * - code shift, routed counter at transistor level on shared rails (project row)
+     - at most 1 LSB
+     - BOUNCE_TT
+     - BOUNCE_SS
+     - BOUNCE_FF
+   * - counter's own bounce on VDDA, peak-to-peak (project row)
+     - at least 30 mV at tt
+     - OWN_TT
+     - --
+     - --
+   * - model's code against the transistors', four levels (project row, pending)
+     - at most 2 LSB
+     - 7, missed
+     - 6, missed
+     - 7, missed
+   * - pixel follower gain (pixel alone)
+     - at least 0.75 V/V
+     - 0.805
+     - 0.805
+     - 0.798
+   * - CIN step when COL_EN falls (colside alone)
+     - -8 to +8 mV
+     - -4.11 mV
+     - -3.50 mV
+     - -5.02 mV
+   * - bias start-up settling into fixed loads (bias alone)
+     - at most 10 us
+     - 1.97 us
+     - 5.57 us
+     - 1.36 us
    * - stretch: code shift, 100 mV ripple
      - at most 1 LSB
      - 0
@@ -250,7 +301,7 @@ runs of the same netlists at the same corner. The power limit and the two mismat
      - 1
    * - stretch: readout noise
      - at most 400 uV rms
-     - 424 uV
+     - 423 uV
      - 352 uV
      - 511 uV, missed
 
@@ -260,45 +311,52 @@ unknown outputs, and the routed counter has no route violation, 2.79 ns of setup
 
 The photodiode's hard-reset noise at the column line is 572 uV at tt, 499 uV at ss_cold and 663 uV at
 ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
-trip moves by at most 0.08 and 0.54 LSB, and the 1 LSB code shifts come from quiet trips close to a clock
+trip moves by at most 0.09 and 0.63 LSB, and the 1 LSB code shifts come from quiet trips close to a clock
 edge.
 
 The model at each corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 16 16
+   :widths: 12 14 14 12 16 12 12
 
    * - Corner
      - Model gain
      - Transistor gain
      - Agreement
+     - Largest code difference
      - Full-ramp DNL
      - Full-ramp INL
    * - tt
      - 1.0034 code/mV
-     - 0.9961 code/mV
-     - 0.74%
+     - 0.9932 code/mV
+     - 1.02%
+     - 7 LSB
      - 0.05 LSB
-     - 0.74 LSB
+     - 0.63 LSB
    * - ss_cold
-     - 1.0073 code/mV
-     - 0.9989 code/mV
-     - 0.84%
-     - 0.04 LSB
-     - 1.09 LSB
+     - 1.0071 code/mV
+     - 0.9961 code/mV
+     - 1.11%
+     - 6 LSB
+     - 0.06 LSB
+     - 1.15 LSB
    * - ff_hot
      - 1.0029 code/mV
-     - 0.9961 code/mV
-     - 0.68%
+     - 0.9904 code/mV
+     - 1.26%
+     - 7 LSB
      - 0.05 LSB
-     - 0.23 LSB
+     - 0.15 LSB
 
-Both gains are read between the same two column signals, about 150 and 850 mV. The DNL is resolved to the
-model's 0.05 mV sweep step. The transistor INL binds at tt over eight levels from 50 to 850 mV and is held
-at every corner as a project row, while the model's INL spans the full ramp from code 1 to 1023. The
-model's INL is that of the transistor column side, whose sampled difference on C1 it reads from a block
-run at each corner.
+The transistors convert at four levels from 150 to 850 mV, and each code is compared with the model's at the
+same column signal. Both gains are read between the lowest and highest of those signals. The model's codes
+sit 6 to 7 below the transistors' at 150 mV and within 2 at 850 mV, so the code row is not met and stands
+in the pending list. The DNL is resolved to the model's 0.05 mV sweep step. The model sweeps from the lowest
+column signal the pixel gives (codes 4, 9 and 22 at tt, ss_cold and ff_hot) to past full scale, and its
+sampling table spans that whole sweep, so its INL rests on no extrapolation. The transistor INL binds at tt
+over eight levels from 50 to 850 mV and is held at every corner as a project row. The model's INL is that
+of the transistor column side, whose sampled difference on C1 it reads from a block run at each corner.
 
 The counter through the stock flow (``make flow-final``) closes at 100 MHz with 2.81 ns of setup slack in
 the flow's own final report, a shortest period of 7.19 ns, 1041 um2 of die at 59% utilization and no
@@ -309,30 +367,36 @@ Curves
 
 Every plot is made by ``make datasheet`` (scripts/datasheet.sh runs the benches named below with ``signoff
 sim signoff/column.toml BENCH --corner CORNER``, then scripts/datasheet_plots.py draws them). Every run
-simulates the extracted core with the pixel, the column side and the bias as schematics.
+simulates the whole column extracted.
 
 .. figure:: transfer.png
 
    Code against the column signal at eight levels from 50 to 850 mV, with the line through the end points
-   and the INL of each level. Run: inl8 at tt, extracted core.
+   and the INL of each level. Run: inl8 at tt, whole column extracted.
 
 .. figure:: model_linearity.png
 
-   DNL and end-point INL of every code over the full ramp, from the real-number model with its parameters
+   DNL and end-point INL of every whole code of the sweep, from the real-number model with its parameters
    taken from block runs at each corner. The DNL is resolved to the sweep's 0.05 mV step. The INL follows
-   the difference that CIN carries onto C1 in the transistor column side, which bends near 150 and 280
-   codes at ss_cold and near 620 codes at tt. Runs: model at tt, ss_cold and ff_hot, model with extracted core.
+   the difference that CIN carries onto C1 in the transistor column side, which bends near 100 and 280
+   codes and again near 850 codes at ss_cold and near 620 codes at tt. Runs: model at tt, ss_cold and
+   ff_hot, model with the whole column extracted.
 
 .. figure:: ripple.png
 
    Code shift and shift of the sub-LSB trip against the phase of a 100 MHz ripple on VDDA, at 30 mV and
-   100 mV peak-to-peak, each from the quiet rail's conversion at 500 mV. Run: ripple at tt, extracted core.
+   100 mV peak-to-peak, each from the quiet rail's conversion at 500 mV. Run: ripple at tt, whole column extracted.
 
 .. figure:: noise.png
 
    Terms of the readout noise estimate referred to the column line at each corner, from .noise in both
    phases plus the kT/C of the auto-zero sample. The photodiode's reset noise is reported apart. Runs:
-   noise at tt, ss_cold and ff_hot, extracted core.
+   noise at tt, ss_cold and ff_hot, whole column extracted.
+
+.. figure:: column_strip.png
+
+   The drawn blocks stacked as the column strip, from the bottom: the core, the bias, colside and a 2 x 2
+   array of pixel tiles. Made by ``make plots`` from the GDS that ``make layout`` writes.
 
 .. figure:: core_layout.png
 

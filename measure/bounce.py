@@ -18,6 +18,7 @@ BOUNCE_DECK = Path("benches/bounce.sp")
 COUNTER_NETLIST = Path("build/counter/counter.spice")
 MAX_STEP = "20n"
 SETTLE_CLOCKS = 6
+OWN_BOUNCE_CORNER = "tt"       # the corner of the row on the counter's own bounce
 
 
 def window_times(setup):
@@ -149,25 +150,26 @@ def measure_bounce(folder):
 
     # CONVERTING PASS AND COUNTER ALONE, SHARED RAILS
     # The converting pass stops a few clocks after the reference's decision rather than at the window's end,
-    # because every clock of the transistor counter costs about 20 s of one thread.
+    # because every clock of the transistor counter costs about 20 s of one thread. The pass of the counter
+    # alone serves the bounce row, which binds at tt, so it runs at tt only.
     converting_clocks = counter_only_clocks + SETTLE_CLOCKS
     passes = {
         "converting": pass_control(setup, photocurrent, times, converting_clocks, converting_clocks,
                                    times["clock"] + (converting_clocks + 0.5) * period),
-        "counter_only": pass_control(setup, photocurrent, times, 0, counter_only_clocks,
-                                     reference.decision_edge + period),
     }
+    if os.environ.get("SIGNOFF_CORNER") == OWN_BOUNCE_CORNER:
+        passes["counter_only"] = pass_control(setup, photocurrent, times, 0, counter_only_clocks,
+                                              reference.decision_edge + period)
 
     def run(name):
         ngspice(framed(BOUNCE_DECK, environment, name.replace("_", " "), passes[name]), folder / name)
         return read_wrdata(folder / name / "wave_0")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        converting_wave, counter_wave = pool.map(run, passes)
+    with ThreadPoolExecutor(max_workers=len(passes)) as pool:
+        waves = dict(zip(passes, pool.map(run, passes)))
 
     # TRANSISTOR COUNTER, CONVERTING
-    shadow = windowed(converting_wave, setup)
-    converting_wave = transistor_view(converting_wave)
+    converting_wave = transistor_view(waves["converting"])
     converting = windowed(converting_wave, setup)
     edge = deciding_edge(converting_wave, converting.decision_edge, period, half)
     quiet = times["clock"] - 10e-9
@@ -175,7 +177,6 @@ def measure_bounce(folder):
     figures = {
         "code": converting.code,
         "reference_code": reference.code,
-        "shadow_cosim_code": shadow.code,
         "preset": setup.preset,
         "code_shift_lsb": abs(converting.code - reference.code),
         "vdda_pp_mv": 1000 * peak_to_peak(converting_wave, "vdda", *span),
@@ -190,8 +191,14 @@ def measure_bounce(folder):
     figures["signal_mv"] = converting.signal_mv
     figures["reference_signal_mv"] = reference.signal_mv
 
+    notes = [f"reference and {len(passes)} passes of {BOUNCE_DECK}",
+             f"counting window {span[0] * 1e6:.4f} to {span[1] * 1e6:.4f} us, {counted} edges counted by the reference"]
+    if "counter_only" not in passes:
+        notes.append(f"{cpu_seconds() - start_cpu:.0f} s of CPU; the counter alone runs at {OWN_BOUNCE_CORNER} only")
+        return figures, notes
+
     # TRANSISTOR COUNTER ALONE, CORE CLOCK HELD
-    counter_wave = transistor_view(counter_wave)
+    counter_wave = transistor_view(waves["counter_only"])
     load_fall = counter_wave.crossings("load", half, -1)[-1]
     counter_edges = counter_wave.crossings("clk_counter", half, +1, start=load_fall)
     if counter_wave.crossings("clk", half, +1):
@@ -204,8 +211,7 @@ def measure_bounce(folder):
     figures["counter_vdda_pp_mv"] = 1000 * peak_to_peak(counter_wave, "vdda", *alone)
     figures["counter_vss_core_pp_mv"] = 1000 * peak_to_peak(counter_wave, "vss_core", *alone)
 
-    notes = [f"reference and two passes of {BOUNCE_DECK}, {cpu_seconds() - start_cpu:.0f} s of CPU",
-             f"counting window {span[0] * 1e6:.4f} to {span[1] * 1e6:.4f} us, {counted} edges counted by the reference"]
+    notes.append(f"{cpu_seconds() - start_cpu:.0f} s of CPU")
     return figures, notes
 
 

@@ -46,7 +46,7 @@ make -s -C "$mixed" rtl
 echo "counter library built again under make -s in $mixed, with the mended shim's marker"
 
 # SIGN-OFF
-# The column with the extracted core, then the drawn core, pixel and colside alone. Any one failing fails the check.
+# The whole column extracted, then the drawn core, pixel, colside and bias alone. Any one failing fails the check.
 status=0
 for config in column core pixel3t colside bias; do
   signoff run signoff/$config.toml | tee build/signoff-$config.log || status=1

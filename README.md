@@ -60,51 +60,66 @@ the core's own ground bounce reaches the decision only through the ota's and the
 
 ## Results
 
-The core (ota, preamp, latch, C1, C2, Cr, the AZ gate and the reference decoupling) is drawn in Magic by
-layout/*.tcl and is 256.6 x 74.1 um (19,016 um2). It is DRC clean in Magic and in the kit's KLayout deck and
-matches its schematic in LVS. Every column bench simulates the extracted core (capacitance only) with the
-pixel, colside and bias as schematics carrying junction areas and estimated wire loads.
+Every block of the column is drawn in Magic by layout/*.tcl, DRC clean in Magic and in the kit's KLayout
+deck and matched to its schematic in LVS, and every column bench simulates the whole column extracted
+(capacitance only). The 2 pF of the column line is the pixel array's own wire and stays an estimate, and the
+short wires between the blocks of the strip are not drawn yet.
 
-Every figure below comes from one `signoff run` of signoff/column.toml and signoff/core.toml on the committed
-sources, the run that CI repeats (11 min 17 s and 77 min of CPU on 8 cores for both). "Extracted core" is the
-whole column with the core extracted from its layout and the other cells as schematics; "model" is the
+| Block | Width x height | Area | Own row (signoff/NAME.toml), worst corner |
+|---|---|---|---|
+| pixel3t, a tile that abuts in both directions | 10.0 x 10.0 um | 100 um2 | follower gain 0.798 V/V at ff_hot (at least 0.75) |
+| pixel_array, 2 x 2 tiles | 20.0 x 20.0 um | 400 um2 | DRC and LVS of the abutted tiles |
+| colside | 40.0 x 30.1 um | 1,204 um2 | CIN step when COL_EN falls -5.02 mV at ff_hot (within 8 mV) |
+| bias | 33.7 x 54.7 um | 1,845 um2 | start-up settling 5.57 us at ss_cold (at most 10 us) |
+| core | 256.6 x 74.1 um | 19,016 um2 | comparator offset -0.07 mV at tt (within 0.5 mV) |
+
+The pixel, colside and bias fit the 40 um of a column strip at four pixel pitches; the core does not yet.
+The routed counter (56 x 56 um die from the stock flow) is extracted at transistor level for the bounce
+bench, and every other bench co-simulates its RTL.
+
+Every figure below comes from one `signoff run` of each configuration on the committed sources, the run that
+CI repeats. "Whole column" is the column with every block extracted from its layout; "model" is the
 real-number model with its parameters from block runs of the same netlists at the same corner; the logic
-rows come from the RTL in Icarus and from the routed counter. Both configurations end in SIGNOFF PASS. Rows
-that are not met stand in signoff/pending.
+rows come from the RTL in Icarus and from the routed counter. Rows that are not met stand in
+signoff/pending, and the configurations end in SIGNOFF OPEN (column) and SIGNOFF PASS (the others).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function: code error at 500 mV | at most 8 LSB | 2.19 | 2.63 | 1.28 | extracted core |
-| power, both supplies, counter excluded | at most 180 uW at tt | 114.8 | 91.8 | 136.7 | extracted core |
-| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.78 | 1.31 | 0.53 | extracted core |
-| gain over five levels | 0.95 to 1.05 code/mV | 0.996 | 0.998 | 0.995 | extracted core |
-| code shift, 30 mV ripple on VDDA at 100 MHz, four phases | at most 1 LSB | 0 | 0 | 1 | extracted core |
-| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.58 | 0.89 | 0.48 | extracted core |
-| pixel spread, sigma of 30 samples | at most 1 LSB | 0.11 | | | extracted core |
-| column offset, sigma of 30 samples | at most 4 LSB | 2.76 | | | extracted core |
-| readout noise, estimate | at most 600 uV rms | 424 | 352 | 511 | extracted core |
-| model against transistors, conversion gain | at most 2% | 0.74 | 0.84 | 0.68 | model and extracted core |
-| ota phase margin, worse phase | at least 60 deg | 82.2 | 67.4 | 82.8 | extracted core |
-| bias start-up settling | at most 20 us | 1.78 | 4.26 | 1.27 | extracted core |
+| function: code error at 500 mV | at most 8 LSB | 0.64 | 1.27 | 0.46 | whole column |
+| power, both supplies, counter excluded | at most 180 uW at tt | 114.7 | | | whole column |
+| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.84 | 0.99 | 0.66 | whole column |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.993 | 0.996 | 0.990 | whole column |
+| code shift, 30 mV ripple on VDDA at 100 MHz, four phases | at most 1 LSB | 0 | 0 | 0 | whole column |
+| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.58 | 0.89 | 0.48 | whole column |
+| pixel spread, sigma of 30 samples | at most 1 LSB | 0.13 | | | whole column |
+| column offset, sigma of 30 samples | at most 4 LSB | 3.52 | | | whole column |
+| readout noise, estimate | at most 600 uV rms | 423 | 352 | 511 | whole column |
+| model against transistors, conversion gain | at most 2% | 1.02 | 1.11 | 1.26 | model and whole column |
+| ota phase margin, worse phase | at least 60 deg | 82.2 | 67.4 | 82.8 | whole column |
+| bias start-up settling | at most 20 us | 1.99 | 5.57 | 1.36 | whole column |
 | counter testbench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus |
 | route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 2.79 ns, 0.144 ns | | | routed counter |
-| code error at 950 mV (project row) | at most 8 LSB | 1.39 | 2.51 | 0.03 | extracted core |
-| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 1.46 | 1.55 | 1.07 | extracted core |
-| code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 0 | 1 | 1 | extracted core |
+| code error at 950 mV (project row) | at most 8 LSB | 1.16 | 0.11 | 4.38 | whole column |
+| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 1.11 | 0.61 | 5.40 | whole column |
+| code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 0 | 0 | 1 | whole column |
+| code shift, routed counter at transistor level on shared rails (project row) | at most 1 LSB | BOUNCE_TT | BOUNCE_SS | BOUNCE_FF | whole column and extracted counter |
+| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | OWN_TT | | | whole column and extracted counter |
+| model's code against the transistors', four levels (project row, pending) | at most 2 LSB | 7 (missed) | 6 (missed) | 7 (missed) | model and whole column |
 | drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.07 | -0.04 | -0.05 | extracted core |
-| stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 0 | 1 | extracted core |
-| stretch: readout noise | at most 400 uV rms | 424 | 352 | 511 (missed) | extracted core |
+| stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 0 | 1 | whole column |
+| stretch: readout noise | at most 400 uV rms | 423 | 352 | 511 (missed) | whole column |
 
 The ripple and ground benches print the shift of the sub-LSB trip, taken from the clock-off first passes,
-beside each code shift. The trip moved by at most 0.08 LSB with 30 mV on VDDA and 0.10 LSB with 100 mV, and
-by at most 0.54 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from quiet
-trips close to a clock edge (532.02 LSB for the ground bench at ff_hot, 533.05 at ss_cold).
+beside each code shift. The trip moved by at most 0.09 LSB with 30 mV on VDDA and 0.17 LSB with 100 mV, and
+by at most 0.63 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from quiet
+trips close to a clock edge (529.91 LSB at ff_hot).
 
-The model's full-ramp DNL is 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL is 0.74
-LSB at tt, 1.09 at ss_cold and 0.23 at ff_hot. The INL comes from the transistors: the model reads the
-difference that CIN carries onto C1 from a clock-off run of the transistor column side at each corner, so its
-INL is that of the column side, swept over the full ramp. The datasheet (doc/datasheet.rst) gives the model's
-figures at each corner and the main curves.
+The model's full-ramp DNL is 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL is 0.63
+LSB at tt, 1.15 at ss_cold and 0.15 at ff_hot, from the first whole code of its sweep to full scale. The
+sweep starts at the lowest column signal the pixel gives and rests on no extrapolation of the sampling
+table. The model's codes sit 6 to 7 below the transistors' at 150 mV and within 2 at 850 mV, so the row on
+the code difference stands in signoff/pending (design notes). The datasheet (doc/datasheet.rst) gives the
+model's figures at each corner and the main curves.
 
 The drawn comparator trips within 0.07 mV of AOUT at every corner. Its two halves are mirror images about
 the clock's axis, the latch's input pair is a cross-quad, the preamp's loads are interleaved and a grounded
@@ -112,11 +127,13 @@ track runs between AOUT and VTRIP. Beside the readout noise the noise bench repo
 hard-reset noise at the column line (kT/C of 10 fF through the follower gain): 572 uV at tt, 499 uV at
 ss_cold and 663 uV at ff_hot.
 
-![Drawn core](doc/core_layout.png)
+![Drawn column strip](doc/column_strip.png)
 
-doc/core_layout.png is made by `make plots` from the GDS that `make layout` writes (scripts/plot_layout.py in
-KLayout). From the left: the capacitor array with its dummy ring, the reference decoupling and the AZ gate;
-the ota; the preamp and the latch.
+doc/column_strip.png stacks the drawn blocks as the column strip, from the bottom: the core, the bias,
+colside and a 2 x 2 array of pixel tiles. It is made by `make plots` from the GDS that `make layout` writes
+(scripts/plot_strip.py in KLayout), beside doc/core_layout.png of the core alone (scripts/plot_layout.py).
+In the core, from the left: the capacitor array with its dummy ring, the reference decoupling and the AZ
+gate; the ota; the preamp and the latch.
 
 ## Set-up and use
 
@@ -128,9 +145,10 @@ bash scripts/project.sh check      # measurement tests, then signoff run on ever
 ```
 
 Both install what is missing (make, g++, perl and Icarus from Debian's packages, pytest from PyPI), build the
-counter from source and draw the core, from any folder. CI runs the second one, which also builds the
-counter's library a second time under `make -s` from a copy in a folder whose name holds capitals, and fails
-when any configuration ends in SIGNOFF FAIL.
+counter from source and draw every block, from any folder. CI runs the second one, which also takes the
+counter through the flow to its transistor netlist (`make counter-spice`), builds the counter's library a
+second time under `make -s` from a copy in a folder whose name holds capitals, and fails when any
+configuration ends in SIGNOFF FAIL.
 
 The project needs these tools on the machine:
 
@@ -139,7 +157,7 @@ The project needs these tools on the machine:
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim and its vlnggen script | every bench, and the counter in co-simulation |
 | Verilator | the counter's d_cosim library, built by vlnggen |
-| Magic, Netgen and KLayout | the core's layout, its extraction, DRC and LVS (Magic and Netgen through signoff) |
+| Magic, Netgen and KLayout | every block's layout, its extraction, DRC and LVS (Magic and Netgen through signoff), and the routed counter's extraction |
 | Icarus Verilog 13 | the column model's full-ramp sweep, the counter's testbench and its reset test |
 | Yosys and OpenROAD with OpenROAD-flow-scripts in FLOW_HOME | the counter through the stock flow on sky130hd |
 | Python 3 with pytest | the measurements and their tests (matplotlib for the datasheet's plots) |
@@ -160,7 +178,7 @@ Make targets outside CI:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core and its four blocks, the pixel with its 2 x 2 array, colside and the bias into build/layout/ |
-| `make plots` | doc/core_layout.png from the built GDS, by scripts/plot_layout.py in KLayout |
+| `make plots` | doc/core_layout.png and doc/column_strip.png from the built GDS, by scripts/plot_layout.py and scripts/plot_strip.py in KLayout |
 | `make crossings` | each block's testbench at the four crossings, summary in build/crossings/ (doc/crossings.rst) |
 | `make convergence` | every conversion at tt and ss_cold at the sign-off tolerances and ten times tighter |
 | `make datasheet` | the runs behind the datasheet's curves and the PNGs in doc/ (scripts/datasheet.sh, scripts/datasheet_plots.py) |
@@ -205,27 +223,31 @@ The readout noise is an estimate. ngspice has no periodic noise analysis, so it 
 phase, integrated from 10 kHz to 1 GHz, to the kT/C of the auto-zero sample. The latch's own noise is not in
 it. The column switches' noise is replaced by 4kT/Ron from their operating point, and the photodiode reset
 noise is kT/C of 10 fF through the follower gain, because the kit gives its fully-on g5v0d10v5 devices
-negative, NaN or far too low noise. The bench prints which values it replaced or left out.
+negative, NaN or far too low noise. The bench prints which values it replaced or left out. The follower, the
+select device and the column switches are found in the netlist by their terminals, because an extracted
+cell numbers its devices.
 
 ## Model, logic and flow
 
 model/column.sv is a real-number model of the chain from the column signal to the decision, and drives
 rtl/counter.sv. The model bench (`python3 -m measure.model`) takes every parameter from short runs of the
-blocks at the corner it is given, sweeps the full ramp in Icarus so that every code from 0 to 1023 occurs,
-and compares the model's conversion gain with the transistors'.
+blocks at the corner it is given, sweeps the full ramp in Icarus from the lowest column signal the pixel
+gives to past full scale, and compares the model's codes and conversion gain with the transistors'.
 
 | Parameter | Block run |
 |---|---|
 | gain from CIN and from RAMP to AOUT | .ac at 10 kHz of the extracted core in the conversion phase (benches/model/block.sp) |
-| difference on C1 against the column signal | the column side with the clock off, nine levels (benches/model/sampling.sp) |
+| difference on C1 against the column signal | the column side with the clock off, eleven levels over the model's whole sweep (benches/model/sampling.sp) |
 | offset | pedestal and the ota's offset from the same core run, the comparator's trip offset (benches/model/latch.sp) |
 | noise | the readout noise estimate of benches/noise.sp |
 | supply path at 100 MHz | .ac from VDDA to AOUT - VTRIP in the conversion phase |
 | comparator delay | clock edge to DEC at 0.5 mV (benches/model/latch.sp) |
 
-The transistors' gain comes from a separate whole-column conversion at 150 and 850 mV with the codes read
-from the counter (benches/model/conversion.sp), and the model's gain is read between the same two column
-signals. The full-ramp DNL and INL come from the model's noise-free transfer, resolved to its 0.05 mV step.
+The transistors' codes come from a separate whole-column conversion at four levels from 150 to 850 mV, read
+from the counter (benches/model/conversion.sp). Each is compared with the model's code at the same column
+signal (code_difference_lsb), and the model's gain is read between the lowest and highest of them. The
+full-ramp DNL and INL come from the model's noise-free transfer, resolved to its 0.05 mV step. A column
+signal outside the sampling table stops the model, so neither rests on an extended table.
 
 The logic bench (`python3 -m measure.logic`) runs the counter's self-checking testbench around the model and
 its reset test in Icarus (benches/logic). The flow bench (`bash scripts/flow.sh`) takes the counter through
