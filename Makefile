@@ -119,8 +119,11 @@ build/counter/counter.spice: $(COUNTER_SOURCES)
 # The same conversion with the transistor counter counting from 0, about 540 clocks on one thread, outside CI
 FROM_ZERO := build/bounce_from_zero
 
+# The bench's 60 minutes are multiplied by the configuration's patience, which a copy of it sets for this run.
 bounce-from-zero: build/counter/counter.spice rtl layout
 	mkdir -p $(FROM_ZERO)
-	BOUNCE_FROM_ZERO=1 signoff sim -j 1 --out $(FROM_ZERO)/signoff $(CONFIG) bounce --corner tt > $(FROM_ZERO)/record.txt 2>&1; \
+	sed '1a patience = 12' $(CONFIG) > $(FROM_ZERO)/column.toml
+	grep -q '^patience = 12$$' $(FROM_ZERO)/column.toml
+	BOUNCE_FROM_ZERO=1 signoff sim -j 1 --out $(FROM_ZERO)/signoff $(FROM_ZERO)/column.toml bounce --corner tt > $(FROM_ZERO)/record.txt 2>&1; \
 	status=$$?; echo "exit status $$status" >> $(FROM_ZERO)/record.txt; cat $(FROM_ZERO)/record.txt; \
 	grep -q '^bounce tt: .*code_shift_lsb=' $(FROM_ZERO)/record.txt

@@ -266,12 +266,12 @@ and the two mismatch rows bind at tt.
      - -0.05 mV
    * - code shift, routed counter at transistor level on shared rails (project row)
      - at most 1 LSB
-     - BOUNCE_TT
-     - BOUNCE_SS
-     - BOUNCE_FF
+     - 0
+     - 0
+     - 1
    * - counter's own bounce on VDDA, peak-to-peak (project row)
      - at least 30 mV at tt
-     - OWN_TT
+     - 37.5 mV
      - --
      - --
    * - model's code against the transistors', four levels (project row, pending)
@@ -304,6 +304,13 @@ and the two mismatch rows bind at tt.
      - 423 uV
      - 352 uV
      - 511 uV, missed
+
+The bounce rows run the routed counter, extracted at transistor level (1100 transistors, 660 fF of
+extracted capacitance), beside the whole column extracted, on VDDA and VSS_CORE that reach the supply
+through 0.5 ohm and 1.5 nH each with only the on-chip capacitance of the netlists as decoupling. Converting,
+the rails bounce by 50 and 56 mV peak-to-peak at tt (38 and 36 mV at ss_cold, 98 and 75 mV at ff_hot), and
+by 7 to 10 mV at the latch's deciding edge. The code moves by 0, 0 and 1 LSB from the same conversion with
+the co-simulated counter on quiet rails.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
 unknown outputs, and the routed counter has no route violation, 2.79 ns of setup slack at ss_n40C_1v60 and

@@ -484,6 +484,25 @@ Ground bounce
   own tolerances and the worst code shift 1 LSB in both, from a quiet trip 0.02 LSB past a clock edge. The
   latch bench at reltol=1e-5 gave the same offset as at 1e-4 at tt and ff_hot (-0.070 and -0.055 mV).
 
+Counter at transistor level
+---------------------------
+
+* With 0.5 ohm and 1 nH on each rail the counter alone made 21.4 mV of bounce on VDDA at tt, under the
+  30 mV that shows the rail model is not too stiff. At 2.5 nH it made 67.8 mV. The rails use 1.5 nH, the
+  smallest package-like value that clears 30 mV (37.5 mV at tt on the whole column extracted). At ss_cold
+  the counter's own bounce is 27.9 mV, because its cells switch less current at 1.62 V and -40 C; the row
+  binds at tt.
+* The bench was slow because the package inductance rings with the on-chip capacitance at about 3 GHz for
+  2 to 3 ns after every clock edge, which takes about 700 time steps a clock. The stretch before the window
+  costs little. A d_cosim counter running beside the transistor counter on the same DEC added half again,
+  so it was taken out, and the pass of the counter alone runs at tt only, where its row binds.
+* With the same photocurrent the bounce deck samples a column signal up to 1 mV away from the reference
+  conversion's, long before the counter switches, and adding the d_cosim counter beside the transistor
+  counter moved the clock-off trip by 1 LSB (533.37 against 532.33 at tt, both held at reltol 1e-5). At
+  reltol 1e-4 the trip also moved with the largest time step (533.37 at 20 ns, 534.80 at 1 ns, 527.38 at
+  0.5 ns), while reltol 1e-5 with 1 ns gave 533.36. So the code row includes a difference of the decks'
+  numerics of up to about one code, which was not removed.
+
 Model, logic and flow
 ---------------------
 

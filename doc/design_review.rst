@@ -278,6 +278,17 @@ with the drawn pixel, colside and bias and the routed counter at transistor leve
        the first pass run to 1050 codes. Schematic-core runs at ss_cold read 1024 and 1025 while the ota
        was varied, codes that the saturated counter could not have given.
      - function_990mv at every corner
+   * - R29
+     - A row on the counter's bounce could pass with a broken counter or a stiff rail. Both conversions
+       would use the same transistor counter, so one that miscounts or freezes reads a shift of 0, the
+       30 mV of bounce was only stated, and whole codes hide shifts below a code.
+     - high
+     - The bounce bench fails unless the transistor counter's code equals the preset plus the clock edges
+       counted up to DEC, and compares it with the same conversion done with the d_cosim counter on quiet
+       rails. A pass of the counter alone, with the core's clock held, gives its own bounce on VDDA, which
+       a project row holds at 30 mV or more at tt (37.5 mV). The preamp input at the deciding edge is
+       printed beside each code. The code moves by 0 / 0 / 1 LSB at tt / ss_cold / ff_hot.
+     - counter_bounce at every corner, counter_bounce_vdda_mv at tt
    * - R30
      - A shim check by symbols or by a run passes with the shipped shim, which exports the same symbols and
        showed no symptom in runs.
@@ -285,3 +296,13 @@ with the drawn pixel, colside and bias and the routed counter at transistor leve
      - The mend appends an exported constant, counter_shim_keeps_context, and the build fails unless nm
        finds it in the library.
      - CI's second build of the library
+   * - R31
+     - The kit's cell netlists give the counter no junction areas and no wire loads, and the flow places no
+       decap cells, so the counter's switched charge and its bounce would be understated.
+     - medium
+     - ``make counter-spice`` takes the counter through the stock flow to its final GDS and extracts it flat
+       in Magic, with the cells' junction areas and 660 fF of wire capacitance. The build fails on a device
+       without junction areas, on fewer than 1000 transistors or 100 fF, and on a count or total width of
+       any device model that differs from the kit's cell netlists for the flow's netlist. The rail model
+       adds no decoupling beyond the capacitance that the netlists hold.
+     - the bounce bench, on the netlist that CI builds before the sign-off

@@ -102,8 +102,8 @@ signoff/pending, and the configurations end in SIGNOFF OPEN (column) and SIGNOFF
 | code error at 950 mV (project row) | at most 8 LSB | 1.16 | 0.11 | 4.38 | whole column |
 | code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 1.11 | 0.61 | 5.40 | whole column |
 | code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 0 | 0 | 1 | whole column |
-| code shift, routed counter at transistor level on shared rails (project row) | at most 1 LSB | BOUNCE_TT | BOUNCE_SS | BOUNCE_FF | whole column and extracted counter |
-| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | OWN_TT | | | whole column and extracted counter |
+| code shift, routed counter at transistor level on shared rails (project row) | at most 1 LSB | 0 | 0 | 1 | whole column and extracted counter |
+| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 37.5 | | | whole column and extracted counter |
 | model's code against the transistors', four levels (project row, pending) | at most 2 LSB | 7 (missed) | 6 (missed) | 7 (missed) | model and whole column |
 | drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.07 | -0.04 | -0.05 | extracted core |
 | stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 0 | 1 | whole column |
@@ -275,35 +275,38 @@ netlist. The build prints the summary:
 
 The bounce bench (`python3 -m measure.bounce`) first runs benches/convert.sp, the d_cosim counter on the
 ordinary rails, and takes its photocurrent, its window and its code. benches/bounce.sp then runs the same
-column with the transistor counter, preloaded 16 codes before the clock-off trip, on VDDA and VSS_CORE
-that the core shares. Each rail reaches the bench supply through 0.5 ohm and 1.5 nH, with no decoupling
-beyond the capacitance of the extracted counter, the extracted core and the bias. Two passes run as
-separate processes:
+whole column with the transistor counter in place of the d_cosim one, preloaded 16 codes before the
+clock-off trip, on the VDDA and VSS_CORE that the core shares. Each rail reaches the bench supply through
+0.5 ohm and 1.5 nH (a bond wire and package lead), with no decoupling beyond the capacitance of the
+extracted counter, core and bias. Two passes run as separate processes:
 
-- converting, with the core and the counter clocked until a few clocks after the reference's decision;
-- the counter alone, with the core's clock held low and the counter clocked through the same codes, which
-  gives the counter's own bounce, so that a stiffer rail cannot pass the code row.
+- converting, with the core and the counter clocked until six clocks after the reference's decision;
+- at tt, where the row on it binds, the counter alone, with the core's clock held low and the counter
+  clocked through the same codes, which gives the counter's own bounce, so that a stiffer rail cannot pass
+  the code row.
 
 The transistor counter's code must equal the preset plus the clock edges counted up to DEC, or the bench
-fails. The d_cosim counter runs beside it on the same DEC in the converting pass (shadow_cosim_code).
+fails, and code_shift_lsb compares it with the reference's code. The preamp input (AOUT - VTRIP) at the
+latch's deciding edge is printed beside the code, for a shift below one code.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, transistor counter on the shared rails | 534 | 533 | 534 |
-| code of the reference conversion | 533 | 532 | 533 |
-| code_shift_lsb (at most 1) | 1 | 1 | 1 |
-| counter alone, VDDA peak-to-peak (at least 30 mV at tt) | 38.0 mV | 27.9 mV | 66.0 mV |
-| counter alone, VSS_CORE peak-to-peak | 37.2 mV | 27.4 mV | 83.5 mV |
-| converting, VDDA and VSS_CORE peak-to-peak | 44.8, 44.4 mV | 30.4, 33.5 mV | 70.2, 90.5 mV |
-| converting, VDDA and VSS_CORE at the latch's deciding edge | 5.3, 6.7 mV | 4.3, 5.6 mV | 5.7, 7.6 mV |
-| preamp input at the deciding edge, bounce and reference | 2.29, 1.96 mV | 2.46, 1.73 mV | 2.22, 1.48 mV |
-| column signal, bounce and reference | 499.86, 498.81 mV | 497.94, 497.37 mV | 500.44, 499.72 mV |
+| code, transistor counter on the shared rails | 531 | 532 | 531 |
+| code of the reference conversion | 531 | 532 | 530 |
+| code_shift_lsb (at most 1) | 0 | 0 | 1 |
+| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 37.5, 45.7 mV | | |
+| converting, VDDA and VSS_CORE peak-to-peak | 50.2, 56.4 mV | 38.3, 35.5 mV | 98.4, 75.3 mV |
+| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.3, 8.5 mV | 6.4, 7.4 mV | 8.3, 9.9 mV |
+| preamp input at the deciding edge, bounce and reference | 2.72, 1.78 mV | 2.79, 1.62 mV | 2.25, 1.28 mV |
+| column signal, bounce and reference | 498.00, 498.36 mV | 498.13, 498.73 mV | 499.26, 498.46 mV |
 
-One bench takes 17 min at tt (29 min of CPU), 18 min at ss_cold (31 min) and 14 min at ff_hot (23 min),
-almost all of it in the two transistor passes, which run side by side.
+The bench takes 35 min of CPU at tt (about 18 min of wall time, the two passes side by side), 21 min at
+ss_cold and 17 min at ff_hot. Each clock of the transistor counter costs about 20 s of one thread, because
+the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
 
-The one code of shift at each corner does not come from the bounce at the decision. The shadow d_cosim
-counter in the same pass reads the same code as the transistor counter, and the column signal that
-benches/bounce.sp samples, with the photocurrent of the reference, is 0.6 to 1.05 mV above the
-reference's, long before the counter switches. At the reference's deciding edge the preamp input of the
-bounce pass is 0.91 mV at tt against 1.96 mV in the reference, which is that difference of signal.
+The preamp input at the deciding edge is about 1 mV higher with the transistor counter at every corner,
+which is one code of ramp. Part of it is not bounce: with the same photocurrent the two decks sample column
+signals up to 0.8 mV apart, long before the counter switches, because the netlists differ (design notes).
+
+`make bounce-from-zero` runs the converting pass with the counter counting from 0, about 550 clocks, some
+three hours of one thread. It has not been run to its end, and signoff/pending says so.
