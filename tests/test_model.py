@@ -153,12 +153,15 @@ def test_bench_without_header_fails(tmp_path, monkeypatch, capsys):
 
 # MODEL IN ICARUS
 
+HALF_GAIN = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
+             "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+
+
 def test_model_codes_of_known_signals(tmp_path, monkeypatch):
     """Gain 0.5, a 32 mV offset and CIN 10 mV above the column: the code is the first clock edge, 0.005 mV
     into each period, past the trip. The noise would move codes, and the sweep must leave it out."""
     monkeypatch.setattr(model, "STEP_MV", 5.0)
-    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 3000.0, "SUPPLY_GAIN": 0.0,
-              "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+    values = dict(HALF_GAIN, NOISE_UV=3000.0)
     table = tmp_path / "sampling_values"
     table.write_text("column_mv sampled_mv\n-100 -90\n2100 2110\n")
     pairs = run_model(tmp_path, values, table)
@@ -171,8 +174,7 @@ def test_model_codes_of_known_signals(tmp_path, monkeypatch):
 def test_sweep_starts_at_the_sampling_table(tmp_path, monkeypatch):
     """A table that starts at -12 mV: the sweep starts there, inside code 15, and the linearity from code 16."""
     monkeypatch.setattr(model, "STEP_MV", 0.5)
-    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
-              "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+    values = dict(HALF_GAIN)
     table = tmp_path / "sampling_values"
     table.write_text("column_mv sampled_mv\n-12 -2\n2100 2110\n")
     pairs = run_model(tmp_path, values, table)
@@ -186,8 +188,7 @@ def test_sweep_starts_at_the_sampling_table(tmp_path, monkeypatch):
 def test_signal_outside_the_sampling_table_stops_the_model(tmp_path, monkeypatch):
     """The sweep of gain 0.5 reaches 2030 mV, past a table that ends at 1000 mV."""
     monkeypatch.setattr(model, "STEP_MV", 5.0)
-    values = {"GAIN_SIGNAL": 0.5, "GAIN_RAMP": 1.0, "OFFSET_MV": 32.0, "NOISE_UV": 0.0, "SUPPLY_GAIN": 0.0,
-              "RIPPLE_MV": 0.0, "RIPPLE_PHASE_DEG": 0.0, "DELAY_NS": 1.0, "SEED": 1}
+    values = dict(HALF_GAIN)
     table = tmp_path / "sampling_values"
     table.write_text("column_mv sampled_mv\n-100 -90\n1000 1010\n")
     with pytest.raises(MeasurementError, match="outside the sampling table"):
