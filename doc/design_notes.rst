@@ -502,6 +502,12 @@ Counter at transistor level
   reltol 1e-4 the trip also moved with the largest time step (533.37 at 20 ns, 534.80 at 1 ns, 527.38 at
   0.5 ns), while reltol 1e-5 with 1 ns gave 533.36. So the code row includes a difference of the decks'
   numerics of up to about one code, which was not removed.
+* The bounce bench at tt with every tolerance ten times tighter (reltol 1e-5, abstol 1e-13, vntol 1e-7,
+  chgtol 1e-15) gave the same codes (531 and 531) and the same shift of 0. The two decks' column signals
+  then agree within 0.01 mV (0.36 mV apart at the sign-off tolerances), the preamp input's shift at the
+  deciding edge fell from 0.93 to 0.58 mV, and the counter's own bounce on VDDA rose from 37.5 to 40.7 mV.
+* The bounce bench first ran after every other bench of the sign-off, so its 20 minutes came last and the
+  column's sign-off took 32 minutes on 8 cores. It is now listed first.
 
 Model, logic and flow
 ---------------------
