@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final counter-spice bounce-from-zero
+.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final counter-spice bounce-from-zero \
+        offset-attribution offset-dark-100
 
 all: rtl
 
@@ -127,3 +128,24 @@ bounce-from-zero: build/counter/counter.spice rtl layout
 	BOUNCE_FROM_ZERO=1 signoff sim -j 1 --out $(FROM_ZERO)/signoff $(FROM_ZERO)/column.toml bounce --corner tt > $(FROM_ZERO)/record.txt 2>&1; \
 	status=$$?; echo "exit status $$status" >> $(FROM_ZERO)/record.txt; cat $(FROM_ZERO)/record.txt; \
 	grep -q '^bounce tt: .*code_shift_lsb=' $(FROM_ZERO)/record.txt
+
+# COLUMN OFFSET OUTSIDE CI
+# The offset of 100 mismatch samples from clock-off trips, on the whole column extracted and on the schematic,
+# where the core's ota, preamp and latch are apart, with each block's mismatch alone beside it
+OFFSET := build/offset_attribution
+OFFSET_SAMPLES := 100
+
+offset-attribution: rtl layout
+	mkdir -p $(OFFSET)
+	signoff sim -j 2 --out $(OFFSET)/extracted signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+	    > $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
+	signoff sim -j 2 --out $(OFFSET)/schematic signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+	    --schematic >> $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
+	cat $(OFFSET)/record.txt; ! grep -q '^exit status [^0]' $(OFFSET)/record.txt
+
+# The dark bench's own column offset row over 100 samples, with clocked windows
+offset-dark-100: rtl layout
+	mkdir -p $(OFFSET)
+	signoff sim -j 2 --out $(OFFSET)/dark signoff/column.toml dark --corner tt --samples $(OFFSET_SAMPLES) \
+	    > $(OFFSET)/dark_record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/dark_record.txt; \
+	cat $(OFFSET)/dark_record.txt; exit $$status

@@ -24,6 +24,7 @@ RIPPLE_MV = 30.0        # the specification's ripple, at the phase where it move
 RIPPLE_PHASE_DEG = 90.0
 SAMPLING_LEVELS = 11
 SAMPLING_LAG_LIMIT_MV = 20
+STEP_SPAN_MV = 500      # least spread of the two CIN differences of the step run
 FIRST_CODE_LIMIT = 32   # code of a zero column signal, the pedestal
 
 
@@ -38,6 +39,46 @@ def block_runs(folder, environment):
 def latch_runs(folder, environment):
     ngspice(deck_text(DECKS / "latch.sp", environment), folder)
     return read_values(folder / "latch_values")
+
+
+def step_runs(folder, environment, latch):
+    """Ramp fall at the comparator's trip against CIN's change, from a clock-off run of the core at two levels."""
+    try:
+        offset = latch["comparator_offset_mv"]
+    except KeyError as missing:
+        raise MeasurementError(f"the latch run lacks {missing}") from None
+    control = f".control\nset trip_offset_mv = {offset:.6f}\n.endc\n"
+    title, body = deck_text(DECKS / "steps.sp", environment).split("\n", 1)
+    ngspice(f"{title}\n{control}{body}", folder)
+    return large_signal(read_steps(folder / "steps_values"))
+
+
+def read_steps(table):
+    """Pairs of CIN difference and ramp fall at the trip (mV) from the step run's table, checked."""
+    if not table.is_file():
+        raise MeasurementError(f"{table} is missing")
+    pairs = []
+    for number, line in enumerate(table.read_text().splitlines()[1:], start=2):
+        try:
+            cin, fall = map(float, line.split())
+        except ValueError:
+            raise MeasurementError(f"line {number} of {table} is not a pair of numbers: {line!r}") from None
+        pairs.append((cin, fall))
+    if len(pairs) != 2:
+        raise MeasurementError(f"{table} holds {len(pairs)} levels, not 2")
+    return pairs
+
+
+def large_signal(pairs):
+    """Ratio of the ramp's fall to CIN's change between two levels, and the fall that a zero change gives."""
+    (cin_low, fall_low), (cin_high, fall_high) = sorted(pairs)
+    if cin_high - cin_low < STEP_SPAN_MV:
+        raise MeasurementError(f"the step run's CIN differences {cin_low:.1f} and {cin_high:.1f} mV lie less than "
+                               f"{STEP_SPAN_MV} mV apart")
+    ratio = (fall_high - fall_low) / (cin_high - cin_low)
+    if not 0.5 < ratio < 2:
+        raise MeasurementError(f"the ramp falls {ratio:.4f} mV for each mV of CIN, which is no conversion")
+    return {"ratio": ratio, "intercept_mv": fall_low - ratio * cin_low}
 
 
 def noise_runs(folder, environment):
@@ -94,26 +135,34 @@ def transistor_runs(folder, environment):
 
 # MODEL PARAMETERS
 
-def parameters(block, latch, noise):
-    """Parameters of column_model from the block runs, each in the unit that its name gives."""
+def parameters(block, latch, noise, steps):
+    """Parameters of column_model from the block runs, each in the unit that its name gives.
+
+    The ramp's gain and the supply path are small-signal, from the core's .ac runs. The signal's gain and the
+    offset come from the step run, whose ratio of the ramp's fall to CIN's change is large-signal and holds
+    the ota's tracking error at AZ falling and the auto-zero gate's injection, which no .ac run sees.
+    """
     try:
-        gain_signal = block["gain_signal"]
+        gain_signal_ac = block["gain_signal"]
         gain_ramp = block["gain_ramp"]
         supply = block["supply_to_comparator"]
-        trip = block["pedestal_v"] - block["ota_offset_v"] - latch["comparator_offset_mv"] / 1000
         delay = latch["delay_ns"]
         noise_uv = noise["readout_uv"]
+        ratio, intercept = steps["ratio"], steps["intercept_mv"]
     except KeyError as missing:
         raise MeasurementError(f"a block run lacks {missing}") from None
-    if gain_signal <= 0 or gain_ramp <= 0:
+    if gain_signal_ac <= 0 or gain_ramp <= 0:
         raise MeasurementError(f"AOUT must fall with CIN and rise with the ramp's fall, and the gains are "
-                               f"{gain_signal:g} from CIN and {gain_ramp:g} from RAMP, not both positive")
+                               f"{gain_signal_ac:g} from CIN and {gain_ramp:g} from RAMP, not both positive")
+    if ratio <= 0:
+        raise MeasurementError(f"the ramp's fall must grow with CIN's change, and its ratio is {ratio:g}")
     if not 0 < delay < 10:
         raise MeasurementError(f"a comparator delay of {delay:g} ns does not fit one clock period")
+    gain_signal = ratio * gain_ramp
     return {
         "GAIN_SIGNAL": gain_signal,
         "GAIN_RAMP": gain_ramp,
-        "OFFSET_MV": 1000 * trip / gain_signal,
+        "OFFSET_MV": intercept / ratio,
         "NOISE_UV": noise_uv,
         "SUPPLY_GAIN": supply / gain_signal,
         "RIPPLE_MV": RIPPLE_MV,
@@ -285,9 +334,10 @@ def measure(folder):
 
     block = timed("block", block_runs, folder / "block", environment)
     latch = timed("latch", latch_runs, folder / "latch", environment)
+    steps = timed("steps", step_runs, folder / "steps", environment, latch)
     noise = timed("noise", noise_runs, folder / "noise", environment)
     sampling_file, sampling = timed("sampling", sampling_runs, folder / "sampling", environment)
-    values = parameters(block, latch, noise)
+    values = parameters(block, latch, noise, steps)
     levels, codes = timed("transistors", transistor_runs, folder / "conversion", environment)
     transistor_gain = gain([levels[0], levels[-1]], [codes[0], codes[-1]])
     transfer = timed("model", run_model, folder / "model", values, sampling_file)
@@ -308,6 +358,8 @@ def measure(folder):
     for name, value in values.items():
         figures[name.lower()] = value
     figures["hold_corner_hz"] = block["hold_corner_hz"]
+    figures["ratio_large_signal"] = steps["ratio"]
+    figures["ratio_small_signal"] = block["gain_signal"] / block["gain_ramp"]
     for index, (level, code, model) in enumerate(zip(levels, codes, model_codes), start=1):
         figures[f"signal_{index}_mv"] = level
         figures[f"code_transistors_{index}"] = code

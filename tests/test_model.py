@@ -4,7 +4,8 @@ import math
 import pytest
 
 from measure import model
-from measure.model import agreement_pct, deck_text, linearity, parameters, read_transfer, run_model
+from measure.model import (agreement_pct, deck_text, large_signal, linearity, parameters, read_steps, read_transfer,
+                           run_model)
 from measure.waveform import MeasurementError
 
 STEP = 0.05
@@ -105,27 +106,63 @@ BLOCK = {"gain_signal": 0.5, "gain_ramp": 0.99, "supply_to_comparator": 0.002, "
          "ota_offset_v": 0.001, "hold_corner_hz": 100}
 LATCH = {"comparator_offset_mv": 2.0, "delay_ns": 0.6}
 NOISE = {"readout_uv": 450.0}
+STEPS = {"ratio": 0.5, "intercept_mv": 29.0}
 
 
 def test_parameters_of_known_block_values():
-    values = parameters(BLOCK, LATCH, NOISE)
-    assert values["GAIN_SIGNAL"] == 0.5
+    """The signal's gain follows the step run's ratio, not the .ac gain from CIN."""
+    values = parameters(BLOCK, LATCH, NOISE, dict(STEPS, ratio=0.98))
+    assert values["GAIN_SIGNAL"] == pytest.approx(0.98 * 0.99)
     assert values["GAIN_RAMP"] == 0.99
-    assert values["OFFSET_MV"] == pytest.approx((32 - 1 - 2) / 0.5)
-    assert values["SUPPLY_GAIN"] == pytest.approx(0.004)
+    assert values["OFFSET_MV"] == pytest.approx(29.0 / 0.98)
+    assert values["SUPPLY_GAIN"] == pytest.approx(0.002 / (0.98 * 0.99))
     assert values["NOISE_UV"] == 450.0
     assert values["DELAY_NS"] == 0.6
 
 
 def test_missing_or_wrong_block_value_fails():
     with pytest.raises(MeasurementError, match="lacks"):
-        parameters({key: value for key, value in BLOCK.items() if key != "gain_ramp"}, LATCH, NOISE)
+        parameters({key: value for key, value in BLOCK.items() if key != "gain_ramp"}, LATCH, NOISE, STEPS)
+    with pytest.raises(MeasurementError, match="lacks"):
+        parameters(BLOCK, LATCH, NOISE, {"ratio": 0.5})
     with pytest.raises(MeasurementError, match="positive"):
-        parameters(dict(BLOCK, gain_signal=-0.5), LATCH, NOISE)
+        parameters(dict(BLOCK, gain_signal=-0.5), LATCH, NOISE, STEPS)
     with pytest.raises(MeasurementError, match="positive"):
-        parameters(dict(BLOCK, gain_ramp=-0.99), LATCH, NOISE)
+        parameters(dict(BLOCK, gain_ramp=-0.99), LATCH, NOISE, STEPS)
+    with pytest.raises(MeasurementError, match="ratio"):
+        parameters(BLOCK, LATCH, NOISE, dict(STEPS, ratio=-0.5))
     with pytest.raises(MeasurementError, match="delay"):
-        parameters(BLOCK, dict(LATCH, delay_ns=12.0), NOISE)
+        parameters(BLOCK, dict(LATCH, delay_ns=12.0), NOISE, STEPS)
+
+
+def test_large_signal_ratio_in_both_orders():
+    """A fall of 0.99 mV per mV of CIN and 38 mV at zero, the levels given low first and high first."""
+    pairs = [(150.0, 38.0 + 0.99 * 150.0), (850.0, 38.0 + 0.99 * 850.0)]
+    for order in (pairs, pairs[::-1]):
+        found = large_signal(order)
+        assert found["ratio"] == pytest.approx(0.99)
+        assert found["intercept_mv"] == pytest.approx(38.0)
+
+
+def test_step_run_too_narrow_or_no_conversion_fails():
+    with pytest.raises(MeasurementError, match="apart"):
+        large_signal([(150.0, 180.0), (400.0, 430.0)])
+    with pytest.raises(MeasurementError, match="no conversion"):
+        large_signal([(150.0, 180.0), (850.0, 170.0)])
+
+
+def test_step_table_reads_back_and_garbled_fails(tmp_path):
+    table = tmp_path / "steps_values"
+    table.write_text("cin_mv fall_mv\n141.2 178.8\n800.1 832.2\n")
+    assert read_steps(table) == [(141.2, 178.8), (800.1, 832.2)]
+    table.write_text("cin_mv fall_mv\n141.2 178.8\n")
+    with pytest.raises(MeasurementError, match="not 2"):
+        read_steps(table)
+    table.write_text("cin_mv fall_mv\n141.2 nan?\n800.1 832.2\n")
+    with pytest.raises(MeasurementError, match="pair of numbers"):
+        read_steps(table)
+    with pytest.raises(MeasurementError, match="missing"):
+        read_steps(tmp_path / "absent")
 
 
 def test_agreement_in_both_orders():
