@@ -134,18 +134,19 @@ bounce-from-zero: build/counter/counter.spice rtl layout
 # where the core's ota, preamp and latch are apart, with each block's mismatch alone beside it
 OFFSET := build/offset_attribution
 OFFSET_SAMPLES := 100
+OFFSET_JOBS ?= 2
 
 offset-attribution: rtl layout
 	mkdir -p $(OFFSET)
-	signoff sim -j 2 --out $(OFFSET)/extracted signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/extracted signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
 	    > $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
-	signoff sim -j 2 --out $(OFFSET)/schematic signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
+	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/schematic signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
 	    --schematic >> $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
 	cat $(OFFSET)/record.txt; ! grep -q '^exit status [^0]' $(OFFSET)/record.txt
 
 # The dark bench's own column offset row over 100 samples, with clocked windows
 offset-dark-100: rtl layout
 	mkdir -p $(OFFSET)
-	signoff sim -j 2 --out $(OFFSET)/dark signoff/column.toml dark --corner tt --samples $(OFFSET_SAMPLES) \
+	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/dark signoff/column.toml dark --corner tt --samples $(OFFSET_SAMPLES) \
 	    > $(OFFSET)/dark_record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/dark_record.txt; \
 	cat $(OFFSET)/dark_record.txt; exit $$status

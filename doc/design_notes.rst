@@ -553,8 +553,8 @@ Model, logic and flow
   so the full-ramp DNL and INL run from the first whole code of the sweep (4 at tt, 8 at ss_cold, 26 at
   ff_hot) to full scale.
 * The model's codes against the transistors' at four levels from 150 to 850 mV (whole column extracted)
-  differ by up to 7 LSB, against a 2 LSB limit. The transistors read 6 to 7 codes above the model at
-  150 mV and within 1 at 850 mV. Three attempts are recorded, and the row stands in the pending list:
+  differed by up to 7 LSB, against a 2 LSB limit. The transistors read 6 to 7 codes above the model at
+  150 mV and within 1 at 850 mV. Three attempts did not close it:
 
   1. The model as built from block runs: 7 / 6 / 7 LSB at tt / ss_cold / ff_hot.
   2. The sampling table read just before the ramp starts instead of 50 ns after COL_EN falls, so that the
@@ -563,8 +563,22 @@ Model, logic and flow
   3. The model without its sampling table, C1 taking the column signal as it is: 4 LSB at tt. Not kept,
      because the table is measured and the mismatch is elsewhere.
 
-  A whole-column run at tt that saved CIN, SUM, AOUT and RAMP showed where it lies. At the preamp crossing
-  SUM and AOUT are the same at 150 and 850 mV, so the charge balance gives the ratio of CIN's change to the
-  ramp's fall: 702.9 against 697.5 mV, 0.8% from unity, while the core's .ac gains give 0.06%. The same
-  ratio came out at ff_hot, so leakage is not its cause. The model's offset and gain would need a block run
-  that measures this large-signal ratio, which the model bench does not have yet.
+  A clock-off run of the whole column at tt that saved CIN, SUM, AOUT and RAMP at four levels showed the
+  cause. SUM sits at the same voltage at every trip, but just before AZ falls it sits 2.1 mV lower at 780 mV
+  than at 110 mV, because the ota follows a CIN that falls with the integrating pixel (about 0.2 V/us at the
+  top of the range) through the auto-zero gate. C1, C2 and Cr all hold that error, so it enters the code
+  three times over, and the charge balance then gives a ramp fall of 0.9922 mV for each mV of CIN, where
+  the core's .ac gains give 0.9994. The model's offset also lacked the auto-zero gate's injection and the
+  tracking error at dark (about 7 mV together).
+* The model now takes the signal's gain and its offset from a large-signal run of the extracted core alone
+  (benches/model/steps.sp). CIN is driven as the column drives it, falling with the pixel until the second
+  reset and then held, at two levels, and the run reads the ramp's fall where AOUT reaches the comparator's
+  trip level from the latch run, against the CIN difference read on CIN itself. The ratio came out at
+  0.9916 / 0.9893 / 0.9914 at tt / ss_cold / ff_hot against 0.9994 from the .ac gains. The ramp's gain and
+  the supply path stay small-signal. model_codes then reads 1 / 1 / 2 LSB and the gain agreement 0.24 /
+  0.10 / 0.46%, and the row is met at every corner. What is left at ff_hot is CIN drifting while it floats
+  through the ramp (1.4 mV at 110 mV and 3.8 mV at 780 mV at tt), as the column line falls with the
+  photocurrent and couples through the open switch; the sampling table reads CIN 50 ns after COL_EN falls
+  and does not carry it. A table read at each level's trip time instead brought the gain agreement at
+  ff_hot to 0.01%, but moved every model code 2 to 3 below the transistors' (3 LSB, a miss), because the
+  step run holds CIN after COL_EN falls and its offset then no longer matches the table. It was not kept.

@@ -6,10 +6,13 @@ import sys
 from pathlib import Path
 
 from .figures import parser, report
+from .post import conversions
 from .spice import cpu_seconds, deck_text, ngspice
 from .waveform import MeasurementError, read_values
 
 DECK = Path("benches/offset.sp")
+CLOCKED_DECK = Path("benches/offset_clocked.sp")
+CLOCKED = ("all", "latch")   # runs that also convert through a clocked window, for the latch's own offset
 BLOCKS = ("pixel3t", "colside", "bias", "core")
 INNER = ("ota", "preamp", "latch")   # subcircuits of the core's schematic, flat in its extraction
 QUIET = ".param mismatch_factor=0"
@@ -64,21 +67,29 @@ def measure(folder):
             raise MeasurementError(f"{name} is not set")
     netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
     start = cpu_seconds()
-    title, body = deck_text(DECK, environment).split("\n", 1)
+    decks = {name: deck_text(deck, environment).split("\n", 1) for name, deck in (("open", DECK), ("clocked", CLOCKED_DECK))}
     figures = {}
     for keep in ("all",) + blocks_of(netlist):
         run = folder / keep
         run.mkdir(parents=True, exist_ok=True)
         (run / "netlist.spice").write_text(netlist if keep == "all" else quieted(netlist, keep))
         header = f".include {environment['SIGNOFF_HEADER']}\n.include {run / 'netlist.spice'}\n"
+        title, body = decks["open"]
         ngspice(f"{title} ({keep})\n{header}{body}", run)
         values = read_values(run / "offset_values")
         figures[f"offset_{keep}_lsb"] = offset_lsb(values)
         if keep == "all":
             figures["trip_lsb"] = values["trip_lsb"]
+        if keep in CLOCKED:
+            title, body = decks["clocked"]
+            ngspice(f"{title} ({keep})\n{header}{body}", run / "clocked")
+            (result, values), = conversions(run / "clocked")
+            figures[f"code_offset_{keep}_lsb"] = result.code - result.ideal_code(values["pedestal_mv"])
     notes = ["clock-off trips of a dark pixel less its column signal and the pedestal; each block run keeps the "
              "mismatch of one block and switches it off in the others (the ota, preamp and latch apart only on the core's "
              "schematic)",
+             "code_offset_all_lsb is the dark bench's column_trip_lsb of the same sample, from a clocked window, and "
+             "code_offset_latch_lsb the same with the latch's mismatch alone, which the clock-off trips cannot show",
              f"{cpu_seconds() - start:.0f} s of CPU"]
     return figures, notes
 
