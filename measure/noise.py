@@ -201,6 +201,12 @@ def estimate(folder, netlist=None):
     if math.isnan(readout) or readout <= 0:
         raise MeasurementError("the readout noise total is not a positive number")
     terms["readout_uv"] = readout
+
+    # DIGITAL MODE
+    # Both conversions share the auto-zero, so its kT/C and the frozen ota noise cancel. The column is
+    # sampled at the two falls of COL_EN, which the column term already counts twice, and each conversion
+    # makes its own decision.
+    terms["readout_dds_uv"] = math.sqrt(column_uv * column_uv + 2 * decision_uv * decision_uv)
     terms["pd_reset_uv"] = 1e6 * reset
     terms["hold_corner_hz"] = corner
     return terms, notes
@@ -211,7 +217,8 @@ def main(argv=None):
 
     def measure(folder):
         terms, notes = estimate(folder)
-        return terms, ["an estimate from .noise plus kT/C; the latch's own noise is not included"] + notes
+        return terms, ["an estimate from .noise plus kT/C; the latch's own noise is not included",
+                       "readout_dds_uv is the digital mode's estimate from the same .noise run"] + notes
 
     return report(arguments, measure)
 

@@ -314,6 +314,13 @@ def test_noise_terms_of_known_values(tmp_path):
     assert any("4kT/Ron" in note for note in notes)
 
 
+def test_digital_noise_drops_the_autozero_terms_and_doubles_the_decision(tmp_path):
+    terms, _ = estimate(noise_folder(tmp_path))
+    assert terms["readout_dds_uv"] == pytest.approx(math.sqrt(terms["column_uv"] ** 2 + 2 * 125.0 ** 2), rel=1e-6)
+    analog = math.sqrt(terms["readout_uv"] ** 2 - terms["ktc_uv"] ** 2 - terms["frozen_uv"] ** 2 + 125.0 ** 2)
+    assert terms["readout_dds_uv"] == pytest.approx(analog, rel=1e-6)
+
+
 def test_noise_finds_the_extracted_devices_by_their_terminals(tmp_path):
     found = roles(noise_folder(tmp_path) / "cells.spice")
     assert found == {"reset": "xpix.x1.", "follower": "xpix.x0.", "select": "xpix.x2.",
