@@ -38,6 +38,8 @@ module counter_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .load  (load),
+        .clear (1'b0),   // up-counting checks only
+        .up    (1'b1),
         .preset(preset),
         .dec   (dec),
         .code  (code),
