@@ -104,7 +104,13 @@ The column cell (cells/column.spice) and the counter (rtl/counter.sv):
 Timing of a row
 ---------------
 
-Times are from the start of the row, as the conversion benches drive them.
+The column reads a row in one of two modes. The analog mode converts once and reads the column offset with
+the signal. The digital mode (double-delta sampling) converts twice from one auto-zero, first a short zero
+ramp counting down and then the main ramp counting up, so the counter ends on P + main - zero and every offset
+of the comparator path cancels. Times are from the start of the row, as the conversion benches drive them.
+
+Analog mode
+~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +136,50 @@ Times are from the start of the row, as the conversion benches drive them.
 
 LOAD falls while CLK is low, so the decision held in the latch from before the load never reaches the
 counter. The counter samples DEC one clock after the latch resolves.
+
+Digital mode
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 70
+
+   * - Time
+     - Event
+   * - 0.5 us
+     - RST rises, the pixel is hard-reset and then integrates; AZ and COL_EN are high, UP is low
+   * - 4.4 us
+     - COL_EN falls, CIN holds the integrated level
+   * - 4.5 us
+     - AZ falls, and the auto-zero has taken in the injection of COL_EN
+   * - 4.765 to 4.807 us
+     - LOAD pulse from three clocks and 5 ns before the zero ramp to 7 ns after its start. The counter
+       loads P = 32, and the core's LOAD pin clears the latch's set-reset stage
+   * - 4.8 us
+     - the zero ramp starts and the counter counts down until DEC
+   * - 5.44 to 5.49 us
+     - after 64 codes the ramp returns to 1.6 V
+   * - 5.55 us
+     - COL_EN rises and UP rises
+   * - 5.6 to 5.9 us
+     - second reset of the pixel, with the ramp stepping down by 0.25 V as it starts
+   * - 6.6 us
+     - COL_EN falls, CIN holds the reset level
+   * - 6.7 us
+     - the ramp steps back to 1.6 V
+   * - 7.065 to 7.107 us
+     - clear pulse, as many clocks before the main ramp as LOAD is before the zero ramp. CLEAR clears the
+       counter's done state and keeps the count, and the core's LOAD pin clears the set-reset stage again
+   * - 7.1 us
+     - the main ramp starts and the counter counts up until DEC
+   * - 17.34 us
+     - end of a full ramp (1024 codes)
+
+From COL_EN rising until the ramp is restored, AOUT sits above VTRIP at dark, so a clocked latch sets DEC
+then. The clear therefore comes after the ramp is restored, and both edges of every LOAD and clear pulse fall
+while CLK is low. The digital bench checks that AOUT stays below VTRIP from the clear to the main window at
+dark, 500 mV and 990 mV, and the margin is about 18 mV at every corner. The counter's load and clear inputs each
+take one pulse, and the core's LOAD pin takes both, so a sensor drives it with the OR of the two.
 
 Operating conditions
 --------------------

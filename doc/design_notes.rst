@@ -568,3 +568,14 @@ Model, logic and flow
   ramp's fall: 702.9 against 697.5 mV, 0.8% from unity, while the core's .ac gains give 0.06%. The same
   ratio came out at ff_hot, so leakage is not its cause. The model's offset and gain would need a block run
   that measures this large-signal ratio, which the model bench does not have yet.
+
+Digital mode
+------------
+
+* The digital drivers were first chosen inside the analog drivers' file by ``.if (dds == 1)``. With any
+  ``.if`` in a deck, ngspice 45 read the kit's own parameters (rrdl, cp1f and others) as undefined and
+  stopped. The digital mode now has a drivers file and an interface of its own, which share the pixels, the
+  timing and the supplies with the analog mode, so the analog netlist is unchanged.
+* At ff_hot the dark conversion found no main crossing. The pixel's dark signal between the two falls of
+  COL_EN is about 60 mV at 125 C, and the clock-off pass ended 64 codes after the code that the level asks
+  for. It now ends 160 codes after it.
