@@ -31,7 +31,9 @@ rclk_counter clk_counter_src clk_counter 50
 
 * COUNTER
 .include benches/counter_inputs.spice
-xcounter vdda vss_core clk_counter rst_n load dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0
+vclear clear 0 0
+vup up 0 {vdd}
+xcounter vdda vss_core clk_counter rst_n load clear up dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0
 + code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 done_tr counter_tr
 
 .control

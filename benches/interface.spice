@@ -22,4 +22,7 @@ vvss_core vss_core_src 0 dc 0 sin(0 {ripple_on_ground * ripple_pp / 2} 100meg {r
 rvss_core vss_core_src vss_core 1
 
 * COUNTER
+* analog mode: counting up, CLEAR low
+vclear clear 0 0
+vup up 0 {vdd}
 .include benches/counter.spice

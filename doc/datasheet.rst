@@ -6,8 +6,8 @@ SKY130. A 3T pixel drives the column line. A switched-capacitor amplifier sample
 while it auto-zeroes, the pixel is reset, and the amplifier holds the difference at a gain of C1/C2 = 1
 against VREF. The ramp enters the summing node through Cr, and a resistively loaded preamp and a StrongARM
 latch on the counter clock compare the amplifier output with a fixed VTRIP, so the comparator's common mode
-never moves. A 10-bit counter with preload stops on the decision. One code is 1 mV at the column line, the
-clock is 100 MHz and a full ramp takes 10.24 us.
+never moves. A 10-bit up/down counter with preload stops on the decision. One code is 1 mV at the column
+line, the clock is 100 MHz and a full ramp takes 10.24 us.
 
 Every block is drawn in Magic, DRC clean and matched in LVS:
 
@@ -36,7 +36,7 @@ The routed counter is 56 x 56 um of die from the stock flow on sky130hd.
 Pins
 ----
 
-The column cell (cells/column.spice) and the counter (rtl/counter.sv):
+The column cell (cells/column.spice):
 
 .. list-table::
    :header-rows: 1
@@ -88,18 +88,80 @@ The column cell (cells/column.spice) and the counter (rtl/counter.sv):
    * - DEC
      - digital, VDDA
      - decision, high once AOUT has crossed VTRIP
+
+Counter
+-------
+
+The counter (rtl/counter.sv) holds an 11-bit two's-complement count, a sign bit above the 10-bit code, so
+a conversion can count down past 0 and back up again. Every input is sampled on the rising edge of clk
+except rst_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 100 MHz column clock, the core's CLK
    * - rst_n
-     - counter input
-     - asynchronous reset, low active
+     - input
+     - asynchronous reset, low active; clears the count and done
+   * - load
+     - input
+     - loads preset into the count and clears done
+   * - clear
+     - input
+     - clears done and keeps the count
+   * - up
+     - input
+     - counting direction while done is low, 1 up and 0 down
    * - preset[9:0]
-     - counter input
-     - code loaded on a LOAD clock (0 for a full ramp)
+     - input
+     - code loaded on a load clock (0 for a full ramp)
+   * - dec
+     - input
+     - decision from the core's DEC; freezes the count
    * - code[9:0]
-     - counter output
-     - the conversion result, frozen by DEC, 1023 at full scale
+     - output
+     - the count held at 0 and 1023
    * - done
-     - counter output
-     - high once the counter has seen DEC
+     - output
+     - high once the counter has seen dec
+
+On each rising edge of clk the first row that applies sets the next state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Condition
+     - Next state
+   * - load high
+     - count = preset, done low; dec and clear are ignored
+   * - clear high
+     - done low, count kept; dec is ignored
+   * - done high
+     - held
+   * - dec high
+     - done high, count kept
+   * - up high
+     - count + 1, held at 1023
+   * - up low
+     - count - 1, held at -1024
+
+Neither the code nor the count wraps, and done stays low at either end. A clock on which up has just
+changed is treated as any other clock, so dec freezes the count there and otherwise the count moves in the
+new direction.
+
+Every analog bench converts in the single-slope mode, with clear low and up high: the counter loads its
+preset and counts up to the decision. In double sampling the counter loads a preset P with up low, counts
+the reset level down to the first decision, and counts the signal level up to the second decision. In
+between, clear and the core's LOAD are pulsed together, which clears done and the latch's set-reset stage
+without a new preset, and up rises. The code is then P plus
+the signal's count less the reset level's count, held at 0 when the reset level's count is the larger.
 
 Timing of a row
 ---------------

@@ -18,7 +18,7 @@ set_input_delay -clock clk -max 4.0 [get_ports dec]
 set_input_delay -clock clk -min 0.2 [get_ports dec]
 
 # Row logic
-set row_inputs [get_ports {rst_n load preset[*]}]
+set row_inputs [get_ports {rst_n load clear up preset[*]}]
 set_input_delay -clock clk -max 3.0 $row_inputs
 set_input_delay -clock clk -min 0.1 $row_inputs
 

@@ -52,6 +52,8 @@ module column_tb #(
         .clk(clk),
         .rst_n(rst_n),
         .load(load),
+        .clear(1'b0),
+        .up(1'b1),
         .preset(10'd0),
         .dec(dec),
         .code(code),

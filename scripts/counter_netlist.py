@@ -8,7 +8,7 @@ from pathlib import Path
 
 SUBCIRCUIT = "counter_tr"
 POWER = ["VDD", "VSS"]
-INPUTS = ["clk", "rst_n", "load", "dec"] + [f"preset[{bit}]" for bit in range(9, -1, -1)]
+INPUTS = ["clk", "rst_n", "load", "clear", "up", "dec"] + [f"preset[{bit}]" for bit in range(9, -1, -1)]
 OUTPUTS = [f"code[{bit}]" for bit in range(9, -1, -1)] + ["done"]
 LEAST_TRANSISTORS = 1000
 LEAST_CAPACITANCE_FF = 100.0

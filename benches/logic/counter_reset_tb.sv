@@ -7,12 +7,16 @@ module reset_case #(
     parameter real CLOCK_START_NS = 0.0,       // first toggle 5 ns later
     parameter logic RESET_IDLE = 1'bx,         // rst_n before it is asserted
     parameter logic LOAD_IDLE = 1'bx,
+    parameter logic CLEAR_IDLE = 1'bx,
+    parameter logic UP_IDLE = 1'bx,
     parameter logic DEC_IDLE = 1'bx,
     parameter logic [9:0] PRESET_IDLE = 'x,
     parameter real ASSERT_NS = 20.0,
     parameter real DEFINED_NS = 40.0,          // inputs take their later values
     parameter real RELEASE_NS = 62.0,
     parameter logic LOAD_AFTER = 1'b0,         // on the first edge after release, then low
+    parameter logic CLEAR_AFTER = 1'b0,        // on the first edge after release, then low
+    parameter logic UP_AFTER = 1'b1,
     parameter logic DEC_AFTER = 1'b0,
     parameter logic [9:0] PRESET_AFTER = 10'd517
 ) (
@@ -27,6 +31,8 @@ module reset_case #(
     logic clk = CLOCK_IDLE;
     logic rst_n = RESET_IDLE;
     logic load = LOAD_IDLE;
+    logic clear = CLEAR_IDLE;
+    logic up = UP_IDLE;
     logic dec = DEC_IDLE;
     logic [9:0] preset = PRESET_IDLE;
     logic [9:0] code;
@@ -36,6 +42,8 @@ module reset_case #(
         .clk   (clk),
         .rst_n (rst_n),
         .load  (load),
+        .clear (clear),
+        .up    (up),
         .preset(preset),
         .dec   (dec),
         .code  (code),
@@ -55,6 +63,8 @@ module reset_case #(
     initial begin
         #(DEFINED_NS);
         load = LOAD_AFTER;
+        clear = CLEAR_AFTER;
+        up = UP_AFTER;
         dec = DEC_AFTER;
         preset = PRESET_AFTER;
     end
@@ -63,6 +73,7 @@ module reset_case #(
         #(RELEASE_NS);
         @(posedge clk);
         #1 load = 1'b0;
+        clear = 1'b0;
     end
 
     // SAMPLES
@@ -104,7 +115,7 @@ endmodule
 
 module counter_reset_tb;
 
-    localparam integer CASES = 11;
+    localparam integer CASES = 14;
     localparam integer HELD_LEAST = 10;
     localparam integer RELEASED_EXPECTED = 9;
     localparam integer OUTPUT_BITS = 11;
@@ -187,6 +198,30 @@ module counter_reset_tb;
                  .ASSERT_NS(15.0), .DEFINED_NS(36.0), .RELEASE_NS(58.0), .LOAD_AFTER(1'b1)) case10 (
         .unknowns(unknowns[10]), .held_samples(held_samples[10]), .released_samples(released_samples[10]),
         .finished(finished[10]));
+
+    // CLEAR and UP unknown through reset, CLEAR high and counting down after release
+    reset_case #(.NUMBER(11), .CLOCK_IDLE(1'b0), .CLOCK_START_NS(0.0), .RESET_IDLE(1'bx),
+                 .CLEAR_IDLE(1'bx), .UP_IDLE(1'bz), .LOAD_IDLE(1'b0), .DEC_IDLE(1'b0),
+                 .ASSERT_NS(14.0), .DEFINED_NS(48.0), .RELEASE_NS(66.0), .CLEAR_AFTER(1'b1),
+                 .UP_AFTER(1'b0)) case11 (
+        .unknowns(unknowns[11]), .held_samples(held_samples[11]), .released_samples(released_samples[11]),
+        .finished(finished[11]));
+
+    // a preset loaded before reset, LOAD and CLEAR both high after release, then counting down below 0
+    reset_case #(.NUMBER(12), .CLOCK_IDLE(1'b0), .CLOCK_START_NS(0.0), .RESET_IDLE(1'b1),
+                 .LOAD_IDLE(1'b1), .CLEAR_IDLE(1'b0), .UP_IDLE(1'b0), .DEC_IDLE(1'b0), .PRESET_IDLE(10'd3),
+                 .ASSERT_NS(47.0), .DEFINED_NS(30.0), .RELEASE_NS(77.0), .LOAD_AFTER(1'b1),
+                 .CLEAR_AFTER(1'b1), .UP_AFTER(1'b0), .PRESET_AFTER(10'd5)) case12 (
+        .unknowns(unknowns[12]), .held_samples(held_samples[12]), .released_samples(released_samples[12]),
+        .finished(finished[12]));
+
+    // CLEAR high and UP unknown from power-up, DEC high with CLEAR after release
+    reset_case #(.NUMBER(13), .CLOCK_IDLE(1'bx), .CLOCK_START_NS(5.0), .RESET_IDLE(1'bz),
+                 .CLEAR_IDLE(1'b1), .UP_IDLE(1'bx), .DEC_IDLE(1'bx),
+                 .ASSERT_NS(26.0), .DEFINED_NS(60.0), .RELEASE_NS(88.0), .CLEAR_AFTER(1'b1),
+                 .UP_AFTER(1'b1), .DEC_AFTER(1'b1)) case13 (
+        .unknowns(unknowns[13]), .held_samples(held_samples[13]), .released_samples(released_samples[13]),
+        .finished(finished[13]));
 
     // TOTAL
     integer total;

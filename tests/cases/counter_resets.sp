@@ -12,6 +12,8 @@ vload load_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 95n 0 95.2n {vdd} 127n {vdd} 127.
 rload load_src load 500
 cload load 0 10f
 vdec dec 0 0
+vclear clear 0 0
+vup up 0 {vdd}
 .include $ROOT/benches/counter.spice
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ its trip point holds while the counter beside it switches.
 | preamp | cells/preamp.spice | NMOS pair on res_high_po loads, gain 5 to 10 |
 | latch | cells/latch.spice | StrongARM on CLK high, NAND set-reset stage cleared by LOAD |
 | column | cells/column.spice | colside, core and bias with the estimated wire loads |
-| counter | rtl/counter.sv | 10-bit counter with preload, stops on DEC, saturates at 1023 |
+| counter | rtl/counter.sv | 10-bit up/down counter with preload, clear and a sign bit inside, stops on DEC, code held at 0 and 1023 |
 | column model | model/column.sv | real-number model from the column signal to DEC, parameters from block runs |
 
 ### Grounds
