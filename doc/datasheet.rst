@@ -375,8 +375,9 @@ by 7 to 10 mV at the latch's deciding edge. The code moves by 0, 0 and 1 LSB fro
 the co-simulated counter on quiet rails.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
-unknown outputs, and the routed counter has no route violation, 2.79 ns of setup slack at ss_n40C_1v60 and
-0.144 ns of hold slack at ff_n40C_1v95 with a 5% derate.
+unknown outputs, and the routed counter has no route violation, 1.01 ns of setup slack at ss_n40C_1v60 and
+0.212 ns of hold slack at ff_n40C_1v95 with a 5% derate. The slowest path runs from up through the
+counter's add-or-subtract carry chain to its sign bit.
 
 The photodiode's hard-reset noise at the column line is 572 uV at tt, 499 uV at ss_cold and 663 uV at
 ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
