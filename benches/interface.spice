@@ -7,7 +7,7 @@
 .include benches/supplies.spice
 
 * COUNTER
-* The analog mode counts up and never clears.
+* analog mode: counting up, CLEAR low
 vclear clear 0 0
 vup up 0 {vdd}
 .include benches/counter.spice

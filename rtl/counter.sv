@@ -16,14 +16,16 @@ module counter (
     localparam logic signed [10:0] HIGHEST = 11'sd1023;
     localparam logic signed [10:0] LOWEST = -11'sd1024;
 
-    logic signed [10:0] count;   // sign bit above the code
+    logic signed [10:0] count;   // sign bit on top of the code
 
+    // UP, DOWN AND FREEZE
+    // UP is sampled on every clock like the other inputs. A clock that sees a new direction freezes on
+    // DEC exactly as any other clock does, and otherwise counts in the new direction.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= '0;
             done <= 1'b0;
         end else if (load) begin
-            // DEC is ignored on the load and clear clocks
             count <= {1'b0, preset};
             done <= 1'b0;
         end else if (clear) begin
@@ -33,13 +35,13 @@ module counter (
                 done <= 1'b1;
             end else if (up) begin
                 if (count != HIGHEST) count <= count + 11'sd1;
-            end else if (count != LOWEST) begin
-                count <= count - 11'sd1;
+            end else begin
+                if (count != LOWEST) count <= count - 11'sd1;
             end
         end
     end
 
-    // SATURATED CODE
+    // CODE
     assign code = count[10] ? 10'd0 : count[9:0];
 
 endmodule
