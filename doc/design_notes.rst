@@ -309,6 +309,36 @@ level calibration, the counter reset inside each run and the shorter first pass)
 
 The whole table of that run is left in build/convergence/record.md by the make target.
 
+The digital bench (dds) ran once at tt with the same tightened options. Its records are not those that
+``measure.convergence`` reads, so its figures stand side by side below.
+
+.. list-table:: Digital mode at tt, sign-off and tightened tolerances
+   :header-rows: 1
+
+   * - Figure
+     - Sign-off
+     - Tight
+   * - code, 500 mV
+     - 534
+     - 533
+   * - column signal of the clocked pass (mV)
+     - 501.84
+     - 500.87
+   * - code error (LSB)
+     - 0.157
+     - 0.130
+   * - main trip less zero trip less column signal, clock off (LSB)
+     - -0.085
+     - -0.079
+   * - the same at dark (LSB)
+     - 0.341
+     - 0.336
+
+The code moved by one with the column signal, and each figure that compares the two held within 0.03 LSB.
+At the sign-off tolerances the clocked pass's column signal lay 0.72 mV above that of the clock-off pass with
+the same photocurrent, and at the tightened ones the two agreed, so the row compares the code with the signal
+of its own pass. A second clean build gave the same figures.
+
 Benches and tools
 -----------------
 
