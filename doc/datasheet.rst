@@ -6,8 +6,8 @@ SKY130. A 3T pixel drives the column line. A switched-capacitor amplifier sample
 while it auto-zeroes, the pixel is reset, and the amplifier holds the difference at a gain of C1/C2 = 1
 against VREF. The ramp enters the summing node through Cr, and a resistively loaded preamp and a StrongARM
 latch on the counter clock compare the amplifier output with a fixed VTRIP, so the comparator's common mode
-never moves. A 10-bit counter with preload stops on the decision. One code is 1 mV at the column line, the
-clock is 100 MHz and a full ramp takes 10.24 us.
+never moves. A 10-bit up/down counter with preload stops on the decision. One code is 1 mV at the column
+line, the clock is 100 MHz and a full ramp takes 10.24 us.
 
 Every block is drawn in Magic, DRC clean and matched in LVS:
 
@@ -36,7 +36,7 @@ The routed counter is 56 x 56 um of die from the stock flow on sky130hd.
 Pins
 ----
 
-The column cell (cells/column.spice) and the counter (rtl/counter.sv):
+The column cell (cells/column.spice):
 
 .. list-table::
    :header-rows: 1
@@ -88,23 +88,91 @@ The column cell (cells/column.spice) and the counter (rtl/counter.sv):
    * - DEC
      - digital, VDDA
      - decision, high once AOUT has crossed VTRIP
+
+Counter
+-------
+
+The counter (rtl/counter.sv) holds an 11-bit two's-complement count, a sign bit above the 10-bit code, so
+a conversion can count down past 0 and back up again. Every input is sampled on the rising edge of clk
+except rst_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 100 MHz column clock, the core's CLK
    * - rst_n
-     - counter input
-     - asynchronous reset, low active
+     - input
+     - asynchronous reset, low active; clears the count and done
+   * - load
+     - input
+     - loads preset into the count and clears done
+   * - clear
+     - input
+     - clears done and keeps the count
+   * - up
+     - input
+     - counting direction while done is low, 1 up and 0 down
    * - preset[9:0]
-     - counter input
-     - code loaded on a LOAD clock (0 for a full ramp)
+     - input
+     - code loaded on a load clock (0 for a full ramp)
+   * - dec
+     - input
+     - decision from the core's DEC; freezes the count
    * - code[9:0]
-     - counter output
-     - the conversion result, frozen by DEC, 1023 at full scale
+     - output
+     - the count held at 0 and 1023
    * - done
-     - counter output
-     - high once the counter has seen DEC
+     - output
+     - high once the counter has seen dec
+
+On each rising edge of clk the first row that applies sets the next state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Condition
+     - Next state
+   * - load high
+     - count = preset, done low; dec and clear are ignored
+   * - clear high
+     - done low, count kept; dec is ignored
+   * - done high
+     - held
+   * - dec high
+     - done high, count kept
+   * - up high
+     - count + 1, held at 1023
+   * - up low
+     - count - 1, held at -1024
+
+Neither the code nor the count wraps, and done stays low at either end. A clock on which up has just
+changed is treated as any other clock, so dec freezes the count there and otherwise the count moves in the
+new direction.
+
+Every analog bench converts in the single-slope mode, with clear low and up high: the counter loads its
+preset and counts up to the decision. In double sampling the counter loads a preset P with up low, counts
+the reset level down to the first decision, and counts the signal level up to the second decision. In
+between, clear and the core's LOAD are pulsed together, which clears done and the latch's set-reset stage
+without a new preset, and up rises. The code is then P plus
+the signal's count less the reset level's count, held at 0 when the reset level's count is the larger.
 
 Timing of a row
 ---------------
 
-Times are from the start of the row, as the conversion benches drive them.
+The column reads a row in one of two modes. The analog mode converts once and reads the column offset with
+the signal. The digital mode (double-delta sampling) converts twice from one auto-zero, first a short zero
+ramp counting down and then the main ramp counting up, so the counter ends on P + main - zero and every offset
+of the comparator path cancels. Times are from the start of the row, as the conversion benches drive them.
+
+Analog mode
+~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +198,50 @@ Times are from the start of the row, as the conversion benches drive them.
 
 LOAD falls while CLK is low, so the decision held in the latch from before the load never reaches the
 counter. The counter samples DEC one clock after the latch resolves.
+
+Digital mode
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 70
+
+   * - Time
+     - Event
+   * - 0.5 us
+     - RST rises, the pixel is hard-reset and then integrates; AZ and COL_EN are high, UP is low
+   * - 4.4 us
+     - COL_EN falls, CIN holds the integrated level
+   * - 4.5 us
+     - AZ falls, and the auto-zero has taken in the injection of COL_EN
+   * - 4.765 to 4.807 us
+     - LOAD pulse from three clocks and 5 ns before the zero ramp to 7 ns after its start. The counter
+       loads P = 32, and the core's LOAD pin clears the latch's set-reset stage
+   * - 4.8 us
+     - the zero ramp starts and the counter counts down until DEC
+   * - 5.44 to 5.49 us
+     - after 64 codes the ramp returns to 1.6 V
+   * - 5.55 us
+     - COL_EN rises and UP rises
+   * - 5.6 to 5.9 us
+     - second reset of the pixel, with the ramp stepping down by 0.25 V as it starts
+   * - 6.6 us
+     - COL_EN falls, CIN holds the reset level
+   * - 6.7 us
+     - the ramp steps back to 1.6 V
+   * - 7.065 to 7.107 us
+     - clear pulse, as many clocks before the main ramp as LOAD is before the zero ramp. CLEAR clears the
+       counter's done state and keeps the count, and the core's LOAD pin clears the set-reset stage again
+   * - 7.1 us
+     - the main ramp starts and the counter counts up until DEC
+   * - 17.34 us
+     - end of a full ramp (1024 codes)
+
+From COL_EN rising until the ramp is restored, AOUT sits above VTRIP at dark, so a clocked latch sets DEC
+then. The clear therefore comes after the ramp is restored, and both edges of every LOAD and clear pulse fall
+while CLK is low. The digital bench checks that AOUT stays below VTRIP from the clear to the main window at
+dark, 500 mV and 990 mV, and the margin is about 18 mV at every corner. The counter's load and clear inputs each
+take one pulse, and the core's LOAD pin takes both, so a sensor drives it with the OR of the two.
 
 Operating conditions
 --------------------
@@ -313,8 +425,9 @@ by 7 to 10 mV at the latch's deciding edge. The code moves by 0, 0 and 1 LSB fro
 the co-simulated counter on quiet rails.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
-unknown outputs, and the routed counter has no route violation, 2.79 ns of setup slack at ss_n40C_1v60 and
-0.144 ns of hold slack at ff_n40C_1v95 with a 5% derate.
+unknown outputs, and the routed counter has no route violation, 1.01 ns of setup slack at ss_n40C_1v60 and
+0.212 ns of hold slack at ff_n40C_1v95 with a 5% derate. The slowest path runs from up through the
+counter's add-or-subtract carry chain to its sign bit.
 
 The photodiode's hard-reset noise at the column line is 572 uV at tt, 499 uV at ss_cold and 663 uV at
 ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off

@@ -309,6 +309,36 @@ level calibration, the counter reset inside each run and the shorter first pass)
 
 The whole table of that run is left in build/convergence/record.md by the make target.
 
+The digital bench (dds) ran once at tt with the same tightened options. Its records are not those that
+``measure.convergence`` reads, so its figures stand side by side below.
+
+.. list-table:: Digital mode at tt, sign-off and tightened tolerances
+   :header-rows: 1
+
+   * - Figure
+     - Sign-off
+     - Tight
+   * - code, 500 mV
+     - 534
+     - 533
+   * - column signal of the clocked pass (mV)
+     - 501.84
+     - 500.87
+   * - code error (LSB)
+     - 0.157
+     - 0.130
+   * - main trip less zero trip less column signal, clock off (LSB)
+     - -0.085
+     - -0.079
+   * - the same at dark (LSB)
+     - 0.341
+     - 0.336
+
+The code moved by one with the column signal, and each figure that compares the two held within 0.03 LSB.
+At the sign-off tolerances the clocked pass's column signal lay 0.72 mV above that of the clock-off pass with
+the same photocurrent, and at the tightened ones the two agreed, so the row compares the code with the signal
+of its own pass. A second clean build gave the same figures.
+
 Benches and tools
 -----------------
 
@@ -582,3 +612,14 @@ Model, logic and flow
   and does not carry it. A table read at each level's trip time instead brought the gain agreement at
   ff_hot to 0.01%, but moved every model code 2 to 3 below the transistors' (3 LSB, a miss), because the
   step run holds CIN after COL_EN falls and its offset then no longer matches the table. It was not kept.
+
+Digital mode
+------------
+
+* The digital drivers were first chosen inside the analog drivers' file by ``.if (dds == 1)``. With any
+  ``.if`` in a deck, ngspice 45 read the kit's own parameters (rrdl, cp1f and others) as undefined and
+  stopped. The digital mode now has a drivers file and an interface of its own, which share the pixels, the
+  timing and the supplies with the analog mode, so the analog netlist is unchanged.
+* At ff_hot the dark conversion found no main crossing. The pixel's dark signal between the two falls of
+  COL_EN is about 60 mV at 125 C, and the clock-off pass ended 64 codes after the code that the level asks
+  for. It now ends 160 codes after it.
