@@ -367,12 +367,13 @@ and the two mismatch rows bind at tt.
      - 352 uV
      - 511 uV, missed
 
-The bounce rows run the routed counter, extracted at transistor level (1100 transistors, 660 fF of
+The bounce rows run the routed counter, extracted at transistor level (1599 transistors, 1078 fF of
 extracted capacitance), beside the whole column extracted, on VDDA and VSS_CORE that reach the supply
-through 0.5 ohm and 1.5 nH each with only the on-chip capacitance of the netlists as decoupling. Converting,
-the rails bounce by 50 and 56 mV peak-to-peak at tt (38 and 36 mV at ss_cold, 98 and 75 mV at ff_hot), and
-by 7 to 10 mV at the latch's deciding edge. The code moves by 0, 0 and 1 LSB from the same conversion with
-the co-simulated counter on quiet rails.
+through 0.5 ohm and 1.5 nH each with only the on-chip capacitance of the netlists as decoupling. Converting
+at tt, the rails bounce by 52 and 52 mV peak-to-peak, and by 8 mV at the latch's deciding edge, and the code
+moves by 0 LSB from the same conversion with the co-simulated counter on quiet rails. The counter alone
+makes 39.8 mV on VDDA. The figures at ss_cold and ff_hot were taken with the earlier up-only counter (1100
+transistors, 660 fF): 38 and 36 mV at ss_cold, 98 and 75 mV at ff_hot, and code shifts of 0 and 1 LSB.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
 unknown outputs, and the routed counter has no route violation, 1.01 ns of setup slack at ss_n40C_1v60 and

@@ -568,3 +568,21 @@ Model, logic and flow
   ramp's fall: 702.9 against 697.5 mV, 0.8% from unity, while the core's .ac gains give 0.06%. The same
   ratio came out at ff_hot, so leakage is not its cause. The model's offset and gain would need a block run
   that measures this large-signal ratio, which the model bench does not have yet.
+
+Up/down counter
+---------------
+
+* The counter's add-or-subtract path is longer than the old incrementer. At ss_n40C_1v60 the setup slack fell
+  from 2.79 to 1.01 ns, on a path from up (3 ns of input delay from the row logic) through the carry chain to
+  the sign bit. The die stays at 56 x 56 um. The flow's input and output buffers and its repair take the
+  cells from 1087 um2 after synthesis to 1546 um2, 88% of the core, and the route has no violation.
+* SystemVerilog reserves ``before`` (constraint ordering). A testbench variable of that name gave Icarus 13
+  only a syntax error at its declaration and at each use.
+* The testbench's own check of the double-sampling code first loaded the preset over two LOAD edges. The
+  second edge loads the random preset of its clock, so 21 of 45 sequences read a wrong code from a correct
+  counter, while the clock-by-clock reference agreed with it. Each sequence now loads on one edge.
+* Twelve faults planted in copies of the RTL each fail the testbench: DEC taken on the LOAD clock or on
+  the CLEAR clock, CLEAR loading the preset or counting on its clock, CLEAR winning over LOAD, the code or
+  the inside count wrapping at either end, the direction swapped, done set at full scale, counting down
+  held at 0, and DEC ignored on the clock that changes direction. A sign bit left out of the reset fails
+  the reset test with 400 unknown output bits.

@@ -263,15 +263,15 @@ and extracts it flat in Magic, so the netlist carries the cells' junction areas 
 capacitance. scripts/counter_netlist.py then renames the bus bits for ngspice (code[3] becomes code_3),
 writes the subcircuit `counter_tr` to build/counter/counter.spice and fails on a missing or extra port, a
 port that reaches no transistor, a node that carries only capacitance, a device without junction areas,
-fewer than 1000 transistors, or less than 100 fF of wiring. As a cross-check, the transistor count and the
+fewer than 1450 transistors, or less than 100 fF of wiring. As a cross-check, the transistor count and the
 total width of each device model must equal what the kit's cell netlists give for the flow's final
 netlist. The build prints the summary:
 
 | Item | Value |
 |---|---|
-| transistors | 1100 (506 nfet_01v8, 550 pfet_01v8_hvt, 44 special_nfet_01v8) in 78 cells |
-| nets | 488 |
-| extracted capacitance | 659.8 fF, of which 444.3 fF to VDD or VSS |
+| transistors | 1599 (751 nfet_01v8, 800 pfet_01v8_hvt, 48 special_nfet_01v8) in 160 cells |
+| nets | 753 |
+| extracted capacitance | 1077.9 fF, of which 601.0 fF to VDD or VSS |
 
 The bounce bench (`python3 -m measure.bounce`) first runs benches/convert.sp, the d_cosim counter on the
 ordinary rails, and takes its photocurrent, its window and its code. benches/bounce.sp then runs the same
