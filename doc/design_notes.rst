@@ -586,3 +586,7 @@ Up/down counter
   the inside count wrapping at either end, the direction swapped, done set at full scale, counting down
   held at 0, and DEC ignored on the clock that changes direction. A sign bit left out of the reset fails
   the reset test with 400 unknown output bits.
+* The bounce bench at tt took 43 min of wall time and 72 min of CPU with the up/down counter, against about
+  18 and 35 min with the up-only counter, because the extracted counter grew from 1100 transistors and
+  660 fF to 1599 transistors and 1078 fF. ABC's area script took it only to 1544 transistors, so the flow
+  keeps its speed script.
