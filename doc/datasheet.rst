@@ -483,6 +483,61 @@ The counter through the stock flow (``make flow-final``) closes at 100 MHz with 
 the flow's own final report, a shortest period of 7.19 ns, 1041 um2 of die at 59% utilization and no
 KLayout DRC violation.
 
+Column offset by block
+----------------------
+
+The column offset row takes its sigma from 30 mismatch samples at tt. ``make offset-attribution`` runs 100
+samples (seeds 1 to 100, the row's first 30 among them) of a dark pixel on the whole column, once with every
+block's mismatch and once with each block's mismatch alone, the others' switched off inside their own
+subcircuits so that the kept block draws exactly what it draws in the full sample. Each run reads the
+clock-off trip against the column signal plus the pedestal, and the runs with every block and with the latch
+alone also convert through a clocked window, which is what the row reads. The extracted core is flat, so its
+ota, preamp and latch are told apart on the schematic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18
+
+   * - Mismatch on, sigma of 100 samples at tt
+     - Whole column extracted
+     - Schematic
+   * - every block, clocked code (the row's figure)
+     - 3.06 LSB
+     - 2.42 LSB
+   * - every block, clock-off trip
+     - 2.42 LSB
+     - 2.18 LSB
+   * - pixel3t
+     - 0.007 LSB
+     - 0.009 LSB
+   * - colside
+     - 0.05 LSB
+     - 0.06 LSB
+   * - bias
+     - 0.09 LSB
+     - 0.09 LSB
+   * - core, clock-off trip
+     - 2.42 LSB
+     - (below)
+   * - ota
+     -
+     - 1.63 LSB
+   * - preamp
+     -
+     - 1.56 LSB
+   * - AZ gate and the rest of the core
+     -
+     - 0.04 LSB
+   * - latch, clocked code
+     - 1.73 LSB (clocked less clock-off)
+     - 1.16 LSB
+
+The first 30 of the 100 extracted samples give 3.52 LSB, the row's own figure, and all 100 give 3.06 LSB
+against the limit of 4. The ota and the preamp input pairs carry the clock-off offset in about equal parts,
+and the latch adds its own offset when it is clocked, which a clock-off trip cannot show. The clocked code
+also carries the quantisation of a whole code (0.29 LSB). The digital mode removes all of these from the
+column's offset (about 0.01 LSB at dark).
+
 Curves
 ------
 
