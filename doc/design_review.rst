@@ -258,9 +258,9 @@ with the drawn pixel, colside and bias and the routed counter at transistor leve
      - The model bench converts at four levels from 150 to 850 mV with the whole column extracted and
        compares each code with the model's at the same column signal. The sampling table spans the model's
        whole sweep, which starts at the lowest column signal the pixel gives, and a signal outside it stops
-       the model. The codes still differ by 7 / 6 / 7 LSB at tt / ss_cold / ff_hot; the row stands in the
-       pending list with three recorded attempts (design notes).
-     - model_codes at every corner (pending)
+       the model. The codes first differed by 7 / 6 / 7 LSB at tt / ss_cold / ff_hot; R36 gives the cause
+       and the repair.
+     - model_codes at every corner
    * - R27
      - CI time. The ripple bench took about 20 minutes of one thread at ss_cold, the longest run of the
        sign-off, and the ground bench, inl8 at two more corners and three 990 mV conversions add about
@@ -302,7 +302,7 @@ with the drawn pixel, colside and bias and the routed counter at transistor leve
      - medium
      - ``make counter-spice`` takes the counter through the stock flow to its final GDS and extracts it flat
        in Magic, with the cells' junction areas and 660 fF of wire capacitance. The build fails on a device
-       without junction areas, on fewer than 1000 transistors or 100 fF, and on a count or total width of
+       without junction areas, on fewer than 1450 transistors or 100 fF, and on a count or total width of
        any device model that differs from the kit's cell netlists for the flow's netlist. The rail model
        adds no decoupling beyond the capacitance that the netlists hold.
      - the bounce bench, on the netlist that CI builds before the sign-off
