@@ -170,9 +170,12 @@ def write(path, ports, transistors, capacitors):
     for name, nodes, model, parameters in transistors:
         values = " ".join(f"{key}={value}" for key, value in parameters.items())
         lines.append(f"{name} {' '.join(spice_name(node) for node in nodes)} {model} {values}")
-    for name, (first, second), value in capacitors:
-        if value > 0:
-            lines.append(f"{name} {spice_name(first)} {spice_name(second)} {value:.6g}f")
+    # Magic lists coupling capacitors in the order of a hash keyed by memory addresses, so two extractions of
+    # one GDS order and number them differently. They are written sorted by node pair and renumbered.
+    ordered = sorted((tuple(sorted(spice_name(node) for node in nodes)), value) for _, nodes, value in capacitors
+                     if value > 0)
+    for index, ((first, second), value) in enumerate(ordered):
+        lines.append(f"C{index} {first} {second} {value:.6g}f")
     lines.append(f".ends {SUBCIRCUIT}")
     path.write_text("\n".join(lines) + "\n")
 

@@ -3,10 +3,15 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/counter
+work=$(realpath -m "${1:-$root/build/counter}")
 orfs=$work/orfs
 : "${FLOW_HOME:?FLOW_HOME is not set}" "${PDK_ROOT:?PDK_ROOT is not set}"
 
+# The folder is emptied first, so it must lie inside build/
+case $work/ in
+  "$root"/build/?*) ;;
+  *) echo "error: $work is not a folder inside $root/build" >&2; exit 1 ;;
+esac
 rm -rf "$work"
 mkdir -p "$orfs"
 

@@ -35,6 +35,16 @@ fi
 
 make rtl layout counter-spice test
 
+# SECOND BUILD OF THE COUNTER'S NETLIST
+# The flow runs on two threads and Magic walks its capacitors in a hash order, so the netlist that the
+# bounce bench reads is built once more from the same sources and must come out byte for byte the same.
+bash scripts/counter_spice.sh build/counter_again > build/counter_again.log 2>&1 || { cat build/counter_again.log; exit 1; }
+if ! cmp -s build/counter/counter.spice build/counter_again/counter.spice; then
+  echo "error: two builds of the counter's netlist differ (build/counter, build/counter_again)" >&2
+  exit 1
+fi
+echo "counter netlist built twice, same text"
+
 # COUNTER LIBRARY FROM A FOLDER WITH CAPITALS
 # ngspice lowercases the paths of its set commands and make -s hides every compiler line, so the library is built
 # once more that way. Its own recipe fails unless the built library exports the mended shim's marker.
