@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 
-.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final counter-spice bounce-from-zero
+.PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final counter-spice bounce-from-zero \
+    bounce-convergence
 
 all: rtl
 
@@ -127,3 +128,16 @@ bounce-from-zero: build/counter/counter.spice rtl layout
 	BOUNCE_FROM_ZERO=1 signoff sim -j 1 --out $(FROM_ZERO)/signoff $(FROM_ZERO)/column.toml bounce --corner tt > $(FROM_ZERO)/record.txt 2>&1; \
 	status=$$?; echo "exit status $$status" >> $(FROM_ZERO)/record.txt; cat $(FROM_ZERO)/record.txt; \
 	grep -q '^bounce tt: .*code_shift_lsb=' $(FROM_ZERO)/record.txt
+
+# The bounce bench at tt with every tolerance ten times tighter, outside CI. The bench takes its sampling
+# tolerances from the configuration's, so they tighten with it.
+BOUNCE_TIGHT := build/bounce_tight
+TIGHT_OPTIONS := reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-15
+
+bounce-convergence: build/counter/counter.spice rtl layout
+	mkdir -p $(BOUNCE_TIGHT)
+	sed 's/^options = "reltol=1e-4"$$/options = "$(TIGHT_OPTIONS)"/' $(CONFIG) > $(BOUNCE_TIGHT)/column.toml
+	grep -q '^options = "$(TIGHT_OPTIONS)"$$' $(BOUNCE_TIGHT)/column.toml
+	signoff sim -j 2 --out $(BOUNCE_TIGHT)/signoff $(BOUNCE_TIGHT)/column.toml bounce --corner tt > $(BOUNCE_TIGHT)/record.txt 2>&1; \
+	status=$$?; echo "exit status $$status" >> $(BOUNCE_TIGHT)/record.txt; cat $(BOUNCE_TIGHT)/record.txt; \
+	grep -q '^bounce tt: .*code_shift_lsb=' $(BOUNCE_TIGHT)/record.txt

@@ -34,6 +34,14 @@ rclk_counter clk_counter_src clk_counter 50
 xcounter vdda vss_core clk_counter rst_n load dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0
 + code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 done_tr counter_tr
 
+* RUN
+* The transient is the deck's own .tran, started by `run`, because only then does an option set while it is
+* paused hold when it resumes. The runner gives the sign-off's tolerances and the tighter ones.
+.param bounce_stop=1 bounce_step=20n
+.csparam sampling_start={t_reset - 50n}
+.csparam counting_start={t_load_on - 5n}
+.tran 1n {bounce_stop} 0 {bounce_step}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,7 +50,25 @@ reset
 save v(clk) v(clk_counter) v(load) v(dec) v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)
 save v(xcol.xcore.aout) v(vtrip) v(vdda) v(vss_core) v(done_tr)
 save v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) v(code_8) v(code_9)
-tran 1n $bounce_stop 0 $bounce_step
+
+* START-UP
+option reltol=$signoff_reltol chgtol=$signoff_chgtol
+stop when time > $&sampling_start
+run
+
+* SAMPLING, TIGHTER TOLERANCES
+* The column is sampled on the 10 fF photodiode after each reset. With chgtol 1e-14 and reltol 1e-4 the
+* column signal moved by up to 5 mV with the time steps that the rails and the counter force.
+option reltol=$sampling_reltol chgtol=$sampling_chgtol
+delete all
+stop when time > $&counting_start
+resume
+
+* COUNTING, SIGN-OFF TOLERANCES
+option reltol=$signoff_reltol chgtol=$signoff_chgtol
+delete all
+resume
+
 let pre = v(xcol.xcore.outp) - v(xcol.xcore.outn)
 let preamp_in = v(xcol.xcore.aout) - v(vtrip)
 let t0 = v(code_0) / vdd_v

@@ -104,12 +104,22 @@ while index < conversions
   destroy all
 
   * WINDOW
+  * A runner may preload fewer codes before the trip (window_margin, 16 by default) and clock fewer edges
+  * with LOAD high (window_lead + 1, 4 by default).
   setplot const
-  let start = floor($trip_found) - 16
-  if start < 3
-    let start = 3
+  let margin = 16
+  if $?window_margin
+    let margin = $window_margin
   end
-  let t_clock_new = t_ramp_v + (start - 3) * period_v - 50p
+  let lead = 3
+  if $?window_lead
+    let lead = $window_lead
+  end
+  let start = floor($trip_found) - margin
+  if start < lead
+    let start = lead
+  end
+  let t_clock_new = t_ramp_v + (start - lead) * period_v - 50p
   let t_load_on_new = t_clock_new - 5n
   * LOAD falls while CLK is low. Falling while CLK is high would pass the StrongARM's held decision into DEC.
   let t_load_off_new = t_ramp_v + start * period_v + 7n

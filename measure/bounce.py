@@ -1,5 +1,6 @@
 """Code of the routed counter at transistor level on the core's rails against the d_cosim counter on quiet rails."""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from dataclasses import replace
 
-from .conversion import FULL_SCALE, Setup, counter_code, windowed
+from .conversion import FULL_SCALE, Setup, column_signal_mv, counter_code, windowed
 from .figures import parser, report
 from .post import conversions
 from .spice import cpu_seconds, deck_text, ngspice
@@ -16,15 +17,28 @@ from .waveform import MeasurementError, Waveform, read_wrdata
 REFERENCE_DECK = Path("benches/convert.sp")
 BOUNCE_DECK = Path("benches/bounce.sp")
 COUNTER_NETLIST = Path("build/counter/counter.spice")
-MAX_STEP = "20n"
-SETTLE_CLOCKS = 6
+MAX_STEP = 20e-9
+SAMPLING_TIGHTENING = 10       # reltol and chgtol divided by this up to the counting window
+SETTLE_CLOCKS = 3
+WINDOW_MARGIN = 4              # codes preloaded before the first-pass trip, in both conversions
+WINDOW_LEAD = 1                # clock edges before the preset's own with LOAD high, in both conversions
 OWN_BOUNCE_CORNER = "tt"       # the corner of the row on the counter's own bounce
 
 
-def window_times(setup):
+def code_errors(code, signal_mv, reference_code, reference_signal_mv, pedestal_mv):
+    """Each conversion's code error against its own column signal, and the shift between the two errors."""
+    values = (code, signal_mv, reference_code, reference_signal_mv, pedestal_mv)
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise MeasurementError(f"a code or column signal is missing: {values}")
+    error = code - (signal_mv + pedestal_mv)
+    reference_error = reference_code - (reference_signal_mv + pedestal_mv)
+    return error, reference_error, abs(error - reference_error)
+
+
+def window_times(setup, lead=3):
     """Clock start, LOAD edges and end of the clocked window, as the conversion control script places them."""
     preset, start, period = setup.preset, setup.ramp_start, setup.period
-    clock = start + (preset - 3) * period - 50e-12
+    clock = start + (preset - lead) * period - 50e-12
     return {
         "clock": clock,
         "load_on": clock - 5e-9,
@@ -33,7 +47,26 @@ def window_times(setup):
     }
 
 
-def pass_control(setup, photocurrent, times, core_clocks, counter_clocks, stop):
+def header_options(path):
+    """Tolerances that signoff's header sets, with ngspice's defaults for those it leaves out."""
+    options = {"reltol": 1e-3, "chgtol": 1e-14}
+    if not Path(path).is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = Path(path).read_text()
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() in (".option", ".options"):
+            for token in tokens[1:]:
+                name, _, value = token.partition("=")
+                if name.lower() in options:
+                    try:
+                        options[name.lower()] = float(value)
+                    except ValueError:
+                        raise MeasurementError(f"option {token} of {path} cannot be read") from None
+    return options
+
+
+def pass_control(setup, photocurrent, times, core_clocks, counter_clocks, stop, options):
     """Settings of one pass, in a control block that runs before the deck's own. No core clocks holds its clock low."""
     lines = [".control",
              f"alterparam iph_a = {photocurrent:.9e}",
@@ -44,8 +77,10 @@ def pass_control(setup, photocurrent, times, core_clocks, counter_clocks, stop):
              f"alterparam counter_clock = {times['clock']:.12e}",
              f"alterparam counter_clocks = {counter_clocks}"]
     lines += [f"alterparam b{bit} = {(setup.preset >> bit) & 1}" for bit in range(10)]
-    lines += [f"set bounce_stop = {stop:.12e}", f"set bounce_step = {MAX_STEP}", ".endc"]
-    return "\n".join(lines) + "\n"
+    lines += [f"alterparam bounce_stop = {stop:.12e}", f"alterparam bounce_step = {MAX_STEP}"]
+    for name, value in options.items():
+        lines += [f"set signoff_{name} = {value:.3e}", f"set sampling_{name} = {value / SAMPLING_TIGHTENING:.3e}"]
+    return "\n".join(lines + [".endc"]) + "\n"
 
 
 def framed(source, environment, note, control=""):
@@ -93,22 +128,38 @@ def count_from_zero(wave, setup):
     return decided, seen[0]
 
 
-def measure_from_zero(folder, environment, setup, photocurrent, reference, reference_preamp_mv):
+def run_pass(folder, environment, name, control, stop):
+    """One pass of the bounce deck, which must reach its stop."""
+    ngspice(framed(BOUNCE_DECK, environment, name.replace("_", " "), control), folder / name)
+    wave = read_wrdata(folder / name / "wave_0")
+    if abs(wave.time[-1] - stop) > 1e-12:
+        raise MeasurementError(f"the {name} pass ended at {wave.time[-1]:.6e} s, not at {stop:.6e} s")
+    return wave
+
+
+def measure_from_zero(folder, environment, setup, photocurrent, reference, reference_preamp_mv, options):
     """One converting pass with the transistor counter counting from 0, on the shared rails."""
     zero = replace(setup, preset=0)
-    times = window_times(zero)
+    times = window_times(zero, WINDOW_LEAD)
     clocks = round((reference.decision_edge - times["clock"]) / setup.period) + SETTLE_CLOCKS
-    control = pass_control(zero, photocurrent, times, clocks, clocks, times["clock"] + (clocks + 0.5) * setup.period)
-    ngspice(framed(BOUNCE_DECK, environment, "converting from 0", control), folder / "from_zero")
-    wave = transistor_view(read_wrdata(folder / "from_zero" / "wave_0"))
+    stop = times["clock"] + (clocks + 0.5) * setup.period
+    control = pass_control(zero, photocurrent, times, clocks, clocks, stop, options)
+    wave = transistor_view(run_pass(folder, environment, "from_zero", control, stop))
     code, decision = count_from_zero(wave, zero)
     edge = deciding_edge(wave, decision, setup.period, setup.vdd / 2)
     span = (times["load_off"], decision + setup.period / 2)
     preamp_mv = 1000 * wave.at("preamp_in", edge)
+    signal_mv = column_signal_mv(wave, zero)
+    error, reference_error, shift = code_errors(code, signal_mv, reference.code, reference.signal_mv,
+                                                setup.pedestal_mv)
     return {
         "code": code,
         "reference_code": reference.code,
-        "code_shift_lsb": abs(code - reference.code),
+        "signal_mv": signal_mv,
+        "reference_signal_mv": reference.signal_mv,
+        "code_error_lsb": error,
+        "reference_code_error_lsb": reference_error,
+        "code_shift_lsb": shift,
         "vdda_pp_mv": 1000 * peak_to_peak(wave, "vdda", *span),
         "vss_core_pp_mv": 1000 * peak_to_peak(wave, "vss_core", *span),
         "preamp_in_mv": preamp_mv,
@@ -124,17 +175,22 @@ def measure_bounce(folder):
             raise MeasurementError(f"{name} is not set")
     if not COUNTER_NETLIST.is_file():
         raise MeasurementError(f"{COUNTER_NETLIST} is missing; `make counter-spice` builds it")
+    options = header_options(environment["SIGNOFF_HEADER"])
     start_cpu = cpu_seconds()
 
     # REFERENCE, D_COSIM COUNTER ON QUIET RAILS
-    ngspice(framed(REFERENCE_DECK, environment, "reference, d_cosim counter on quiet rails"), folder / "reference")
+    # Both conversions preload the same short window, so the transistor counter clocks few edges and the
+    # two decks differ only in their counter and rails.
+    margin = f".control\nset window_margin = {WINDOW_MARGIN}\nset window_lead = {WINDOW_LEAD}\n.endc\n"
+    ngspice(framed(REFERENCE_DECK, environment, "reference, d_cosim counter on quiet rails", margin),
+            folder / "reference")
     (reference, values), = conversions(folder / "reference")
     setup = Setup(vdd=values["vdd"], vddpix=values["vddpix"], ramp_start=values["ramp_start"],
                   period=values["period"], preset=int(round(values["preset"])), pedestal_mv=values["pedestal_mv"])
     photocurrent = values.get("photocurrent")
     if not photocurrent or photocurrent <= 0:
         raise MeasurementError("the reference conversion gives no photocurrent")
-    times = window_times(setup)
+    times = window_times(setup, WINDOW_LEAD)
     period, half = setup.period, setup.vdd / 2
     counted = reference.code - setup.preset
     # Edges from the first loading edge up to the last counting one, so the counter alone counts the same codes
@@ -145,7 +201,7 @@ def measure_bounce(folder):
 
     # COUNT FROM 0, OUTSIDE CI
     if os.environ.get("BOUNCE_FROM_ZERO"):
-        figures = measure_from_zero(folder, environment, setup, photocurrent, reference, reference_preamp_mv)
+        figures = measure_from_zero(folder, environment, setup, photocurrent, reference, reference_preamp_mv, options)
         return figures, [f"count from 0 on {BOUNCE_DECK}, {cpu_seconds() - start_cpu:.0f} s of CPU"]
 
     # CONVERTING PASS AND COUNTER ALONE, SHARED RAILS
@@ -153,17 +209,16 @@ def measure_bounce(folder):
     # because every clock of the transistor counter costs about 20 s of one thread. The pass of the counter
     # alone serves the bounce row, which binds at tt, so it runs at tt only.
     converting_clocks = counter_only_clocks + SETTLE_CLOCKS
-    passes = {
-        "converting": pass_control(setup, photocurrent, times, converting_clocks, converting_clocks,
-                                   times["clock"] + (converting_clocks + 0.5) * period),
-    }
+    stops = {"converting": times["clock"] + (converting_clocks + 0.5) * period}
+    passes = {"converting": pass_control(setup, photocurrent, times, converting_clocks, converting_clocks,
+                                         stops["converting"], options)}
     if os.environ.get("SIGNOFF_CORNER") == OWN_BOUNCE_CORNER:
+        stops["counter_only"] = reference.decision_edge + period
         passes["counter_only"] = pass_control(setup, photocurrent, times, 0, counter_only_clocks,
-                                              reference.decision_edge + period)
+                                              stops["counter_only"], options)
 
     def run(name):
-        ngspice(framed(BOUNCE_DECK, environment, name.replace("_", " "), passes[name]), folder / name)
-        return read_wrdata(folder / name / "wave_0")
+        return run_pass(folder, environment, name, passes[name], stops[name])
 
     with ThreadPoolExecutor(max_workers=len(passes)) as pool:
         waves = dict(zip(passes, pool.map(run, passes)))
@@ -174,11 +229,17 @@ def measure_bounce(folder):
     edge = deciding_edge(converting_wave, converting.decision_edge, period, half)
     quiet = times["clock"] - 10e-9
     span = (times["load_off"], converting.decision_edge + period / 2)
+    error, reference_error, shift = code_errors(converting.code, converting.signal_mv, reference.code,
+                                                reference.signal_mv, setup.pedestal_mv)
     figures = {
         "code": converting.code,
         "reference_code": reference.code,
         "preset": setup.preset,
-        "code_shift_lsb": abs(converting.code - reference.code),
+        "signal_mv": converting.signal_mv,
+        "reference_signal_mv": reference.signal_mv,
+        "code_error_lsb": error,
+        "reference_code_error_lsb": reference_error,
+        "code_shift_lsb": shift,
         "vdda_pp_mv": 1000 * peak_to_peak(converting_wave, "vdda", *span),
         "vss_core_pp_mv": 1000 * peak_to_peak(converting_wave, "vss_core", *span),
         "vdda_at_sample_mv": 1000 * (converting_wave.at("vdda", edge) - converting_wave.at("vdda", quiet)),
@@ -188,8 +249,6 @@ def measure_bounce(folder):
     }
     figures["preamp_in_shift_mv"] = figures["preamp_in_mv"] - reference_preamp_mv
     figures["preamp_in_at_reference_edge_mv"] = 1000 * converting_wave.at("preamp_in", reference_edge)
-    figures["signal_mv"] = converting.signal_mv
-    figures["reference_signal_mv"] = reference.signal_mv
 
     notes = [f"reference and {len(passes)} passes of {BOUNCE_DECK}",
              f"counting window {span[0] * 1e6:.4f} to {span[1] * 1e6:.4f} us, {counted} edges counted by the reference"]

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.bounce import count_from_zero, deciding_edge, peak_to_peak, window_times
+from measure.bounce import code_errors, count_from_zero, header_options, pass_control, deciding_edge, peak_to_peak, window_times
 from measure.conversion import Setup
 from measure.waveform import MeasurementError, Waveform
 
@@ -46,6 +46,12 @@ def test_window_follows_the_control_script():
     assert times["stop"] == pytest.approx(RAMP_START + 551 * PERIOD)
 
 
+def test_shorter_lead_starts_the_clock_later():
+    times = window_times(setup(526), lead=1)
+    assert times["clock"] == pytest.approx(RAMP_START + 525 * PERIOD - 50e-12)
+    assert times["load_off"] == pytest.approx(RAMP_START + 526 * PERIOD + 7e-9)
+
+
 def test_peak_to_peak_of_a_known_bump_and_dip():
     wave = counting(40)
     assert peak_to_peak(wave, "vdda", wave.time[0], wave.time[-1]) == pytest.approx(0.03)
@@ -68,3 +74,47 @@ def test_deciding_edge_is_one_clock_before_the_decision():
 def test_counter_from_zero_that_miscounts_is_refused(wrong):
     with pytest.raises(MeasurementError):
         count_from_zero(counting(40, counter_stop=wrong), setup(0))
+
+
+def test_code_errors_follow_each_conversions_own_signal():
+    error, reference_error, shift = code_errors(533, 500.16, 531, 498.36, 32)
+    assert error == pytest.approx(0.84)
+    assert reference_error == pytest.approx(0.64)
+    assert shift == pytest.approx(0.2)
+
+
+def test_code_error_shift_in_both_orders_and_signs():
+    assert code_errors(531, 498.36, 533, 500.16, 32)[2] == pytest.approx(0.2)
+    assert code_errors(531, 500.36, 531, 498.36, 32)[2] == pytest.approx(2.0)
+    assert code_errors(529, 498.36, 531, 498.36, 32)[:2] == pytest.approx((-1.36, 0.64))
+
+
+@pytest.mark.parametrize("signal", [None, float("nan")])
+def test_code_errors_refuse_a_missing_signal(signal):
+    with pytest.raises(MeasurementError):
+        code_errors(531, signal, 531, 498.36, 32)
+
+
+def test_header_options_are_read_and_defaulted(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1 reltol=1e-4\n.temp 27\n")
+    assert header_options(header) == {"reltol": 1e-4, "chgtol": 1e-14}
+    header.write_text(".options RELTOL=1e-5 abstol=1e-13 chgtol=1e-15\n")
+    assert header_options(header) == {"reltol": 1e-5, "chgtol": 1e-15}
+
+
+def test_garbled_or_missing_header_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option reltol=tight\n")
+    with pytest.raises(MeasurementError):
+        header_options(header)
+    with pytest.raises(MeasurementError):
+        header_options(tmp_path / "absent.spice")
+
+
+def test_sampling_runs_ten_times_tighter_than_counting():
+    times = window_times(setup(526))
+    control = pass_control(setup(526), 2e-9, times, 12, 12, 11.5e-6, {"reltol": 1e-4, "chgtol": 1e-14})
+    lines = control.splitlines()
+    assert "set sampling_reltol = 1.000e-05" in lines and "set signoff_reltol = 1.000e-04" in lines
+    assert "set sampling_chgtol = 1.000e-15" in lines and "set signoff_chgtol = 1.000e-14" in lines
