@@ -129,15 +129,21 @@ bounce-from-zero: build/counter/counter.spice rtl layout
 	status=$$?; echo "exit status $$status" >> $(FROM_ZERO)/record.txt; cat $(FROM_ZERO)/record.txt; \
 	grep -q '^bounce tt: .*code_shift_lsb=' $(FROM_ZERO)/record.txt
 
-# The bounce bench at tt with every tolerance ten times tighter, outside CI. The bench takes its sampling
-# tolerances from the configuration's, so they tighten with it.
+# The bounce bench at tt at the sign-off tolerances and with every tolerance ten times tighter, outside CI.
+# The bench takes its sampling tolerances from the configuration's, so they tighten with it. The tight
+# run's transistor passes take the photocurrent of the first run, so their column signals compare.
 BOUNCE_TIGHT := build/bounce_tight
 TIGHT_OPTIONS := reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-15
 
 bounce-convergence: build/counter/counter.spice rtl layout
+	rm -rf $(BOUNCE_TIGHT)
 	mkdir -p $(BOUNCE_TIGHT)
-	sed 's/^options = "reltol=1e-4"$$/options = "$(TIGHT_OPTIONS)"/' $(CONFIG) > $(BOUNCE_TIGHT)/column.toml
-	grep -q '^options = "$(TIGHT_OPTIONS)"$$' $(BOUNCE_TIGHT)/column.toml
-	signoff sim -j 2 --out $(BOUNCE_TIGHT)/signoff $(BOUNCE_TIGHT)/column.toml bounce --corner tt > $(BOUNCE_TIGHT)/record.txt 2>&1; \
-	status=$$?; echo "exit status $$status" >> $(BOUNCE_TIGHT)/record.txt; cat $(BOUNCE_TIGHT)/record.txt; \
-	grep -q '^bounce tt: .*code_shift_lsb=' $(BOUNCE_TIGHT)/record.txt
+	sed 's/^options = "reltol=1e-4"$$/options = "$(TIGHT_OPTIONS)"/' $(CONFIG) > $(BOUNCE_TIGHT)/tight.toml
+	grep -q '^options = "$(TIGHT_OPTIONS)"$$' $(BOUNCE_TIGHT)/tight.toml
+	signoff sim -j 2 --out $(BOUNCE_TIGHT)/signoff $(CONFIG) bounce --corner tt > $(BOUNCE_TIGHT)/signoff.txt 2>&1; \
+	cat $(BOUNCE_TIGHT)/signoff.txt; grep -q '^bounce tt: .*code_shift_lsb=' $(BOUNCE_TIGHT)/signoff.txt
+	current=$$(sed -n 's/^photocurrent = //p' $(BOUNCE_TIGHT)/signoff/spec/bounce/tt/reference/values_0); \
+	test -n "$$current" || { echo "error: the first run left no photocurrent"; exit 1; }; \
+	BOUNCE_PHOTOCURRENT=$$current signoff sim -j 2 --out $(BOUNCE_TIGHT)/tight $(BOUNCE_TIGHT)/tight.toml bounce \
+	    --corner tt > $(BOUNCE_TIGHT)/tight.txt 2>&1; \
+	cat $(BOUNCE_TIGHT)/tight.txt; grep -q '^bounce tt: .*code_shift_lsb=' $(BOUNCE_TIGHT)/tight.txt

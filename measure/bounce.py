@@ -1,4 +1,4 @@
-"""Code of the routed counter at transistor level on the core's rails against the d_cosim counter on quiet rails."""
+"""Code error of the routed counter at transistor level on shared rails against the d_cosim counter on quiet rails."""
 
 import math
 import os
@@ -190,6 +190,13 @@ def measure_bounce(folder):
     photocurrent = values.get("photocurrent")
     if not photocurrent or photocurrent <= 0:
         raise MeasurementError("the reference conversion gives no photocurrent")
+    # A convergence record runs the transistor passes at the photocurrent of another run, outside CI,
+    # because the reference's calibration lands a little differently at other tolerances.
+    if os.environ.get("BOUNCE_PHOTOCURRENT"):
+        try:
+            photocurrent = float(os.environ["BOUNCE_PHOTOCURRENT"])
+        except ValueError:
+            raise MeasurementError("BOUNCE_PHOTOCURRENT is not a number") from None
     times = window_times(setup, WINDOW_LEAD)
     period, half = setup.period, setup.vdd / 2
     counted = reference.code - setup.preset
@@ -206,7 +213,7 @@ def measure_bounce(folder):
 
     # CONVERTING PASS AND COUNTER ALONE, SHARED RAILS
     # The converting pass stops a few clocks after the reference's decision rather than at the window's end,
-    # because every clock of the transistor counter costs about 20 s of one thread. The pass of the counter
+    # because every clock of the transistor counter costs about 25 s of one thread. The pass of the counter
     # alone serves the bounce row, which binds at tt, so it runs at tt only.
     converting_clocks = counter_only_clocks + SETTLE_CLOCKS
     stops = {"converting": times["clock"] + (converting_clocks + 0.5) * period}
@@ -235,6 +242,7 @@ def measure_bounce(folder):
         "code": converting.code,
         "reference_code": reference.code,
         "preset": setup.preset,
+        "photocurrent_na": 1e9 * photocurrent,
         "signal_mv": converting.signal_mv,
         "reference_signal_mv": reference.signal_mv,
         "code_error_lsb": error,

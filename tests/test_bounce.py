@@ -1,6 +1,7 @@
 import pytest
 
-from measure.bounce import code_errors, count_from_zero, header_options, pass_control, deciding_edge, peak_to_peak, window_times
+from measure.bounce import (code_errors, count_from_zero, deciding_edge, header_options, pass_control, peak_to_peak,
+                            window_times)
 from measure.conversion import Setup
 from measure.waveform import MeasurementError, Waveform
 
