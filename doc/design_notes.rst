@@ -508,6 +508,82 @@ Counter at transistor level
   deciding edge fell from 0.93 to 0.58 mV, and the counter's own bounce on VDDA rose from 37.5 to 40.7 mV.
 * The bounce bench first ran after every other bench of the sign-off, so its 20 minutes came last and the
   column's sign-off took 32 minutes on 8 cores. It is now listed first.
+* On a clean clone the bounce bench at tt read 533 against the reference's 531 and failed, and a second
+  run read 531. Its column signal was 500.16 mV in the first run, 498.10 mV in the second and 498.36 mV in
+  the reference, sampled long before the counter switches. The bounce deck run only to COL_EN at the
+  sign-off tolerances gave 500.16 mV with a 20 ns maximum step, 496.67 mV with 2 ns and 503.50 mV with 1 ns.
+  The same deck with the counter replaced by resistors moved just as much, so the counter and the rails
+  only changed which time steps the solver took. The column drifted during the first 1.5 us after each
+  reset of the 10 fF photodiode, and more with smaller steps, so a maximum step cannot mend it. chgtol 1e-15
+  or reltol 1e-5 alone brought the column at AZ within 0.1 mV of the converged run (reltol 1e-6, chgtol
+  1e-17, abstol 1e-14, vntol 1e-8, 498.58 mV on the deck without counter).
+* The whole bounce deck at reltol 1e-5 and chgtol 1e-15 took twice the CPU of the sign-off tolerances in
+  the counting window (468 s against 231 s up to six clocks into it). The deck therefore runs from 50 ns
+  before the pixel's reset ends to 5 ns before LOAD rises at a tenth of the sign-off's reltol and chgtol,
+  and the start-up and the window at the sign-off's own. ngspice keeps an option set while a transient is
+  paused only for the deck's own .tran started by ``run``, because ``tran`` runs a copy of the options, so
+  the deck carries its .tran and switches with ``stop when`` and ``resume``.
+* Two builds of the counter's netlist listed the same capacitors on other nodes under the same names. The
+  flow's GDS from two builds differed only in its timestamps, but two Magic extractions of one GDS already
+  listed the coupling capacitors in another order, because Magic keeps them in a hash keyed by memory
+  addresses. The netlist script now writes them sorted by node pair and renumbered. A test extracts the
+  built GDS twice and compares both netlists with the built one (about 3 s), and CI builds the whole
+  netlist once more into build/counter_again and compares the text (about 1 min of wall time on two
+  threads).
+* The code row compared whole codes, so a column signal sampled 0.4 mV apart could move it by a code. It
+  now compares the two conversions' code errors, each the code less its own column signal and the
+  pedestal.
+* The bench took 48 min of CPU over three corners. Both conversions now preload 4 codes before the
+  clock-off trip instead of 16 and clock two edges with LOAD high instead of four, and the converting pass
+  stops three clocks after the reference's decision instead of six. The counter alone then counts 5 edges,
+  through the carry from 527 to 528, and still bounces VDDA by 37.3 mV at tt. At the sign-off tolerances:
+
+  ========= ======================= ================== ===========================
+  Corner    CPU (user + sys)        Longest pass       Passes
+  ========= ======================= ================== ===========================
+  tt        10.4 min                5.8 min            reference, converting, counter alone
+  ss_cold   7.1 min                 6.7 min            reference, converting
+  ff_hot    5.9 min                 5.5 min            reference, converting
+  ========= ======================= ================== ===========================
+
+  The bench's figures at the sign-off tolerances:
+
+  =================================== ======== ======== ========
+  Figure                              tt       ss_cold  ff_hot
+  =================================== ======== ======== ========
+  code, bounce                        531      532      531
+  code, reference                     531      532      530
+  column signal, bounce (mV)          498.61   498.38   498.72
+  column signal, reference (mV)       498.36   498.73   498.46
+  code error, bounce (LSB)            0.388    1.625    0.276
+  code error, reference (LSB)         0.644    1.272    -0.464
+  code_shift_lsb                      0.256    0.352    0.740
+  VDDA peak-to-peak, converting (mV)  49.1     38.0     98.2
+  VSS_CORE peak-to-peak (mV)          56.3     35.2     76.0
+  VDDA peak-to-peak, counter alone    37.3
+  =================================== ======== ======== ========
+
+* ``make bounce-convergence`` runs the bench at tt at the sign-off tolerances and again with every
+  tolerance ten times tighter (reltol 1e-5, abstol 1e-13, vntol 1e-7 and chgtol 1e-15, so 1e-6 and 1e-16
+  while sampling). The reference calibrates its photocurrent again at each setting, and 2.0616 nA against
+  2.0625 nA moved a column signal by 0.22 mV, so the tight run's transistor passes take the first run's
+  photocurrent. Two runs at the sign-off tolerances, each after its own build of the counter's netlist,
+  gave the same figures to every printed digit.
+
+  =================================== ============= ==============
+  Figure at tt                        Sign-off      Ten times
+                                      tolerances    tighter
+  =================================== ============= ==============
+  column signal, bounce (mV)          498.61        498.58
+  column signal, reference (mV)       498.36        498.34
+  code, bounce and reference          531, 531      531, 531
+  code error, bounce (LSB)            0.388         0.422
+  code error, reference (LSB)         0.644         0.663
+  code_shift_lsb                      0.256         0.241
+  preamp input shift at the edge (mV) 0.310         0.350
+  VDDA peak-to-peak, counter alone    37.3          40.9
+  CPU                                 10.4 min      about 24 min
+  =================================== ============= ==============
 
 Model, logic and flow
 ---------------------

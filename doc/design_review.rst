@@ -306,3 +306,28 @@ with the drawn pixel, colside and bias and the routed counter at transistor leve
        any device model that differs from the kit's cell netlists for the flow's netlist. The rail model
        adds no decoupling beyond the capacitance that the netlists hold.
      - the bounce bench, on the netlist that CI builds before the sign-off
+
+A fourth reading, of the whole column beside the routed counter at transistor level, added R32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R32
+     - The counter-bounce row was decided by numerics, and CI failed on a clean clone. One commit read 533
+       against the reference's 531 in one run at tt and 531 in the next, with column signals of 500.16 and
+       498.10 mV against 498.36 mV, sampled long before the counter switches, and two builds of the
+       counter's netlist listed its capacitors on other nodes.
+     - critical
+     - The column drifted after each reset of the 10 fF photodiode at chgtol 1e-14 and reltol 1e-4, by up to
+       5 mV with the time steps, and Magic listed the coupling capacitors in a hash order. The bounce deck now
+       samples at a tenth of the sign-off's reltol and chgtol (its column signal moves by 0.03 mV with every
+       tolerance ten times tighter), the netlist's capacitors are written sorted, and the row compares the two
+       conversions' code errors, each against its own column signal.
+     - counter_bounce at every corner; ``make bounce-convergence``; tests/test_counter_netlist.py and CI's
+       second build of the counter's netlist

@@ -184,6 +184,7 @@ Make targets outside CI:
 | `make datasheet` | the runs behind the datasheet's curves and the PNGs in doc/ (scripts/datasheet.sh, scripts/datasheet_plots.py) |
 | `make flow-final` | the counter through the stock flow to its final reports, GDS and KLayout DRC, record in build/flow_final/ |
 | `make bounce-from-zero` | the bounce bench's conversion with the transistor counter counting from 0 at tt, record in build/bounce_from_zero/ |
+| `make bounce-convergence` | the bounce bench at tt at the sign-off tolerances and ten times tighter, at one photocurrent, records in build/bounce_tight/ |
 
 Each block also has a short testbench in benches/block, run at one corner with
 `scripts/block_bench.sh benches/block/ota.sp tt` (also ss_cold, ff_hot and the crossings).
@@ -275,19 +276,25 @@ netlist. The build prints the summary:
 
 The bounce bench (`python3 -m measure.bounce`) first runs benches/convert.sp, the d_cosim counter on the
 ordinary rails, and takes its photocurrent, its window and its code. benches/bounce.sp then runs the same
-whole column with the transistor counter in place of the d_cosim one, preloaded 16 codes before the
-clock-off trip, on the VDDA and VSS_CORE that the core shares. Each rail reaches the bench supply through
-0.5 ohm and 1.5 nH (a bond wire and package lead), with no decoupling beyond the capacitance of the
-extracted counter, core and bias. Two passes run as separate processes:
+whole column with the transistor counter in place of the d_cosim one on the VDDA and VSS_CORE that the
+core shares. Both conversions preload 4 codes before the clock-off trip, with two clock edges while LOAD
+is high. Each rail reaches the bench supply through 0.5 ohm and 1.5 nH (a bond wire and package lead),
+with no decoupling beyond the capacitance of the extracted counter, core and bias. Two passes run as
+separate processes:
 
-- converting, with the core and the counter clocked until six clocks after the reference's decision;
+- converting, with the core and the counter clocked until three clocks after the reference's decision;
 - at tt, where the row on it binds, the counter alone, with the core's clock held low and the counter
   clocked through the same codes, which gives the counter's own bounce, so that a stiffer rail cannot pass
   the code row.
 
+The bounce deck runs from the pixel's reset to the counting window at a tenth of the sign-off's reltol and
+chgtol, because the column is sampled on the 10 fF photodiode, and the window at the sign-off's own.
+
 The transistor counter's code must equal the preset plus the clock edges counted up to DEC, or the bench
-fails, and code_shift_lsb compares it with the reference's code. The preamp input (AOUT - VTRIP) at the
-latch's deciding edge is printed beside the code, for a shift below one code.
+fails. code_shift_lsb is the difference of the two conversions' code errors, each the code less its own
+column signal and the pedestal, so that a column signal sampled a little apart does not count as bounce.
+Both column signals and both code errors are printed, and the preamp input (AOUT - VTRIP) at the latch's
+deciding edge beside them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -300,13 +307,14 @@ latch's deciding edge is printed beside the code, for a shift below one code.
 | preamp input at the deciding edge, bounce and reference | 2.72, 1.78 mV | 2.79, 1.62 mV | 2.25, 1.28 mV |
 | column signal, bounce and reference | 498.00, 498.36 mV | 498.13, 498.73 mV | 499.26, 498.46 mV |
 
-The bench takes 35 min of CPU at tt (about 18 min of wall time, the two passes side by side), 21 min at
-ss_cold and 17 min at ff_hot. Each clock of the transistor counter costs about 20 s of one thread, because
+The bench takes 10.4 min of CPU at tt (6.2 min of wall time, the two passes side by side), 7.1 min at
+ss_cold and 5.9 min at ff_hot. Each clock of the transistor counter costs about 25 s of one thread, because
 the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
 
 The preamp input at the deciding edge is about 1 mV higher with the transistor counter at every corner,
 which is one code of ramp. Part of it is not bounce: with the same photocurrent the two decks sample column
-signals up to 0.8 mV apart, long before the counter switches, because the netlists differ (design notes).
+signals a few tenths of a millivolt apart, long before the counter switches, so the row takes each code
+error against its own column signal (design notes).
 
 `make bounce-from-zero` runs the converting pass with the counter counting from 0, about 550 clocks, some
 three hours of one thread. It has not been run to its end, and signoff/pending says so.
