@@ -307,7 +307,8 @@ with the drawn pixel, colside and bias and the routed counter at transistor leve
        adds no decoupling beyond the capacitance that the netlists hold.
      - the bounce bench, on the netlist that CI builds before the sign-off
 
-A fourth reading, of the whole column beside the routed counter at transistor level, added R32.
+A fourth reading, of the whole column beside the routed counter at transistor level and of the plan for the
+digital mode, added R32 to R37.
 
 .. list-table::
    :header-rows: 1
@@ -331,3 +332,57 @@ A fourth reading, of the whole column beside the routed counter at transistor le
        conversions' code errors, each against its own column signal.
      - counter_bounce at every corner; ``make bounce-convergence``; tests/test_counter_netlist.py and CI's
        second build of the counter's netlist
+   * - R33
+     - CI had no room for the next benches: 30.5 minutes on 8 cores and 162.6 CPU minutes, the bounce bench
+       48 of them. An up/down counter with a sign bit maps to more cells, so each transistor clock costs more,
+       and a 30-sample digital-mode row would add tens of CPU minutes if built like the dark bench.
+     - high
+     - The design notes keep a table of each bench's CPU time at each corner, measured from a sign-off run
+       before anything was added and again on the last CI run. The bounce bench preloads 4 codes before the
+       trip instead of 16 and settles 3 clocks instead of 6, and its counter-alone pass counts 5 edges, so the
+       larger counter (1599 transistors against 1100) costs less than the old one did. The digital-mode
+       mismatch samples are clock-off passes with no clocked window (about 4 s each).
+     - CI wall and CPU time in each closing note; the CPU table in the design notes
+   * - R34
+     - Clearing DEC between the two conversions of the digital mode could freeze the main count: from COL_EN
+       rising until the ramp is restored AOUT sits above VTRIP for every pixel, so a clear with the latch
+       clocked then sets DEC at once, and a 100 mV pixel reads P - zero.
+     - high
+     - One clear pulse, after the ramp is restored and with CLK low at both its edges, three clocks before the
+       main ramp as LOAD is before the zero ramp, clears the set-reset stage (through the core's LOAD pin) and
+       the counter's done state (its clear input) without a new preset. The digital bench reads from its
+       clock-off pass that AOUT stays below VTRIP from the clear to the main window, about 18 mV below at dark,
+       500 mV and 990 mV at every corner, and refuses a conversion where it does not.
+     - dds at every corner; dds_dark over 30 samples (AOUT margin at dark)
+   * - R35
+     - The digital mode cannot cancel the ratio C1/Cr, which a row at dark never sees, and the plan named a
+       second MIM that the kit does not have.
+     - medium
+     - The digital-mode mismatch bench converts a second pixel near 500 mV in each sample and prints the
+       column gain beside the dark offset, so the gain FPN is given in percent (0.043% sigma over 30 samples,
+       about 0.2 LSB at 500 mV). The kit's MIM mismatch parameter on this machine predicts about 0.03% for two
+       capacitors of four 11 um units, less than the review's estimate. The second MIM is
+       sky130_fd_pr__cap_mim_m3_2, and the array is not redrawn in this work.
+     - dds_dark over 30 samples (gain_code_per_mv of each sample)
+   * - R36
+     - The model's codes missed the transistors' by 6 to 7 LSB. The charge balance at the trip gave a ramp fall
+       0.8% below CIN's change, where the core's .ac gains gave 0.06%.
+     - medium
+     - SUM is 2.1 mV lower when AZ falls at the top of the range than near dark, because the ota tracks a CIN
+       that falls with the integrating pixel, and all three capacitors hold that error. A clock-off run of the
+       extracted core alone, with CIN driven as the column drives it at two levels, reads the ramp's fall at
+       the comparator's trip level against CIN's own change (benches/model/steps.sp). The model takes its
+       signal gain and offset from it: ratio 0.9916 / 0.9893 / 0.9914 at tt / ss_cold / ff_hot, and codes
+       within 1 / 1 / 2 LSB of the transistors'. With every tolerance ten times tighter ff_hot still reads
+       2 LSB and 0.46%.
+     - model_codes and model_agreement at every corner
+   * - R37
+     - The column offset had 12% margin on a 30-sample sigma (3.52 LSB against 4), and a sigma of 30 samples
+       carries about 26% at 95% confidence.
+     - medium
+     - ``make offset-attribution`` runs 100 samples with the mismatch of every block and of each block alone,
+       the others' switched off inside their own subcircuits so that each block keeps its own draw. 100
+       samples give 3.06 LSB. The ota and the preamp give about 1.6 LSB each and the clocked latch about
+       1.2 to 1.7 LSB, while the pixel, colside and bias give under 0.1 LSB each (datasheet, Column offset by
+       block). Nothing in the analog path was changed for it, because the digital mode removes all three.
+     - column_offset over 30 samples in CI; ``make offset-attribution`` outside CI
