@@ -8,12 +8,17 @@ fixed VTRIP. A 10-bit counter on the 100 MHz comparator clock stops on the decis
 column line and a full ramp is 10.24 us. Because the comparator always decides at the same input voltages,
 its trip point holds while the counter beside it switches.
 
+The column reads a row in one of two modes. The analog mode converts once. The digital mode (double-delta
+sampling) converts twice from one auto-zero, a 64-code zero ramp counted down and the main ramp counted up,
+so the counter ends on a digital pedestal P plus the signal, and the comparator path's offset, which an
+image shows as column stripes, cancels.
+
 ## Block diagram
 
 ```
  VDDPIX                                                          VDDA
- RST  SEL             COL_EN             AZ                       CLK      LOAD
-  |    |                 |               |                         |         |
+ RST  SEL             COL_EN             AZ                       CLK      LOAD   UP CLEAR
+  |    |                 |               |                         |         |     |   |
 [pixel3t]*-COL--+--[colside]*-CIN--||C1--+--SUM--(-)                |         |
    PD           |  load, switch          |          [ota]--AOUT--[preamp]--[latch]--DEC--[counter]+--code
  (bench)     2 pF wire        RAMP--||Cr-+   VREF--(+)   |  VTRIP--^                   (SystemVerilog,
@@ -184,6 +189,8 @@ Make targets outside CI:
 | `make datasheet` | the runs behind the datasheet's curves and the PNGs in doc/ (scripts/datasheet.sh, scripts/datasheet_plots.py) |
 | `make flow-final` | the counter through the stock flow to its final reports, GDS and KLayout DRC, record in build/flow_final/ |
 | `make bounce-from-zero` | the bounce bench's conversion with the transistor counter counting from 0 at tt, record in build/bounce_from_zero/ |
+| `make offset-attribution` | 100 mismatch samples of a dark pixel with every block's mismatch and with each block's alone, extracted and on the schematic, record in build/offset_attribution/ |
+| `make offset-dark-100` | the dark bench's own rows over 100 samples |
 | `make bounce-convergence` | the bounce bench at tt at the sign-off tolerances and ten times tighter, at one photocurrent, records in build/bounce_tight/ |
 
 Each block also has a short testbench in benches/block, run at one corner with
@@ -204,6 +211,16 @@ reltol=1e-4, the ripple and ground benches at reltol=1e-5. Those two run each co
 process of its own (`python3 -m measure.split`), which gives the same codes as one process and shortens the
 sign-off's longest run.
 
+The digital-mode benches include benches/interface_dds.spice and run benches/conversion_dds.ctl. COL_EN
+falls just before AZ, so CIN holds the integrated level and the auto-zero takes in the switch's injection.
+LOAD loads P = 32 and a 64-code zero ramp runs with the counter counting down. The pixel is then reset,
+COL_EN falls on the reset level, the ramp is restored, one clear pulse with CLK low clears the latch's
+set-reset stage and the counter's done state, and the main ramp runs with the counter counting up. One
+clock-off pass finds both trips, and each conversion is clocked only in a window around its own trip, with the
+preload P plus the skipped main codes less the skipped zero codes. A row counts only if both decisions fall
+inside their windows and the counter equals P + main - zero from the clock edges, and the bench fails if
+AOUT reaches VTRIP between the clear and the main window.
+
 | Bench | What it runs | Figures |
 |---|---|---|
 | convert | one level at 500 mV | code_error_lsb, power_uw |
@@ -215,6 +232,8 @@ sign-off's longest run.
 | ground | quiet ground, then 30 mV at 100 MHz through 1 ohm on VSS_CORE at the same four phases, 1 ns steps | shift_30mv_lsb, with the trip shift of each run |
 | bounce | the convert conversion, then the routed counter at transistor level on VDDA and VSS_CORE through the rail model, converting and counting alone | code_shift_lsb, counter_vdda_pp_mv, the bounce on both rails and the preamp input at the deciding edge |
 | dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb (from the clock-off trips) |
+| dds | digital mode: 500 mV through both clocked windows, and clock-off rows at dark and 990 mV | code_error_lsb (against P plus the column signal), the AOUT margin from the clear to the main window |
+| dds_dark | digital mode, clock-off passes of a dark and a 500 mV pixel, 30 mismatch samples | offset_lsb (main trip less zero trip), analog_offset_lsb, gain_code_per_mv |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
 | stability | closed-loop response at VREF in both phases | phase_margin_deg |
@@ -237,9 +256,10 @@ gives to past full scale, and compares the model's codes and conversion gain wit
 
 | Parameter | Block run |
 |---|---|
-| gain from CIN and from RAMP to AOUT | .ac at 10 kHz of the extracted core in the conversion phase (benches/model/block.sp) |
+| gain from RAMP to AOUT | .ac at 10 kHz of the extracted core in the conversion phase (benches/model/block.sp) |
+| gain from CIN to AOUT and the offset | the ramp's fall at the comparator's trip level against CIN's change, a clock-off run of the extracted core with CIN driven as the column drives it, at two levels (benches/model/steps.sp) |
 | difference on C1 against the column signal | the column side with the clock off, eleven levels over the model's whole sweep (benches/model/sampling.sp) |
-| offset | pedestal and the ota's offset from the same core run, the comparator's trip offset (benches/model/latch.sp) |
+| comparator trip level | the comparator's trip offset (benches/model/latch.sp), at which the step run reads its trip |
 | noise | the readout noise estimate of benches/noise.sp |
 | supply path at 100 MHz | .ac from VDDA to AOUT - VTRIP in the conversion phase |
 | comparator delay | clock edge to DEC at 0.5 mV (benches/model/latch.sp) |
