@@ -36,6 +36,11 @@ vup up 0 {vdd}
 xcounter vdda vss_core clk_counter rst_n load clear up dec pre9 pre8 pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0
 + code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 done_tr counter_tr
 
+* SOLVER
+* KLU takes the converting pass at tt in 472 s against 1270 s with the sparse solver, on the 1599 transistors of
+* the up/down counter beside the column, and samples a column signal 0.07 mV from it.
+.options klu
+
 * RUN
 * The transient is the deck's own .tran, started by `run`, because only then does an option set while it is
 * paused hold when it resumes. The runner gives the sign-off's tolerances and the tighter ones.
