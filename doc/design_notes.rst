@@ -615,6 +615,34 @@ Counter at transistor level
   CPU                                 10.4 min      about 24 min
   =================================== ============= ==============
 
+* The tables above were taken with the up-only counter (1100 transistors). With the up/down counter (1599
+  transistors, 1078 fF) the same bench at tt took 21.6 min of wall time and 36.8 min of CPU, because its
+  converting pass alone ran 1270 s of one thread, and ss_cold and ff_hot took 39.8 min more. That was the
+  sign-off's longest run again and over the CPU budget. ngspice had used its sparse solver. With KLU the
+  converting pass at tt takes 472 s, the column signal of the bounce deck moves by 0.07 mV and its
+  clock-off trip by 0.08 LSB, and the three corners take 28.1 min of CPU and 8.8 min of wall time on 4
+  cores. The reference deck keeps the sparse solver, as every other conversion bench does, and the row
+  compares each deck's code error against its own column signal.
+
+  =================================== ======== ======== ========
+  Figure, up/down counter and KLU     tt       ss_cold  ff_hot
+  =================================== ======== ======== ========
+  code, bounce and reference          531, 531 532, 532 531, 530
+  column signal, bounce (mV)          498.50   498.40   498.76
+  column signal, reference (mV)       498.36   498.73   498.46
+  code error, bounce (LSB)            0.503    1.602    0.242
+  code error, reference (LSB)         0.644    1.272    -0.464
+  code_shift_lsb                      0.142    0.330    0.705
+  VDDA peak-to-peak, converting (mV)  52.4     35.3     80.2
+  VSS_CORE peak-to-peak (mV)          51.2     31.0     85.4
+  VDDA peak-to-peak, counter alone    40.5
+  =================================== ======== ======== ========
+
+* ngspice prints "Too many iterations without convergence" and "run simulation interrupted" when the
+  bounce deck's first ``stop when`` pauses ``run`` 50 ns before the pixel's reset ends. The transient
+  resumes from that point, and the column signal it then samples agrees with the tenfold tighter run
+  within 0.03 mV, so the message is left as it is. The bench's error check does not match it.
+
 Model, logic and flow
 ---------------------
 
