@@ -152,17 +152,17 @@ Both ends of the code range at every corner
 * Ota variants with the sources nearer or above the tail slew faster, but cost noise and output range.
   On the schematic core (sources at 6.9 uA at ss_cold):
 
-  ============================ =========== ============ ============ ==========================
-  Variant                       Tail, ss    Noise ff_hot  Margin ss    Range within 0.3 mV, ss
-  ============================ =========== ============ ============ ==========================
-  as drawn before, tail 20/4    11.3 uA     530.5 uV      64.6 deg     0.18 to 1.35 V
-  tail 20/5                     9.7 uA      537.0 uV      71.7 deg     0.23 to 1.35 V
-  tail 20/6                     8.4 uA      542.9 uV      76.5 deg     0.27 to 1.34 V
-  tail 15/4                     8.5 uA      543.0 uV      76.2 deg     0.27 to 1.34 V
-  tail 10/4                     5.6 uA      567.2 uV      85.6 deg     0.62 to 1.28 V
-  tail 16/4, sources 8.9 uA     9.1 uA      549.6 uV      77.3 deg     0.58 to 1.26 V
-  mirror 4/2 (kept)             11.3 uA     530.0 uV      70.4 deg     0.19 to 1.35 V
-  ============================ =========== ============ ============ ==========================
+  ========================== ======== ============ ========= =======================
+  Variant                    Tail, ss Noise ff_hot Margin ss Range within 0.3 mV, ss
+  ========================== ======== ============ ========= =======================
+  as drawn before, tail 20/4 11.3 uA  530.5 uV     64.6 deg  0.18 to 1.35 V
+  tail 20/5                  9.7 uA   537.0 uV     71.7 deg  0.23 to 1.35 V
+  tail 20/6                  8.4 uA   542.9 uV     76.5 deg  0.27 to 1.34 V
+  tail 15/4                  8.5 uA   543.0 uV     76.2 deg  0.27 to 1.34 V
+  tail 10/4                  5.6 uA   567.2 uV     85.6 deg  0.62 to 1.28 V
+  tail 16/4, sources 8.9 uA  9.1 uA   549.6 uV     77.3 deg  0.58 to 1.26 V
+  mirror 4/2 (kept)          11.3 uA  530.0 uV     70.4 deg  0.19 to 1.35 V
+  ========================== ======== ============ ========= =======================
 
   Drawn and extracted, the tail at 20/5 gave 70.8 deg and 521.4 uV, but its lower gain near the ends of
   the range raised the INL at ss_cold to 2.10 LSB (1.38 from the clock-off trips) and the 990 mV error
@@ -749,3 +749,50 @@ Up/down counter
   18 and 35 min with the up-only counter, because the extracted counter grew from 1100 transistors and
   660 fF to 1599 transistors and 1078 fF. ABC's area script took it only to 1544 transistors, so the flow
   keeps its speed script.
+
+CI time
+-------
+
+* The CPU time of each bench comes from a sign-off run of the column's configuration, with the user and
+  system time of every process that ran in the bench's own run folder added up (sampled every 0.5 s, so
+  each process may lose up to half a second). The first run was made before the digital mode and the
+  up/down counter, and the second is the last CI run on a clean clone, in a folder whose path holds
+  capitals, with an empty HOME and CI=true, alone on 8 cores. Figures are minutes of CPU, and the mismatch
+  benches (dark, dds_dark) give the sum of their 30 samples at tt. The logic bench takes under 0.1 min.
+
+  ============== ======= ======= ======= ======== ======= ======= ======= ========
+                 Before                           With the digital mode
+                 -------------------------------- --------------------------------
+  Bench          tt      ss_cold ff_hot  total    tt      ss_cold ff_hot  total
+  ============== ======= ======= ======= ======== ======= ======= ======= ========
+  ripple         13.0    15.2    13.0    41.2     12.3    14.2    12.7    39.2
+  ground         8.7     8.8     8.6     26.1     8.3     8.3     8.0     24.6
+  bounce         22.9    14.5    12.2    49.7     10.6    7.2     5.7     23.5
+  dark           8.4     --      --      8.4      8.0     --      --      8.0
+  model          1.4     1.6     1.4     4.4      1.4     1.7     1.4     4.5
+  inl8           1.6     1.5     1.4     4.5      1.5     1.5     1.4     4.5
+  latch          1.2     1.1     1.1     3.4      1.1     1.1     1.2     3.4
+  gain5          1.0     1.0     0.9     2.9      1.0     1.0     0.9     2.9
+  dds_dark       --      --      --      --       1.5     --      --      1.5
+  flow           0.7     --      --      0.7      1.2     --      --      1.2
+  dds            --      --      --      --       0.4     0.4     0.4     1.1
+  faults         0.8     --      --      0.8      0.7     --      --      0.7
+  convert        0.2     0.3     0.2     0.7      0.2     0.2     0.2     0.6
+  convert990     0.2     0.2     0.2     0.5      0.2     0.2     0.2     0.6
+  convert950     0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.5
+  startup        0.1     0.1     0.2     0.4      0.1     0.1     0.2     0.4
+  noise          0.1     0.2     0.1     0.4      0.1     0.2     0.1     0.4
+  stability      0.1     0.2     0.1     0.4      0.1     0.2     0.1     0.4
+  all benches                            145.2                            118.0
+  ============== ======= ======= ======= ======== ======= ======= ======= ========
+
+* The whole CI took 30.5 min of wall time and 162.6 min of CPU before, and 23.4 min of wall time and 128.2
+  min of CPU (126.7 user and 1.5 sys) at the last run. Of that, the column's sign-off ran 1100 s and its
+  benches 118.0 min of CPU. The flow's two builds of the counter took 1.2 min of CPU each, the core's latch
+  bench 3.1 min, the extractions of the five configurations 0.4 min together, and the tests with the rest
+  of the script 1.6 min.
+* The bounce bench is no longer the longest run: with KLU its converting pass at tt takes about 8 min of
+  one thread, and the ripple and ground benches now set the length of the column's sign-off. Together they
+  take 64 of the 118 CPU minutes, because their conversions step at 1 ns or less through the whole run,
+  and they are the first place to look for more room.
+
