@@ -85,46 +85,60 @@ bench, and every other bench co-simulates its RTL.
 Every figure below comes from one `signoff run` of each configuration on the committed sources, the run that
 CI repeats. "Whole column" is the column with every block extracted from its layout; "model" is the
 real-number model with its parameters from block runs of the same netlists at the same corner; the logic
-rows come from the RTL in Icarus and from the routed counter. Rows that are not met stand in
-signoff/pending, and the configurations end in SIGNOFF OPEN (column) and SIGNOFF PASS (the others).
+rows come from the RTL in Icarus and from the routed counter. Every row is met, and every configuration
+ends in SIGNOFF PASS; signoff/pending holds only the stretch noise row and two project items.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | function: code error at 500 mV | at most 8 LSB | 0.64 | 1.27 | 0.46 | whole column |
 | power, both supplies, counter excluded | at most 180 uW at tt | 114.7 | | | whole column |
-| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.84 | 0.99 | 0.66 | whole column |
+| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.84 | 0.99 | 0.54 | whole column |
 | gain over five levels | 0.95 to 1.05 code/mV | 0.993 | 0.996 | 0.990 | whole column |
 | code shift, 30 mV ripple on VDDA at 100 MHz, four phases | at most 1 LSB | 0 | 0 | 0 | whole column |
 | latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.58 | 0.89 | 0.48 | whole column |
 | pixel spread, sigma of 30 samples | at most 1 LSB | 0.13 | | | whole column |
 | column offset, sigma of 30 samples | at most 4 LSB | 3.52 | | | whole column |
 | readout noise, estimate | at most 600 uV rms | 423 | 352 | 511 | whole column |
-| model against transistors, conversion gain | at most 2% | 1.02 | 1.11 | 1.26 | model and whole column |
+| model against transistors, conversion gain | at most 2% | 0.24 | 0.10 | 0.46 | model and whole column |
 | ota phase margin, worse phase | at least 60 deg | 82.2 | 67.4 | 82.8 | whole column |
 | bias start-up settling | at most 20 us | 1.99 | 5.57 | 1.36 | whole column |
 | counter testbench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus |
-| route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 2.79 ns, 0.144 ns | | | routed counter |
+| route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 1.01 ns, 0.212 ns | | | routed counter |
 | code error at 950 mV (project row) | at most 8 LSB | 1.16 | 0.11 | 4.38 | whole column |
 | code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 1.11 | 0.61 | 5.40 | whole column |
 | code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 0 | 0 | 1 | whole column |
-| code shift, routed counter at transistor level on shared rails (project row) | at most 1 LSB | 0 | 0 | 1 | whole column and extracted counter |
-| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 37.5 | | | whole column and extracted counter |
-| model's code against the transistors', four levels (project row, pending) | at most 2 LSB | 7 (missed) | 6 (missed) | 7 (missed) | model and whole column |
+| code error shift, routed counter at transistor level on shared rails against the d_cosim counter, each against its own column signal (project row) | at most 1 LSB | 0.14 | 0.33 | 0.71 | whole column and extracted counter |
+| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 40.5 | | | whole column and extracted counter |
+| model's code against the transistors', four levels (project row) | at most 2 LSB | 1 | 1 | 2 | model and whole column |
+| digital mode: code error at 500 mV against P plus the column signal (project row) | at most 8 LSB | 0.16 | 0.05 | 1.48 | whole column |
+| digital mode: column offset at dark, main trip less zero trip, sigma of 30 samples (project row) | at most 0.5 LSB | 0.006 | | | whole column |
+| digital mode: readout noise, estimate (project row) | at most 600 uV rms | 399 | 337 | 481 | whole column |
 | drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.07 | -0.04 | -0.05 | extracted core |
 | stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 0 | 1 | whole column |
 | stretch: readout noise | at most 400 uV rms | 423 | 352 | 511 (missed) | whole column |
+
+The digital-mode bench prints the analog-mode offset of the same 30 samples beside the digital one, 2.50 LSB
+sigma (the main trip alone against its pedestal), and the column gain of each sample up to a pixel near
+500 mV, whose spread, the column gain FPN that double sampling cannot cancel, is 0.043% sigma (about 0.2 LSB
+at 500 mV). From the clear to the main window AOUT stays about 18 mV below VTRIP at every corner, and at
+least 15.2 mV below it over the 30 samples, so the clear cannot set DEC before the main ramp. Over 100
+mismatch samples (`make offset-attribution`, outside CI) the analog column offset is 3.06 LSB sigma, about
+equal parts from the ota's and the preamp's input pairs and the clocked latch; the datasheet gives it by
+block.
 
 The ripple and ground benches print the shift of the sub-LSB trip, taken from the clock-off first passes,
 beside each code shift. The trip moved by at most 0.09 LSB with 30 mV on VDDA and 0.17 LSB with 100 mV, and
 by at most 0.63 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from quiet
 trips close to a clock edge (529.91 LSB at ff_hot).
 
-The model's full-ramp DNL is 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL is 0.63
-LSB at tt, 1.15 at ss_cold and 0.15 at ff_hot, from the first whole code of its sweep to full scale. The
+The model's full-ramp DNL is 0.04 LSB at every corner (its sweep's resolution) and its full-ramp INL is 0.63
+LSB at tt, 1.16 at ss_cold and 0.14 at ff_hot, from the first whole code of its sweep to full scale. The
 sweep starts at the lowest column signal the pixel gives and rests on no extrapolation of the sampling
-table. The model's codes sit 6 to 7 below the transistors' at 150 mV and within 2 at 850 mV, so the row on
-the code difference stands in signoff/pending (design notes). The datasheet (doc/datasheet.rst) gives the
-model's figures at each corner and the main curves.
+table. The model's codes lie within 1, 1 and 2 LSB of the transistors' at tt, ss_cold and ff_hot, because
+it takes the signal's gain and its offset from a large-signal run of the extracted core, whose ratio of the
+ramp's fall to CIN's change (0.9916 at tt) holds the ota's tracking error when AZ falls, where the core's
+.ac gains give 0.9994. The datasheet (doc/datasheet.rst) gives the model's figures at each corner and the
+main curves.
 
 The drawn comparator trips within 0.07 mV of AOUT at every corner. Its two halves are mirror images about
 the clock's axis, the latch's input pair is a cross-quad, the preamp's loads are interleaved and a grounded
@@ -274,8 +288,10 @@ The logic bench (`python3 -m measure.logic`) runs the counter's self-checking te
 its reset test in Icarus (benches/logic). The flow bench (`bash scripts/flow.sh`) takes the counter through
 the stock OpenROAD flow on sky130hd at 100 MHz (flow/) and times the routed design at ss_n40C_1v60 and
 ff_n40C_1v95 with a 5% derate and extracted parasitics. `make flow-final` carries the same run through the
-flow's finish stage and KLayout DRC; its one run gave no DRC violation, 2.81 ns of setup slack in the
-flow's final report, a shortest period of 7.19 ns and 1041 um2 of die at 59% utilization.
+flow's finish stage and KLayout DRC. Its one run was made with the up-only counter and gave no DRC
+violation. For the up/down counter the flow's final report from `make counter-spice` gives 1.03 ns of setup
+slack, a shortest period of 8.97 ns and 1546 um2 of cells at 88% utilization; its KLayout DRC has not been
+run.
 
 ## Counter at transistor level
 
@@ -318,23 +334,24 @@ deciding edge beside them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, transistor counter on the shared rails | 531 | 532 | 531 |
-| code of the reference conversion | 531 | 532 | 530 |
-| code_shift_lsb (at most 1) | 0 | 0 | 1 |
-| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 37.5, 45.7 mV | | |
-| converting, VDDA and VSS_CORE peak-to-peak | 50.2, 56.4 mV | 38.3, 35.5 mV | 98.4, 75.3 mV |
-| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.3, 8.5 mV | 6.4, 7.4 mV | 8.3, 9.9 mV |
-| preamp input at the deciding edge, bounce and reference | 2.72, 1.78 mV | 2.79, 1.62 mV | 2.25, 1.28 mV |
-| column signal, bounce and reference | 498.00, 498.36 mV | 498.13, 498.73 mV | 499.26, 498.46 mV |
+| code, transistor counter on the shared rails and reference | 531, 531 | 532, 532 | 531, 530 |
+| column signal, bounce and reference | 498.50, 498.36 mV | 498.40, 498.73 mV | 498.76, 498.46 mV |
+| code error, bounce and reference | 0.50, 0.64 LSB | 1.60, 1.27 LSB | 0.24, -0.46 LSB |
+| code_shift_lsb, the difference of the two errors (at most 1) | 0.14 | 0.33 | 0.71 |
+| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 40.5, 41.5 mV | | |
+| converting, VDDA and VSS_CORE peak-to-peak | 52.4, 51.2 mV | 35.3, 31.0 mV | 80.2, 85.4 mV |
+| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.8, 8.4 mV | 6.8, 7.4 mV | 8.6, 9.5 mV |
+| preamp input at the deciding edge, bounce and reference | 2.23, 1.80 mV | 2.46, 1.64 mV | 2.68, 1.29 mV |
 
-The bench takes 10.4 min of CPU at tt (6.2 min of wall time, the two passes side by side), 7.1 min at
-ss_cold and 5.9 min at ff_hot. Each clock of the transistor counter costs about 25 s of one thread, because
+The bounce deck solves with KLU, which takes the converting pass at tt in about 8 minutes of one thread
+against 21 with the sparse solver. In the last CI run the bench took 10.6 min of CPU at tt, 7.2 at ss_cold
+and 5.7 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
 the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
 
-The preamp input at the deciding edge is about 1 mV higher with the transistor counter at every corner,
-which is one code of ramp. Part of it is not bounce: with the same photocurrent the two decks sample column
-signals a few tenths of a millivolt apart, long before the counter switches, so the row takes each code
-error against its own column signal (design notes).
+The preamp input at the deciding edge is up to 1.4 mV higher with the transistor counter, about one code of
+ramp at ff_hot. Part of it is not bounce: with the same photocurrent the two decks sample column signals a
+few tenths of a millivolt apart, long before the counter switches, so the row takes each code error against
+its own column signal (design notes).
 
-`make bounce-from-zero` runs the converting pass with the counter counting from 0, about 550 clocks, some
-three hours of one thread. It has not been run to its end, and signoff/pending says so.
+`make bounce-from-zero` runs the converting pass with the counter counting from 0, about 550 clocks, several
+hours of one thread. It has not been run to its end, and signoff/pending says so.
