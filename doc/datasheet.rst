@@ -310,7 +310,7 @@ and the two mismatch rows bind at tt.
      - at most 2 LSB
      - 0.84
      - 0.99
-     - 0.66
+     - 0.54
    * - gain over five levels
      - 0.95 to 1.05 code/mV
      - 0.993
@@ -343,9 +343,9 @@ and the two mismatch rows bind at tt.
      - 511 uV
    * - model against transistors, conversion gain
      - at most 2%
-     - 1.02%
-     - 1.11%
-     - 1.26%
+     - 0.24%
+     - 0.10%
+     - 0.46%
    * - ota phase margin, worse phase
      - at least 60 deg
      - 82.2 deg
@@ -376,21 +376,37 @@ and the two mismatch rows bind at tt.
      - -0.07 mV
      - -0.04 mV
      - -0.05 mV
-   * - code shift, routed counter at transistor level on shared rails (project row)
+   * - code error shift, routed counter at transistor level on shared rails, each conversion against its
+       own column signal (project row)
      - at most 1 LSB
-     - 0
-     - 0
-     - 1
+     - 0.14
+     - 0.33
+     - 0.71
    * - counter's own bounce on VDDA, peak-to-peak (project row)
      - at least 30 mV at tt
-     - 37.5 mV
+     - 40.5 mV
      - --
      - --
-   * - model's code against the transistors', four levels (project row, pending)
+   * - model's code against the transistors', four levels (project row)
      - at most 2 LSB
-     - 7, missed
-     - 6, missed
-     - 7, missed
+     - 1
+     - 1
+     - 2
+   * - digital mode: code error at 500 mV against P plus the column signal (project row)
+     - at most 8 LSB
+     - 0.16
+     - 0.05
+     - 1.48
+   * - digital mode: column offset at dark, sigma of 30 samples (project row)
+     - at most 0.5 LSB
+     - 0.006
+     - --
+     - --
+   * - digital mode: readout noise, estimate (project row)
+     - at most 600 uV rms
+     - 399 uV
+     - 337 uV
+     - 481 uV
    * - pixel follower gain (pixel alone)
      - at least 0.75 V/V
      - 0.805
@@ -420,10 +436,16 @@ and the two mismatch rows bind at tt.
 The bounce rows run the routed counter, extracted at transistor level (1599 transistors, 1078 fF of
 extracted capacitance), beside the whole column extracted, on VDDA and VSS_CORE that reach the supply
 through 0.5 ohm and 1.5 nH each with only the on-chip capacitance of the netlists as decoupling. Converting
-at tt, the rails bounce by 52 and 52 mV peak-to-peak, and by 8 mV at the latch's deciding edge, and the code
-moves by 0 LSB from the same conversion with the co-simulated counter on quiet rails. The counter alone
-makes 39.8 mV on VDDA. The figures at ss_cold and ff_hot were taken with the earlier up-only counter (1100
-transistors, 660 fF): 38 and 36 mV at ss_cold, 98 and 75 mV at ff_hot, and code shifts of 0 and 1 LSB.
+at tt, the rails bounce by 52 and 51 mV peak-to-peak, and by 8 mV at the latch's deciding edge, and the code
+error moves by 0.14 LSB from the same conversion with the co-simulated counter on quiet rails, each taken
+against its own column signal (0.33 LSB at ss_cold and 0.71 LSB at ff_hot, where the rails bounce by 80 and
+85 mV). The counter alone makes 40.5 mV on VDDA.
+
+In the digital mode the 30 mismatch samples at dark give a column offset of 0.006 LSB sigma (main trip less
+zero trip and the column signal, from clock-off passes), against 2.50 LSB for the main trip alone, which is
+what the analog mode reads. The column gain up to a pixel near 500 mV spreads by 0.043% sigma (about 0.2 LSB
+at 500 mV), which double sampling cannot cancel because it is the ratio C1/Cr. From the clear to the main
+window AOUT stays at least 15.2 mV below VTRIP in every sample.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
 unknown outputs, and the routed counter has no route violation, 1.01 ns of setup slack at ss_n40C_1v60 and
@@ -439,7 +461,7 @@ The model at each corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 14 12 16 12 12
+   :widths: 10 13 13 11 14 11 11 11
 
    * - Corner
      - Model gain
@@ -448,33 +470,38 @@ The model at each corner:
      - Largest code difference
      - Full-ramp DNL
      - Full-ramp INL
+     - Step-run ratio
    * - tt
-     - 1.0034 code/mV
+     - 0.9956 code/mV
      - 0.9932 code/mV
-     - 1.02%
-     - 7 LSB
+     - 0.24%
+     - 1 LSB
      - 0.05 LSB
      - 0.63 LSB
+     - 0.9916
    * - ss_cold
-     - 1.0071 code/mV
+     - 0.9971 code/mV
      - 0.9961 code/mV
-     - 1.11%
-     - 6 LSB
-     - 0.06 LSB
-     - 1.15 LSB
+     - 0.10%
+     - 1 LSB
+     - 0.04 LSB
+     - 1.16 LSB
+     - 0.9893
    * - ff_hot
-     - 1.0029 code/mV
+     - 0.9950 code/mV
      - 0.9904 code/mV
-     - 1.26%
-     - 7 LSB
-     - 0.05 LSB
-     - 0.15 LSB
+     - 0.46%
+     - 2 LSB
+     - 0.04 LSB
+     - 0.14 LSB
+     - 0.9914
 
 The transistors convert at four levels from 150 to 850 mV, and each code is compared with the model's at the
-same column signal. Both gains are read between the lowest and highest of those signals. The model's codes
-sit 6 to 7 below the transistors' at 150 mV and within 2 at 850 mV, so the code row is not met and stands
-in the pending list. The DNL is resolved to the model's 0.05 mV sweep step. The model sweeps from the lowest
-column signal the pixel gives (codes 4, 9 and 22 at tt, ss_cold and ff_hot) to past full scale, and its
+same column signal. Both gains are read between the lowest and highest of those signals. The model's signal
+gain and offset come from the step run of the extracted core (the ramp's fall at the comparator's trip level
+against CIN's change at two levels, the step-run ratio above), and its ramp gain and supply path from the
+core's .ac runs. The DNL is resolved to the model's 0.05 mV sweep step. The model sweeps from the lowest
+column signal the pixel gives (codes 11, 16 and 30 at tt, ss_cold and ff_hot) to past full scale, and its
 sampling table spans that whole sweep, so its INL rests on no extrapolation. The transistor INL binds at tt
 over eight levels from 50 to 850 mV and is held at every corner as a project row. The model's INL is that
 of the transistor column side, whose sampled difference on C1 it reads from a block run at each corner.
@@ -536,7 +563,7 @@ The first 30 of the 100 extracted samples give 3.52 LSB, the row's own figure, a
 against the limit of 4. The ota and the preamp input pairs carry the clock-off offset in about equal parts,
 and the latch adds its own offset when it is clocked, which a clock-off trip cannot show. The clocked code
 also carries the quantisation of a whole code (0.29 LSB). The digital mode removes all of these from the
-column's offset (about 0.01 LSB at dark).
+column's offset (0.006 LSB sigma at dark over the row's 30 seeds).
 
 Curves
 ------
