@@ -165,9 +165,10 @@ bash scripts/project.sh check      # measurement tests, then signoff run on ever
 
 Both install what is missing (make, g++, perl and Icarus from Debian's packages, pytest from PyPI), build the
 counter from source and draw every block, from any folder. CI runs the second one, which also takes the
-counter through the flow to its transistor netlist (`make counter-spice`), builds the counter's library a
-second time under `make -s` from a copy in a folder whose name holds capitals, and fails when any
-configuration ends in SIGNOFF FAIL.
+counter through the flow to its transistor netlist (`make counter-spice`) and once more into
+build/counter_again, where the two netlists must come out alike, builds the counter's library a second time
+under `make -s` from a copy in a folder whose name holds capitals, and fails when any configuration ends in
+SIGNOFF FAIL. The last CI run took 23.4 minutes on 8 cores and 128 minutes of CPU (design notes, CI time).
 
 The project needs these tools on the machine:
 
