@@ -1,5 +1,6 @@
 """Model bench: parameters from block runs, the model's full-ramp transfer, and its gain against the transistors."""
 
+import math
 import os
 import subprocess
 import sys
@@ -53,17 +54,25 @@ def step_runs(folder, environment, latch):
     return large_signal(read_steps(folder / "steps_values"))
 
 
-def read_steps(table):
-    """Pairs of CIN difference and ramp fall at the trip (mV) from the step run's table, checked."""
+def read_pairs(table):
+    """Pairs of numbers, one a line below a header line, from a table that a block run wrote."""
     if not table.is_file():
         raise MeasurementError(f"{table} is missing")
     pairs = []
     for number, line in enumerate(table.read_text().splitlines()[1:], start=2):
         try:
-            cin, fall = map(float, line.split())
+            first, second = map(float, line.split())
         except ValueError:
             raise MeasurementError(f"line {number} of {table} is not a pair of numbers: {line!r}") from None
-        pairs.append((cin, fall))
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise MeasurementError(f"line {number} of {table} is not a pair of numbers: {line!r}")
+        pairs.append((first, second))
+    return pairs
+
+
+def read_steps(table):
+    """Pairs of CIN difference and ramp fall at the trip (mV) from the step run's table, checked."""
+    pairs = read_pairs(table)
     if len(pairs) != 2:
         raise MeasurementError(f"{table} holds {len(pairs)} levels, not 2")
     return pairs
@@ -99,15 +108,7 @@ def sampling_runs(folder, environment):
 
 def read_sampling(table):
     """Pairs of column signal and CIN difference (mV) from the sampling run's table, checked."""
-    if not table.is_file():
-        raise MeasurementError(f"{table} is missing")
-    pairs = []
-    for number, line in enumerate(table.read_text().splitlines()[1:], start=2):
-        try:
-            column, sampled = map(float, line.split())
-        except ValueError:
-            raise MeasurementError(f"line {number} of {table} is not a pair of numbers: {line!r}") from None
-        pairs.append((column, sampled))
+    pairs = read_pairs(table)
     if len(pairs) < SAMPLING_LEVELS:
         raise MeasurementError(f"{table} holds {len(pairs)} levels, not {SAMPLING_LEVELS}")
     if any(second[0] <= first[0] for first, second in zip(pairs, pairs[1:])):

@@ -158,9 +158,10 @@ def test_step_table_reads_back_and_garbled_fails(tmp_path):
     table.write_text("cin_mv fall_mv\n141.2 178.8\n")
     with pytest.raises(MeasurementError, match="not 2"):
         read_steps(table)
-    table.write_text("cin_mv fall_mv\n141.2 nan?\n800.1 832.2\n")
-    with pytest.raises(MeasurementError, match="pair of numbers"):
-        read_steps(table)
+    for garbled in ("141.2 nan?", "141.2 nan", "141.2"):
+        table.write_text(f"cin_mv fall_mv\n{garbled}\n800.1 832.2\n")
+        with pytest.raises(MeasurementError, match="pair of numbers"):
+            read_steps(table)
     with pytest.raises(MeasurementError, match="missing"):
         read_steps(tmp_path / "absent")
 
