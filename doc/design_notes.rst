@@ -756,7 +756,7 @@ CI time
 * The CPU time of each bench comes from a sign-off run of the column's configuration, with the user and
   system time of every process that ran in the bench's own run folder added up (sampled every 0.5 s, so
   each process may lose up to half a second). The first run was made before the digital mode and the
-  up/down counter, and the second is the last CI run on a clean clone, in a folder whose path holds
+  up/down counter were added, and the second is the last CI run on a clean clone, in a folder whose path holds
   capitals, with an empty HOME and CI=true, alone on 8 cores. Figures are minutes of CPU, and the mismatch
   benches (dark, dds_dark) give the sum of their 30 samples at tt. The logic bench takes under 0.1 min.
 
@@ -786,8 +786,10 @@ CI time
   all benches                            145.2                            118.0
   ============== ======= ======= ======= ======== ======= ======= ======= ========
 
-* The whole CI took 30.5 min of wall time and 162.6 min of CPU before, and 23.4 min of wall time and 128.2
-  min of CPU (126.7 user and 1.5 sys) at the last run. Of that, the column's sign-off ran 1100 s and its
+* CI on a clean clone took 30.5 min of wall time and 162.6 min of CPU before. The table's first columns come
+  from a separate sign-off of the column alone, run on two jobs beside other work, which changes its wall
+  time but not the CPU of each bench. The last CI run took 23.4 min of wall time and 128.2 min of CPU (126.7
+  user and 1.5 sys). Of that, the column's sign-off ran 1100 s and its
   benches 118.0 min of CPU. The flow's two builds of the counter took 1.2 min of CPU each, the core's latch
   bench 3.1 min, the extractions of the five configurations 0.4 min together, and the tests with the rest
   of the script 1.6 min.
