@@ -638,10 +638,29 @@ Counter at transistor level
   VDDA peak-to-peak, counter alone    40.5
   =================================== ======== ======== ========
 
+  ``make bounce-convergence`` with the up/down counter and KLU, at tt and one photocurrent (2.0625 nA):
+
+  =================================== ============= ==============
+  Figure at tt                        Sign-off      Ten times
+                                      tolerances    tighter
+  =================================== ============= ==============
+  column signal, bounce (mV)          498.50        498.58
+  column signal, reference (mV)       498.36        498.34
+  code, bounce and reference          531, 531      531, 531
+  code error, bounce (LSB)            0.503         0.424
+  code error, reference (LSB)         0.644         0.663
+  code_shift_lsb                      0.142         0.239
+  VDDA peak-to-peak, counter alone    40.5          41.4
+  CPU of the bench                    629 s         1376 s
+  =================================== ============= ==============
+
+  The column signal moves by 0.08 mV and the figure by 0.10 LSB, and the run at the sign-off tolerances
+  gives the last CI run's figures to every printed digit.
+
 * ngspice prints "Too many iterations without convergence" and "run simulation interrupted" when the
   bounce deck's first ``stop when`` pauses ``run`` 50 ns before the pixel's reset ends. The transient
   resumes from that point, and the column signal it then samples agrees with the tenfold tighter run
-  within 0.03 mV, so the message is left as it is. The bench's error check does not match it.
+  within 0.08 mV, so the message is left as it is. The bench's error check does not match it.
 
 Model, logic and flow
 ---------------------
