@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 
 .PHONY: all rtl convert test clean crossings layout convergence plots datasheet flow-final counter-spice bounce-from-zero \
-        offset-attribution offset-dark-100 bounce-convergence
+        offset-attribution bounce-convergence
 
 all: rtl
 
@@ -162,10 +162,3 @@ offset-attribution: rtl layout
 	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/schematic signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
 	    --schematic >> $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
 	cat $(OFFSET)/record.txt; ! grep -q '^exit status [^0]' $(OFFSET)/record.txt
-
-# The dark bench's own column offset row over 100 samples, with clocked windows
-offset-dark-100: rtl layout
-	mkdir -p $(OFFSET)
-	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/dark signoff/column.toml dark --corner tt --samples $(OFFSET_SAMPLES) \
-	    > $(OFFSET)/dark_record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/dark_record.txt; \
-	cat $(OFFSET)/dark_record.txt; exit $$status

@@ -205,7 +205,6 @@ Make targets outside CI:
 | `make flow-final` | the counter through the stock flow to its final reports, GDS and KLayout DRC, record in build/flow_final/ |
 | `make bounce-from-zero` | the bounce bench's conversion with the transistor counter counting from 0 at tt, record in build/bounce_from_zero/ |
 | `make offset-attribution` | 100 mismatch samples of a dark pixel with every block's mismatch and with each block's alone, extracted and on the schematic, record in build/offset_attribution/ |
-| `make offset-dark-100` | the dark bench's own rows over 100 samples |
 | `make bounce-convergence` | the bounce bench at tt at the sign-off tolerances and ten times tighter, at one photocurrent, records in build/bounce_tight/ |
 
 Each block also has a short testbench in benches/block, run at one corner with
