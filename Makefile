@@ -149,8 +149,9 @@ bounce-convergence: build/counter/counter.spice rtl layout
 	cat $(BOUNCE_TIGHT)/tight.txt; grep -q '^bounce tt: .*code_shift_lsb=' $(BOUNCE_TIGHT)/tight.txt
 
 # COLUMN OFFSET OUTSIDE CI
-# The offset of 100 mismatch samples from clock-off trips, on the whole column extracted and on the schematic,
-# where the core's ota, preamp and latch are apart, with each block's mismatch alone beside it
+# 100 mismatch samples of a dark pixel, on the whole column extracted and on the schematic, where the core's
+# ota, preamp and latch are apart: clock-off trips with every block's mismatch and with each block's alone,
+# and the dark bench's clocked code with every block's and with the latch's alone
 OFFSET := build/offset_attribution
 OFFSET_SAMPLES := 100
 OFFSET_JOBS ?= 2
