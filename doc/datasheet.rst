@@ -506,9 +506,9 @@ sampling table spans that whole sweep, so its INL rests on no extrapolation. The
 over eight levels from 50 to 850 mV and is held at every corner as a project row. The model's INL is that
 of the transistor column side, whose sampled difference on C1 it reads from a block run at each corner.
 
-The up/down counter through the stock flow closes at 100 MHz with 1.03 ns of setup slack in the flow's own
-final report, a shortest period of 8.97 ns and 1546 um2 of cells at 88% utilization. ``make flow-final``,
-which adds KLayout DRC, was last run on the up-only counter and gave no violation.
+The up/down counter through the stock flow (``make flow-final``) closes at 100 MHz with 1.03 ns of setup
+slack in the flow's own final report, a shortest period of 8.97 ns, 1546 um2 of cells at 88% utilization and
+no KLayout DRC violation.
 
 Column offset by block
 ----------------------
