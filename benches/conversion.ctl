@@ -85,8 +85,13 @@ while index < conversions
   alterparam ripple_phase = $&phase
 
   * FIRST PASS, CLOCK OFF
-  * The pass ends 64 codes after the code that the level asks for, or at the end of the ramp.
-  let first_stop = t_ramp_v + (level + pedestal_v + 64) * period_v
+  * The pass ends 64 codes (first_pass_codes, where a deck sets it) after the code that the level asks for,
+  * or at the end of the ramp.
+  let past = 64
+  if $?first_pass_codes
+    let past = $first_pass_codes
+  end
+  let first_stop = t_ramp_v + (level + pedestal_v + past) * period_v
   if first_stop > ramp_stop_v
     let first_stop = ramp_stop_v
   end
