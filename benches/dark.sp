@@ -4,7 +4,7 @@ dark: two dark pixels on one column, read in turn
 .model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
-* Junction leakage gives a dark pixel about 100 mV of column signal at 125 C, so the clock-off pass runs
+* Junction leakage gives a dark pixel about 80 mV of column signal at 125 C, so the clock-off pass runs
 * further than the level asks for.
 set first_pass_codes = 192
 compose levels values 0 0 0

@@ -25,7 +25,6 @@ proc tapstrip {diff contact x1 y1 x2 y2} {
 set pitch 10.0
 set vss_y 0.5
 set vddpix_y 9.3
-set sel_y 4.62
 set col_x 8.8
 set supply_x 1.0
 
@@ -46,10 +45,13 @@ for {set x 0.6} {$x < $pitch - 0.4} {set x [expr {$x + 0.6}]} {
 }
 
 # DEVICES
-# The reset drain sits straight above the follower gate, so PD is one short vertical wire.
-device xreset pfet_g5v0d10v5 2.605 8.0 0.5 0.5
-device xfollow nfet_g5v0d10v5 3.0 3.0 1 0.5
-device xselect nfet_g5v0d10v5 5.0 3.5 2 0.5
+# The reset drain sits straight above the follower's gate pad, so PD is one short vertical wire. The two
+# select halves face each other with their COL sides, so COL joins them without crossing the follower's
+# source.
+device xreset pfet_g5v0d10v5 2.205 8.0 0.5 0.5
+device xfollow nfet_g5v0d10v5 2.6 3.0 2 1
+device xselect_a nfet_g5v0d10v5 4.5 3.35 4 0.5
+device xselect_b nfet_g5v0d10v5 6.2 3.35 4 0.5
 
 # PD
 set pd_x [colx xreset 1]
@@ -61,21 +63,31 @@ vwire metal1 $supply_x 2.7 $vddpix_y
 hwire metal1 2.85 [expr {$supply_x - 0.15}] [colx xfollow 0] 0.3
 hwire metal1 7.8 [expr {$supply_x - 0.15}] [colx xreset 0] 0.3
 
-# follower source to the select drain
-hwire metal1 2.6 [colx xfollow 1] [colx xselect 0] 0.3
+# follower source to the select drains
+hwire metal1 2.6 [colx xfollow 1] [colx xselect_a 0] 0.3
+set source_y 1.7
+via1 [colx xselect_a 0] $source_y
+via1 [colx xselect_b 1] $source_y
+hwire metal2 $source_y [colx xselect_a 0] [colx xselect_b 1] 0.32
 
 # RST and SEL
 lassign [gatebox xreset 0] - pad_bottom - pad_top
 set rst_y [expr {($pad_bottom + $pad_top) / 2.0}]
 via1 [cx [gatebox xreset 0]] $rst_y
 hwire metal2 $rst_y 0 $pitch 0.4
-via1 [cx [gatebox xselect 0]] $sel_y
+lassign [gatebox xselect_a 0] - pad_bottom - pad_top
+set sel_y [expr {($pad_bottom + $pad_top) / 2.0}]
+via1 [cx [gatebox xselect_a 0]] $sel_y
+via1 [cx [gatebox xselect_b 0]] $sel_y
 hwire metal2 $sel_y 0 $pitch 0.4
 
 # COL
-hwire metal1 3.0 [colx xselect 1] [expr {$col_x + 0.16}] 0.3
-via1 $col_x 3.0
-via2 $col_x 3.0
+set col_y 3.0
+set join_x [expr {([colx xselect_a 1] + [colx xselect_b 0]) / 2.0}]
+hwire metal1 $col_y [colx xselect_a 1] [colx xselect_b 0] 0.3
+via1 $join_x $col_y
+hwire metal2 $col_y $join_x [expr {$col_x + 0.185}] 0.32
+via2 $col_x $col_y
 vwire metal3 $col_x 0 $pitch 0.4
 
 # PINS

@@ -67,13 +67,19 @@ def subcircuit_devices(netlist, name):
 def roles(netlist):
     """Instance names of the pixel's reset, follower and select devices and of the column switches.
 
-    They are found by their terminals, because an extracted cell numbers its devices.
+    They are found by their terminals, because an extracted cell numbers its devices. The select may be
+    drawn as parallel halves, so it is a list like the switches.
     """
     found = {}
     pixel = [(instance, [word for word in words if "=" not in word])
              for instance, words, _ in subcircuit_devices(netlist, "pixel3t")]
     for role, gate in (("reset", "RST"), ("follower", "PD"), ("select", "SEL")):
         matches = [instance for instance, terminals in pixel if len(terminals) >= 4 and terminals[1] == gate]
+        if role == "select":
+            if not matches:
+                raise MeasurementError(f"pixel3t in {netlist} has no device with the gate on {gate}")
+            found[role] = [f"{PIXEL}.{instance}." for instance in matches]
+            continue
         if len(matches) != 1:
             raise MeasurementError(f"pixel3t in {netlist} has {len(matches)} devices with the gate on {gate}, not 1")
         found[role] = f"{PIXEL}.{matches[0]}."
@@ -143,9 +149,9 @@ def estimate(folder, netlist=None):
     shown = read_shown(folder / "devices_op")
     values["gm_follower"] = device_value(shown, found["follower"], "gm")
     values["gmbs_follower"] = device_value(shown, found["follower"], "gmbs")
-    values["gds_select"] = device_value(shown, found["select"], "gds")
+    values["gds_select"] = sum(device_value(shown, prefix, "gds") for prefix in found["select"])
     values["gds_switch"] = sum(device_value(shown, prefix, "gds") for prefix in found["switches"])
-    on_switches = (found["select"], *found["switches"])
+    on_switches = (*found["select"], *found["switches"])
     column = read_summary(folder / "noise_column")
     autozero = read_summary(folder / "noise_autozero")
     conversion = read_summary(folder / "noise_conversion")
@@ -154,7 +160,8 @@ def estimate(folder, netlist=None):
         kelvin = values["temperature_c"] + 273.15
         gain = values["gain_ramp_to_preamp"]
         gm = values["gm_follower"]
-        on_conductance = {found["select"]: values["gds_select"], " and ".join(found["switches"]): values["gds_switch"]}
+        on_conductance = {" and ".join(found["select"]): values["gds_select"],
+                          " and ".join(found["switches"]): values["gds_switch"]}
         corner = values["hold_corner_hz"]
     except KeyError as missing:
         raise MeasurementError(f"noise_values lacks {missing}") from None

@@ -323,11 +323,36 @@ def test_digital_noise_drops_the_autozero_terms_and_doubles_the_decision(tmp_pat
 
 def test_noise_finds_the_extracted_devices_by_their_terminals(tmp_path):
     found = roles(noise_folder(tmp_path) / "cells.spice")
-    assert found == {"reset": "xpix.x1.", "follower": "xpix.x0.", "select": "xpix.x2.",
+    assert found == {"reset": "xpix.x1.", "follower": "xpix.x0.", "select": ["xpix.x2."],
                      "switches": ["xcolside.x11.", "xcolside.x15."]}
     terms, notes = estimate(tmp_path)
     assert any("Ron 1.667e+04 ohm" in note and "xpix.x2." in note for note in notes)
     assert any("Ron 2.5e+04 ohm" in note for note in notes)
+
+
+def test_noise_takes_the_select_halves_in_parallel(tmp_path):
+    folder = noise_folder(tmp_path)
+    cells = EXTRACTED_CELLS.replace(
+        "Cw0 COL PD", "X3 source SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\nCw0 COL PD")
+    (folder / "cells.spice").write_text(cells)
+    (folder / "devices_op").write_text(SHOWN + """\
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xpix.x3.msky130_fd_
+      model  xpix.x3:nhv_model.42
+         gm                 1e-06
+       gmbs                 1e-07
+        gds                 3e-05
+""")
+    assert roles(folder / "cells.spice")["select"] == ["xpix.x2.", "xpix.x3."]
+    terms, notes = estimate(folder)
+    assert any("Ron 1.111e+04 ohm" in note and "xpix.x2. and xpix.x3." in note for note in notes)
+
+
+def test_noise_refuses_a_pixel_without_a_select(tmp_path):
+    folder = noise_folder(tmp_path)
+    (folder / "cells.spice").write_text(EXTRACTED_CELLS.replace("X2 COL SEL", "X2 COL VSS"))
+    with pytest.raises(MeasurementError, match="no device with the gate on SEL"):
+        estimate(folder)
 
 
 def test_noise_refuses_a_pixel_without_one_follower(tmp_path):

@@ -10,12 +10,13 @@ model sampling: column signal against the difference that CIN carries onto C1, c
 * The column switch lets CIN lag the column while the photodiode keeps integrating, so the difference on C1
 * is read at CIN itself, from AZ falling to 50 ns after COL_EN has fallen, with the switch's charge in it.
 * The levels span the model's whole sweep, so the model never extends the table. The lowest is a photocurrent
-* that lifts the photodiode after its reset, which gives about the lowest column signal the pixel can: -26 mV
-* at tt and -4 mV at ff_hot, where the junctions' leakage alone gives 67 mV. It stands in parentheses because
-* compose reads 500 -150 as one difference.
+* that lifts the photodiode after its reset, which gives -141 mV at tt and -21 mV at ff_hot, where the
+* junctions' leakage alone gives about 80 mV. It stands in parentheses because compose reads 500 -150 as one
+* difference. The photodiode's junction compresses the top of the range, so a last level asks for 1200 mV
+* to reach past full scale at every corner.
 .control
 set num_threads=1
-compose levels values 500 (-150) 40 150 260 370 480 590 700 810 920 1060
+compose levels values 500 (-150) 40 150 260 370 480 590 700 810 920 1060 1200
 let scale = 1
 let index = 0
 while index < length(levels)
