@@ -285,7 +285,7 @@ Every row at each corner, from one ``signoff run`` of each configuration on the 
 that CI repeats. Every figure comes from the whole column with every block extracted from its layout
 (capacitance only) and the 2 pF column line as an estimate, except the model's, which come from the
 real-number model with parameters from block runs of the same netlists at the same corner. The power limit
-and the two mismatch rows bind at tt.
+binds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -298,24 +298,24 @@ and the two mismatch rows bind at tt.
      - ff_hot
    * - code error at 500 mV, typical alone and every corner
      - at most 8 LSB
-     - 0.64
-     - 1.27
-     - 0.46
+     - 1.91
+     - 3.48
+     - 0.84
    * - analog power, both supplies, counter excluded
      - at most 180 uW at tt
      - 114.7 uW
-     - 91.6 uW
+     - 91.5 uW
      - 136.9 uW
    * - INL, end-point, eight levels over 0.8 V
      - at most 2 LSB
-     - 0.84
-     - 0.99
-     - 0.54
+     - 0.93
+     - 0.70
+     - 0.73
    * - gain over five levels
      - 0.95 to 1.05 code/mV
-     - 0.993
+     - 0.995
      - 0.996
-     - 0.990
+     - 0.994
    * - code shift, 30 mV ripple on VDDA at 100 MHz, four phases
      - at most 1 LSB
      - 0
@@ -328,49 +328,49 @@ and the two mismatch rows bind at tt.
      - 0.48 ns
    * - pixel spread, sigma of 30 samples
      - at most 1 LSB
-     - 0.13
-     - --
-     - --
+     - 0.17
+     - 0.27
+     - 0.39
    * - column offset, sigma of 30 samples
      - at most 4 LSB
-     - 3.52
-     - --
-     - --
+     - 2.68
+     - 2.29
+     - 3.51
    * - readout noise, estimate from .noise plus kT/C
      - at most 600 uV rms
-     - 423 uV
-     - 352 uV
-     - 511 uV
+     - 394 uV
+     - 321 uV
+     - 483 uV
    * - model against transistors, conversion gain
      - at most 2%
-     - 0.24%
-     - 0.10%
-     - 0.46%
+     - 0.12%
+     - 0.09%
+     - 0.18%
    * - ota phase margin, worse phase
      - at least 60 deg
      - 82.2 deg
-     - 67.4 deg
+     - 67.7 deg
      - 82.8 deg
    * - bias start-up settling
      - at most 20 us
      - 1.99 us
      - 5.57 us
-     - 1.36 us
+     - 1.35 us
    * - code error at 950 mV (project row)
      - at most 8 LSB
-     - 1.16
-     - 0.11
-     - 4.38
+     - 0.33
+     - 0.21
+     - 2.66
    * - code error at 990 mV, from the decision edge (project row)
      - at most 8 LSB
-     - 1.11
-     - 0.61
-     - 5.40
+     - 0.16
+     - 0.21
+     - 4.21
    * - code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row)
      - at most 1 LSB
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
    * - drawn comparator's offset (project row)
      - -0.5 to +0.5 mV
      - -0.07 mV
@@ -379,44 +379,44 @@ and the two mismatch rows bind at tt.
    * - code error shift, routed counter at transistor level on shared rails, each conversion against its
        own column signal (project row)
      - at most 1 LSB
-     - 0.14
-     - 0.33
-     - 0.71
+     - 0.18
+     - 0.75
+     - 0.01
    * - counter's own bounce on VDDA, peak-to-peak (project row)
      - at least 30 mV at tt
-     - 40.5 mV
+     - 39.7 mV
      - --
      - --
    * - model's code against the transistors', four levels (project row)
      - at most 2 LSB
-     - 1
-     - 1
      - 2
+     - 2
+     - 1
    * - digital mode: code error at 500 mV against P plus the column signal (project row)
      - at most 8 LSB
-     - 0.16
-     - 0.05
-     - 1.48
+     - 1.26
+     - 1.80
+     - 0.12
    * - digital mode: column offset at dark, sigma of 30 samples (project row)
      - at most 0.5 LSB
-     - 0.006
+     - 0.009
      - --
      - --
    * - digital mode: readout noise, estimate (project row)
      - at most 600 uV rms
-     - 399 uV
-     - 337 uV
-     - 481 uV
+     - 369 uV
+     - 305 uV
+     - 452 uV
    * - pixel follower gain (pixel alone)
      - at least 0.75 V/V
-     - 0.805
-     - 0.805
-     - 0.798
+     - 0.809
+     - 0.799
+     - 0.814
    * - CIN step when COL_EN falls (colside alone)
      - -8 to +8 mV
-     - -4.11 mV
-     - -3.50 mV
-     - -5.02 mV
+     - -4.60 mV
+     - -3.82 mV
+     - -5.69 mV
    * - bias start-up settling into fixed loads (bias alone)
      - at most 10 us
      - 1.97 us
@@ -424,38 +424,43 @@ and the two mismatch rows bind at tt.
      - 1.36 us
    * - stretch: code shift, 100 mV ripple
      - at most 1 LSB
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
    * - stretch: readout noise
      - at most 400 uV rms
-     - 423 uV
-     - 352 uV
-     - 511 uV, missed
+     - 394 uV
+     - 321 uV
+     - 483 uV, missed
 
 The bounce rows run the routed counter, extracted at transistor level (1599 transistors, 1078 fF of
 extracted capacitance), beside the whole column extracted, on VDDA and VSS_CORE that reach the supply
 through 0.5 ohm and 1.5 nH each with only the on-chip capacitance of the netlists as decoupling. Converting
-at tt, the rails bounce by 52 and 51 mV peak-to-peak, and by 8 mV at the latch's deciding edge, and the code
-error moves by 0.14 LSB from the same conversion with the co-simulated counter on quiet rails, each taken
-against its own column signal (0.33 LSB at ss_cold and 0.71 LSB at ff_hot, where the rails bounce by 80 and
-85 mV). The counter alone makes 40.5 mV on VDDA.
+at tt, the rails bounce by 53 and 50 mV peak-to-peak, and by 8 mV at the latch's deciding edge, and the code
+error moves by 0.18 LSB from the same conversion with the co-simulated counter on quiet rails, each taken
+against its own column signal (0.75 LSB at ss_cold and 0.01 LSB at ff_hot, where the rails bounce by 80 and
+85 mV). The counter alone makes 39.7 mV on VDDA.
 
-In the digital mode the 30 mismatch samples at dark give a column offset of 0.006 LSB sigma (main trip less
-zero trip and the column signal, from clock-off passes), against 2.50 LSB for the main trip alone, which is
-what the analog mode reads. The column gain up to a pixel near 500 mV spreads by 0.043% sigma (about 0.2 LSB
-at 500 mV), which double sampling cannot cancel because it is the ratio C1/Cr. From the clear to the main
-window AOUT stays at least 15.2 mV below VTRIP in every sample.
+In the digital mode the 30 mismatch samples at dark give a column offset of 0.009 LSB sigma (main trip less
+zero trip and the column signal, from clock-off passes), against 2.13 LSB for the main trip alone, which is
+what the analog mode reads. The column gain up to a pixel near 400 mV spreads by 0.029% sigma (about 0.1 LSB
+at 400 mV), which double sampling cannot cancel because it is the ratio C1/Cr. From the clear to the main
+window AOUT stays at least 15.9 mV below VTRIP in every sample.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
 unknown outputs, and the routed counter has no route violation, 1.01 ns of setup slack at ss_n40C_1v60 and
 0.212 ns of hold slack at ff_n40C_1v95 with a 5% derate. The slowest path runs from up through the
 counter's add-or-subtract carry chain to its sign bit.
 
-The photodiode's hard-reset noise at the column line is 572 uV at tt, 499 uV at ss_cold and 663 uV at
+The photodiode's hard-reset noise at the column line is 534 uV at tt, 467 uV at ss_cold and 618 uV at
 ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
-trip moves by at most 0.09 and 0.63 LSB, and the 1 LSB code shifts come from quiet trips close to a clock
+trip moves by at most 0.08 and 0.46 LSB, and the 1 LSB code shifts come from a quiet trip close to a clock
 edge.
+
+Both mismatch rows run their 30 samples at every corner. A dark pixel at ff_hot gives about 80 mV of column
+signal from its junction leakage, and the gain from the photodiode to the column holds near 0.8 up to the
+reset level, so the pixel spread stays at 0.39 LSB sigma there (0.26 LSB with every tolerance ten times
+tighter).
 
 The model at each corner:
 
@@ -472,27 +477,27 @@ The model at each corner:
      - Full-ramp INL
      - Step-run ratio
    * - tt
-     - 0.9956 code/mV
-     - 0.9932 code/mV
-     - 0.24%
-     - 1 LSB
+     - 0.9962 code/mV
+     - 0.9950 code/mV
+     - 0.12%
+     - 2 LSB
      - 0.05 LSB
-     - 0.63 LSB
+     - 0.44 LSB
      - 0.9916
    * - ss_cold
-     - 0.9971 code/mV
-     - 0.9961 code/mV
-     - 0.10%
-     - 1 LSB
-     - 0.04 LSB
-     - 1.16 LSB
-     - 0.9893
-   * - ff_hot
-     - 0.9950 code/mV
-     - 0.9904 code/mV
-     - 0.46%
+     - 0.9966 code/mV
+     - 0.9957 code/mV
+     - 0.09%
      - 2 LSB
      - 0.04 LSB
+     - 1.67 LSB
+     - 0.9893
+   * - ff_hot
+     - 0.9954 code/mV
+     - 0.9936 code/mV
+     - 0.18%
+     - 1 LSB
+     - 0.05 LSB
      - 0.14 LSB
      - 0.9914
 
@@ -500,9 +505,10 @@ The transistors convert at four levels from 150 to 850 mV, and each code is comp
 same column signal. Both gains are read between the lowest and highest of those signals. The model's signal
 gain and offset come from the step run of the extracted core (the ramp's fall at the comparator's trip level
 against CIN's change at two levels, the step-run ratio above), and its ramp gain and supply path from the
-core's .ac runs. The DNL is resolved to the model's 0.05 mV sweep step. The model sweeps from the lowest
-column signal the pixel gives (codes 11, 16 and 30 at tt, ss_cold and ff_hot) to past full scale, and its
-sampling table spans that whole sweep, so its INL rests on no extrapolation. The transistor INL binds at tt
+core's .ac runs. The DNL is resolved to the model's 0.05 mV sweep step. The model sweeps from a few codes
+below code 0, or from the lowest column signal of its sampling table where that is higher (first whole codes
+1, 1 and 15 at tt, ss_cold and ff_hot), to past full scale, and its sampling table spans that whole sweep,
+so its INL rests on no extrapolation. The transistor INL binds at tt
 over eight levels from 50 to 850 mV and is held at every corner as a project row. The model's INL is that
 of the transistor column side, whose sampled difference on C1 it reads from a block run at each corner.
 
@@ -581,8 +587,8 @@ simulates the whole column extracted.
 
    DNL and end-point INL of every whole code of the sweep, from the real-number model with its parameters
    taken from block runs at each corner. The DNL is resolved to the sweep's 0.05 mV step. The INL follows
-   the difference that CIN carries onto C1 in the transistor column side, which bends near 100 and 280
-   codes and again near 850 codes at ss_cold and near 620 codes at tt. Runs: model at tt, ss_cold and
+   the difference that CIN carries onto C1 in the transistor column side, which bends near 200, 800 and 900
+   codes at ss_cold and peaks near 500 codes at tt. Runs: model at tt, ss_cold and
    ff_hot, model with the whole column extracted.
 
 .. figure:: ripple.png

@@ -769,51 +769,97 @@ Up/down counter
   660 fF to 1599 transistors and 1078 fF. ABC's area script took it only to 1544 transistors, so the flow
   keeps its speed script.
 
+Pixel at the reset level
+------------------------
+
+* The pixel spread row ran at tt alone until the locked limits listed every corner. At ff_hot the dark
+  bench then found no clock-off trip in 21 of 30 samples, because a dark pixel at 125 C gives about 60 mV
+  of column signal from its junction leakage and the pass ended 64 codes after the pedestal. The dark deck
+  now runs it 192 codes past (first_pass_codes). With that pass the 30 samples gave 2.98 LSB sigma of
+  pixel spread at ff_hot against 1, and 0.13 at tt.
+* Cause. The select's gate is at VDDPIX, which is the photodiode's reset level. With the follower at
+  1/0.5 um its threshold (1.20 V at tt with 1.24 V across it) was no higher than the select's (1.19 V), so
+  near the reset level the select needed the follower's gate-source voltage plus its own drain-source
+  voltage and left triode. The reset's feedthrough lifts PD 40 to 57 mV above VDDPIX, where the gain from
+  PD to COL was 0.36 to 0.44 (0.84 with PD 0.6 V lower), with a standard deviation of 0.04 to 0.06 over
+  12 mismatch seeds. The leakage lowers PD by about 113 mV at 125 C between the two samples, so that gain
+  spread became the dark signal's spread (5 to 7 mV sigma in the pixel alone on an ideal 4 uA load).
+* Sizes were chosen from DC sweeps of the pixel alone on that load, 12 seeds at each corner, with the dark
+  signal read from PD 50 mV above VDDPIX to 113 mV below it. A wider select alone (6 or 8 um, follower
+  1/0.5) left 2.4 to 3.9 mV sigma. A longer follower took it into tenths of a millivolt: 1/0.8 with a
+  6 um select 0.12 to 0.19 mV, 1/1 with a 4 um select 0.12 to 0.19 mV, 2/1 with an 8 um select 0.04 to
+  0.08 mV. The 2/1 follower with two 4/0.5 select halves was kept. Its threshold sits 0.12 to 0.20 V above
+  the select's, the select drops 6 to 7 mV at the reset level, and the gain from PD to COL stays between
+  0.78 and 0.82 from 100 mV above VDDPIX to 1 V below it. The column's reset level at ss_cold moves from
+  1.60 to 1.51 V, and a 990 mV pixel at ss_cold still reads its integrated level at 0.35 V on the column.
+* The tile keeps its 10 um pitch. The two select halves face each other with their COL sides, which join
+  in metal1 and leave on metal2, and the follower's source reaches the outer sides of both halves.
+* The dark bench on the whole column extracted now gives 0.17 / 0.27 / 0.39 LSB of pixel spread at tt /
+  ss_cold / ff_hot. With every tolerance ten times tighter the 30 samples at ff_hot give 0.26 LSB: the dark
+  signals spread by only 0.5 mV, and the sign-off tolerances move single samples by up to 1 mV.
+* The pixel's new devices change the order in which the kit draws mismatch, so seeds 1 to 30 are new draws
+  in every block. The column offset reads 2.68 / 2.29 / 3.51 LSB at tt / ss_cold / ff_hot, against 3.52 /
+  2.81 / 4.92 before, with no change in the comparator path. The clock-off trips of the same seed before
+  and after correlate by -0.42 at ff_hot.
+* The model's sampling table no longer reached past full scale (989 mV at tt and 955 mV at ff_hot for a
+  1060 mV level). The old pixel's gain rose from the reset level downward and hid the photodiode junction's
+  compression at the top of the range. A last level asks for 1200 mV. A negative photocurrent now lifts
+  the column signal to -141 mV at tt, against -26 mV when the select cut the follower off above VDDPIX.
+* The noise bench found two devices with the gate on SEL and stopped. It now takes the select halves in
+  parallel for their on-resistance.
+* The 500 mV code error rose from 0.64 / 1.27 to 1.91 / 3.48 LSB at tt / ss_cold. At ss_cold the clock-off
+  trip less the column signal rose by 1.1 LSB (531.86 against 498.73 mV before, 533.00 against 498.52 mV
+  now). The model's sampling table at ss_cold accounts for about 0.7 mV of it: near 480 mV the difference
+  on C1 now falls 0.4 mV short of the column's, against 1.1 mV before. That fits a reset level that now
+  falls with the photocurrent at the follower's full gain while C1 samples it, which was not read on a
+  waveform. The new trip lies on a clock edge, so the code reads 534. The row's limit is 8 LSB, and
+  nothing was changed for it.
+
 CI time
 -------
 
-* The CPU time of each bench comes from a sign-off run of the column's configuration, with the user and
-  system time of every process that ran in the bench's own run folder added up (sampled every 0.5 s, so
-  each process may lose up to half a second). The first run was made before the digital mode and the
-  up/down counter were added, and the second is the last CI run on a clean clone, in a folder whose path holds
-  capitals, with an empty HOME and CI=true, alone on 8 cores. Figures are minutes of CPU, and the mismatch
-  benches (dark, dds_dark) give the sum of their 30 samples at tt. The logic bench takes under 0.1 min.
+* The CPU time of each bench comes from a CI run on a clean clone, in a folder whose path holds capitals,
+  with an empty HOME and CI=true, alone on 8 cores. The user and system time of every process that ran in
+  the bench's own run folder are added up (sampled every 0.5 s, so each process may lose up to half a
+  second). Figures are minutes of CPU, and the mismatch benches (dark, dds_dark) give the sum of their 30
+  samples at each corner. The first columns are the CI run with the digital mode and the old pixel, the
+  second the last CI run, in which the dark bench runs at every corner. The logic bench takes under 0.1 min.
 
   ============== ======= ======= ======= ======== ======= ======= ======= ========
-                 Before                           With the digital mode
+                 Digital mode, old pixel          Mended pixel, dark at every corner
                  -------------------------------- --------------------------------
   Bench          tt      ss_cold ff_hot  total    tt      ss_cold ff_hot  total
   ============== ======= ======= ======= ======== ======= ======= ======= ========
-  ripple         13.0    15.2    13.0    41.2     12.3    14.2    12.7    39.2
-  ground         8.7     8.8     8.6     26.1     8.3     8.3     8.0     24.6
-  bounce         22.9    14.5    12.2    49.7     10.6    7.2     5.7     23.5
-  dark           8.4     --      --      8.4      8.0     --      --      8.0
-  model          1.4     1.6     1.4     4.4      1.4     1.7     1.4     4.5
-  inl8           1.6     1.5     1.4     4.5      1.5     1.5     1.4     4.5
-  latch          1.2     1.1     1.1     3.4      1.1     1.1     1.2     3.4
-  gain5          1.0     1.0     0.9     2.9      1.0     1.0     0.9     2.9
-  dds_dark       --      --      --      --       1.5     --      --      1.5
-  flow           0.7     --      --      0.7      1.2     --      --      1.2
-  dds            --      --      --      --       0.4     0.4     0.4     1.1
-  faults         0.8     --      --      0.8      0.7     --      --      0.7
-  convert        0.2     0.3     0.2     0.7      0.2     0.2     0.2     0.6
-  convert990     0.2     0.2     0.2     0.5      0.2     0.2     0.2     0.6
-  convert950     0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.5
+  ripple         12.3    14.2    12.7    39.2     15.0    17.3    15.3    47.6
+  bounce         10.6    7.2     5.7     23.5     12.9    9.3     7.2     29.4
+  dark           8.0     --      --      8.0      9.6     9.7     8.7     28.0
+  ground         8.3     8.3     8.0     24.6     9.0     9.2     9.4     27.6
+  model          1.4     1.7     1.4     4.5      1.5     2.0     1.4     5.0
+  inl8           1.5     1.5     1.4     4.5      1.9     1.6     1.5     5.0
+  latch          1.1     1.1     1.2     3.4      1.3     1.4     1.4     4.2
+  gain5          1.0     1.0     0.9     2.9      1.1     1.2     1.1     3.4
+  dds_dark       1.5     --      --      1.5      1.8     --      --      1.8
+  dds            0.4     0.4     0.4     1.1      0.5     0.5     0.5     1.5
+  flow           1.2     --      --      1.2      1.3     --      --      1.3
+  faults         0.7     --      --      0.7      0.7     --      --      0.7
+  convert        0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.7
+  convert990     0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.6
+  convert950     0.2     0.2     0.2     0.5      0.2     0.2     0.2     0.6
+  noise          0.1     0.2     0.1     0.4      0.1     0.3     0.1     0.5
   startup        0.1     0.1     0.2     0.4      0.1     0.1     0.2     0.4
-  noise          0.1     0.2     0.1     0.4      0.1     0.2     0.1     0.4
   stability      0.1     0.2     0.1     0.4      0.1     0.2     0.1     0.4
-  all benches                            145.2                            118.0
+  all benches                            118.0                            161.0
   ============== ======= ======= ======= ======== ======= ======= ======= ========
 
-* CI on a clean clone took 30.5 min of wall time and 162.6 min of CPU before. The table's first columns come
-  from a separate sign-off of the column alone, run on two jobs beside other work, which changes its wall
-  time but not the CPU of each bench. The last CI run took 23.4 min of wall time and 128.2 min of CPU (126.7
-  user and 1.5 sys). Of that, the column's sign-off ran 1100 s and its
-  benches 118.0 min of CPU. The flow's two builds of the counter took 1.2 min of CPU each, the core's latch
-  bench 3.1 min, the extractions of the five configurations 0.4 min together, and the tests with the rest
-  of the script 1.6 min.
-* The bounce bench is no longer the longest run: with KLU its converting pass at tt takes about 8 min of
-  one thread, and the ripple and ground benches now set the length of the column's sign-off. Together they
-  take 64 of the 118 CPU minutes, because their conversions step at 1 ns or less through the whole run,
-  and they are the first place to look for more room.
-
+* The last CI run took 30.7 min of wall time and 170.4 min of CPU (168.5 user and 1.9 sys), against 23.4 and
+  128.2 min in the run before. The column's sign-off ran 1488 s and its benches 161.0 min of CPU. The
+  flow's two builds of the counter took 3.2 min of CPU together, the core's latch bench 3.2 min, the
+  extractions and DRC of the five configurations 0.5 min, and the tests with the rest of the script 2.9 min.
+* The dark bench at ss_cold and ff_hot adds 18.4 min, and its clock-off pass is longer. The other column
+  benches took about 20% more CPU than in the run before. The gain5 bench at tt, run alone on one thread
+  with the old and the new pixel, took 65.0 and 65.2 s, so that growth does not come from the pixel. It was
+  not traced further.
+* Ripple and ground set the length of the column's sign-off. Together they take 75 of the 161 CPU minutes,
+  because their conversions step at 1 ns or less through the whole run, and they are the first place to
+  look for more room. On a 2-core machine the same CPU time would take at least 85 min of wall time (CPU
+  time over two cores). CI was not run on such a machine.

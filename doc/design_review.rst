@@ -19,9 +19,9 @@ A second reading of the plan later added the cases R8 and R9.
        reset lag adds 15 to 33 mV at dark and the reset threshold's mismatch reaches the dark code.
      - high
      - pfet_g5v0d10v5 reset, driven 0 to VDDPIX, gives a hard reset with no extra rail. Select sized to drop
-       under 0.2 V (56 mV at tt).
+       under 0.2 V (6 mV at tt).
      - convert and gain5 at ss_cold; dark with resets inside the run; the pixel testbench prints the column
-       reset level (1.60 V at ss_cold)
+       reset level (1.51 V at ss_cold)
    * - R2
      - The column switch stayed closed through the ramp while the 3T photodiode integrates again, so codes
        fall short and a bright pixel reads near dark.
@@ -386,3 +386,9 @@ digital mode, added R32 to R37.
        1.2 to 1.7 LSB, while the pixel, colside and bias give under 0.1 LSB each (datasheet, Column offset by
        block). Nothing in the analog path was changed for it, because the digital mode removes all three.
      - column_offset over 30 samples in CI; ``make offset-attribution`` outside CI
+   * - R38
+     - Dark pixel at 125 C: the select, gated at the reset level, left triode, so the leakage signal spread
+       2.98 LSB sigma.
+     - high
+     - Follower 2/1 um and a select of two 4/0.5 halves. 0.39 LSB at ff_hot.
+     - pixel_spread at every corner, 30 samples

@@ -72,9 +72,9 @@ short wires between the blocks of the strip are not drawn yet.
 
 | Block | Width x height | Area | Own row (signoff/NAME.toml), worst corner |
 |---|---|---|---|
-| pixel3t, a tile that abuts in both directions | 10.0 x 10.0 um | 100 um2 | follower gain 0.798 V/V at ff_hot (at least 0.75) |
+| pixel3t, a tile that abuts in both directions | 10.0 x 10.0 um | 100 um2 | follower gain 0.799 V/V at ss_cold (at least 0.75) |
 | pixel_array, 2 x 2 tiles | 20.0 x 20.0 um | 400 um2 | DRC and LVS of the abutted tiles |
-| colside | 40.0 x 30.1 um | 1,204 um2 | CIN step when COL_EN falls -5.02 mV at ff_hot (within 8 mV) |
+| colside | 40.0 x 30.1 um | 1,204 um2 | CIN step when COL_EN falls -5.69 mV at ff_hot (within 8 mV) |
 | bias | 33.7 x 54.7 um | 1,845 um2 | start-up settling 5.57 us at ss_cold (at most 10 us) |
 | core | 256.6 x 74.1 um | 19,016 um2 | comparator offset -0.07 mV at tt (within 0.5 mV) |
 
@@ -90,61 +90,66 @@ ends in SIGNOFF PASS; signoff/pending holds only the stretch noise row and two p
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function: code error at 500 mV | at most 8 LSB | 0.64 | 1.27 | 0.46 | whole column |
+| function: code error at 500 mV | at most 8 LSB | 1.91 | 3.48 | 0.84 | whole column |
 | power, both supplies, counter excluded | at most 180 uW at tt | 114.7 | | | whole column |
-| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.84 | 0.99 | 0.54 | whole column |
-| gain over five levels | 0.95 to 1.05 code/mV | 0.993 | 0.996 | 0.990 | whole column |
+| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.93 | 0.70 | 0.73 | whole column |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.995 | 0.996 | 0.994 | whole column |
 | code shift, 30 mV ripple on VDDA at 100 MHz, four phases | at most 1 LSB | 0 | 0 | 0 | whole column |
 | latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.58 | 0.89 | 0.48 | whole column |
-| pixel spread, sigma of 30 samples | at most 1 LSB | 0.13 | | | whole column |
-| column offset, sigma of 30 samples | at most 4 LSB | 3.52 | | | whole column |
-| readout noise, estimate | at most 600 uV rms | 423 | 352 | 511 | whole column |
-| model against transistors, conversion gain | at most 2% | 0.24 | 0.10 | 0.46 | model and whole column |
-| ota phase margin, worse phase | at least 60 deg | 82.2 | 67.4 | 82.8 | whole column |
-| bias start-up settling | at most 20 us | 1.99 | 5.57 | 1.36 | whole column |
+| pixel spread, sigma of 30 samples | at most 1 LSB | 0.17 | 0.27 | 0.39 | whole column |
+| column offset, sigma of 30 samples | at most 4 LSB | 2.68 | 2.29 | 3.51 | whole column |
+| readout noise, estimate | at most 600 uV rms | 394 | 321 | 483 | whole column |
+| model against transistors, conversion gain | at most 2% | 0.12 | 0.09 | 0.18 | model and whole column |
+| ota phase margin, worse phase | at least 60 deg | 82.2 | 67.7 | 82.8 | whole column |
+| bias start-up settling | at most 20 us | 1.99 | 5.57 | 1.35 | whole column |
 | counter testbench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus |
 | route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 1.01 ns, 0.212 ns | | | routed counter |
-| code error at 950 mV (project row) | at most 8 LSB | 1.16 | 0.11 | 4.38 | whole column |
-| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 1.11 | 0.61 | 5.40 | whole column |
-| code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 0 | 0 | 1 | whole column |
-| code error shift, routed counter at transistor level on shared rails against the d_cosim counter, each against its own column signal (project row) | at most 1 LSB | 0.14 | 0.33 | 0.71 | whole column and extracted counter |
-| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 40.5 | | | whole column and extracted counter |
-| model's code against the transistors', four levels (project row) | at most 2 LSB | 1 | 1 | 2 | model and whole column |
-| digital mode: code error at 500 mV against P plus the column signal (project row) | at most 8 LSB | 0.16 | 0.05 | 1.48 | whole column |
-| digital mode: column offset at dark, main trip less zero trip, sigma of 30 samples (project row) | at most 0.5 LSB | 0.006 | | | whole column |
-| digital mode: readout noise, estimate (project row) | at most 600 uV rms | 399 | 337 | 481 | whole column |
+| code error at 950 mV (project row) | at most 8 LSB | 0.33 | 0.21 | 2.66 | whole column |
+| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 0.16 | 0.21 | 4.21 | whole column |
+| code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 1 | 0 | 0 | whole column |
+| code error shift, routed counter at transistor level on shared rails against the d_cosim counter, each against its own column signal (project row) | at most 1 LSB | 0.18 | 0.75 | 0.01 | whole column and extracted counter |
+| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 39.7 | | | whole column and extracted counter |
+| model's code against the transistors', four levels (project row) | at most 2 LSB | 2 | 2 | 1 | model and whole column |
+| digital mode: code error at 500 mV against P plus the column signal (project row) | at most 8 LSB | 1.26 | 1.80 | 0.12 | whole column |
+| digital mode: column offset at dark, main trip less zero trip, sigma of 30 samples (project row) | at most 0.5 LSB | 0.009 | | | whole column |
+| digital mode: readout noise, estimate (project row) | at most 600 uV rms | 369 | 305 | 452 | whole column |
 | drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.07 | -0.04 | -0.05 | extracted core |
-| stretch: code shift, 100 mV ripple | at most 1 LSB | 0 | 0 | 1 | whole column |
-| stretch: readout noise | at most 400 uV rms | 423 | 352 | 511 (missed) | whole column |
+| stretch: code shift, 100 mV ripple | at most 1 LSB | 1 | 0 | 0 | whole column |
+| stretch: readout noise | at most 400 uV rms | 394 | 321 | 483 (missed) | whole column |
 
-The digital-mode bench prints the analog-mode offset of the same 30 samples beside the digital one, 2.50 LSB
+Both mismatch rows run their 30 samples at every corner. A dark pixel at ff_hot gives about 80 mV of column
+signal from its junction leakage, and its spread stays at 0.39 LSB sigma because the gain from the
+photodiode to the column holds near 0.8 up to the reset level. With every tolerance ten times tighter the
+same samples give 0.26 LSB (design notes).
+
+The digital-mode bench prints the analog-mode offset of the same 30 samples beside the digital one, 2.13 LSB
 sigma (the main trip alone against its pedestal), and the column gain of each sample up to a pixel near
-500 mV, whose spread, the column gain FPN that double sampling cannot cancel, is 0.043% sigma (about 0.2 LSB
-at 500 mV). From the clear to the main window AOUT stays about 18 mV below VTRIP at every corner, and at
-least 15.2 mV below it over the 30 samples, so the clear cannot set DEC before the main ramp. Over 100
+400 mV, whose spread, the column gain FPN that double sampling cannot cancel, is 0.029% sigma (about 0.1 LSB
+at 400 mV). From the clear to the main window AOUT stays about 18 mV below VTRIP at every corner, and at
+least 15.9 mV below it over the 30 samples, so the clear cannot set DEC before the main ramp. Over 100
 mismatch samples (`make offset-attribution`, outside CI) the analog column offset is 3.06 LSB sigma, about
 equal parts from the ota's and the preamp's input pairs and the clocked latch; the datasheet gives it by
 block.
 
 The ripple and ground benches print the shift of the sub-LSB trip, taken from the clock-off first passes,
-beside each code shift. The trip moved by at most 0.09 LSB with 30 mV on VDDA and 0.17 LSB with 100 mV, and
-by at most 0.63 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from quiet
-trips close to a clock edge (529.91 LSB at ff_hot).
+beside each code shift. The trip moved by at most 0.08 LSB with 30 mV on VDDA and 0.11 LSB with 100 mV, and
+by at most 0.46 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from a quiet
+trip close to a clock edge (531.03 LSB at tt).
 
-The model's full-ramp DNL is 0.04 LSB at every corner (its sweep's resolution) and its full-ramp INL is 0.63
-LSB at tt, 1.16 at ss_cold and 0.14 at ff_hot, from the first whole code of its sweep to full scale. The
-sweep starts at the lowest column signal the pixel gives and rests on no extrapolation of the sampling
-table. The model's codes lie within 1, 1 and 2 LSB of the transistors' at tt, ss_cold and ff_hot, because
-it takes the signal's gain and its offset from a large-signal run of the extracted core, whose ratio of the
-ramp's fall to CIN's change (0.9916 at tt) holds the ota's tracking error when AZ falls, where the core's
-.ac gains give 0.9994. The datasheet (doc/datasheet.rst) gives the model's figures at each corner and the
-main curves.
+The model's full-ramp DNL is 0.04 to 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL
+is 0.44 LSB at tt, 1.67 at ss_cold and 0.14 at ff_hot, from the first whole code of its sweep to full scale.
+The sweep starts a few codes below code 0, or at the lowest column signal of the sampling table where that is
+higher, and rests on no extrapolation of the table. The model's codes lie within 2, 2 and 1 LSB of the
+transistors' at tt, ss_cold and ff_hot, because it takes the signal's gain and its offset from a large-signal
+run of the extracted core, whose ratio of the ramp's fall to CIN's change (0.9916 at tt) holds the ota's
+tracking error when AZ falls, where the core's .ac gains give 0.9994. The datasheet (doc/datasheet.rst) gives
+the model's figures at each corner and the main curves.
 
 The drawn comparator trips within 0.07 mV of AOUT at every corner. Its two halves are mirror images about
 the clock's axis, the latch's input pair is a cross-quad, the preamp's loads are interleaved and a grounded
 track runs between AOUT and VTRIP. Beside the readout noise the noise bench reports the photodiode's
-hard-reset noise at the column line (kT/C of 10 fF through the follower gain): 572 uV at tt, 499 uV at
-ss_cold and 663 uV at ff_hot.
+hard-reset noise at the column line (kT/C of 10 fF through the follower gain): 534 uV at tt, 467 uV at
+ss_cold and 618 uV at ff_hot.
 
 ![Drawn column strip](doc/column_strip.png)
 
@@ -168,7 +173,7 @@ counter from source and draw every block, from any folder. CI runs the second on
 counter through the flow to its transistor netlist (`make counter-spice`) and once more into
 build/counter_again, where the two netlists must come out alike, builds the counter's library a second time
 under `make -s` from a copy in a folder whose name holds capitals, and fails when any configuration ends in
-SIGNOFF FAIL. The last CI run took 23.4 minutes on 8 cores and 128 minutes of CPU (design notes, CI time).
+SIGNOFF FAIL. The last CI run took 30.7 minutes on 8 cores and 170 minutes of CPU (design notes, CI time).
 
 The project needs these tools on the machine:
 
@@ -247,7 +252,7 @@ AOUT reaches VTRIP between the clear and the main window.
 | bounce | the convert conversion, then the routed counter at transistor level on VDDA and VSS_CORE through the rail model, converting and counting alone | code_shift_lsb, counter_vdda_pp_mv, the bounce on both rails and the preamp input at the deciding edge |
 | dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb (from the clock-off trips) |
 | dds | digital mode: 500 mV through both clocked windows, and clock-off rows at dark and 990 mV | code_error_lsb (against P plus the column signal), the AOUT margin from the clear to the main window |
-| dds_dark | digital mode, clock-off passes of a dark and a 500 mV pixel, 30 mismatch samples | offset_lsb (main trip less zero trip), analog_offset_lsb, gain_code_per_mv |
+| dds_dark | digital mode, clock-off passes of a dark and a lit pixel (about 400 mV), 30 mismatch samples | offset_lsb (main trip less zero trip), analog_offset_lsb, gain_code_per_mv |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
 | noise | .noise in both phases plus kT/C | readout_uv, pd_reset_uv |
 | stability | closed-loop response at VREF in both phases | phase_margin_deg |
@@ -258,21 +263,21 @@ phase, integrated from 10 kHz to 1 GHz, to the kT/C of the auto-zero sample. The
 it. The column switches' noise is replaced by 4kT/Ron from their operating point, and the photodiode reset
 noise is kT/C of 10 fF through the follower gain, because the kit gives its fully-on g5v0d10v5 devices
 negative, NaN or far too low noise. The bench prints which values it replaced or left out. The follower, the
-select device and the column switches are found in the netlist by their terminals, because an extracted
+two select halves and the column switches are found in the netlist by their terminals, because an extracted
 cell numbers its devices.
 
 ## Model, logic and flow
 
 model/column.sv is a real-number model of the chain from the column signal to the decision, and drives
 rtl/counter.sv. The model bench (`python3 -m measure.model`) takes every parameter from short runs of the
-blocks at the corner it is given, sweeps the full ramp in Icarus from the lowest column signal the pixel
-gives to past full scale, and compares the model's codes and conversion gain with the transistors'.
+blocks at the corner it is given, sweeps the full ramp in Icarus from a few codes below code 0 to past full
+scale, and compares the model's codes and conversion gain with the transistors'.
 
 | Parameter | Block run |
 |---|---|
 | gain from RAMP to AOUT | .ac at 10 kHz of the extracted core in the conversion phase (benches/model/block.sp) |
 | gain from CIN to AOUT and the offset | the ramp's fall at the comparator's trip level against CIN's change, a clock-off run of the extracted core with CIN driven as the column drives it, at two levels (benches/model/steps.sp) |
-| difference on C1 against the column signal | the column side with the clock off, eleven levels over the model's whole sweep (benches/model/sampling.sp) |
+| difference on C1 against the column signal | the column side with the clock off, twelve levels over the model's whole sweep (benches/model/sampling.sp) |
 | comparator trip level | the comparator's trip offset (benches/model/latch.sp), at which the step run reads its trip |
 | noise | the readout noise estimate of benches/noise.sp |
 | supply path at 100 MHz | .ac from VDDA to AOUT - VTRIP in the conversion phase |
@@ -333,22 +338,22 @@ deciding edge beside them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, transistor counter on the shared rails and reference | 531, 531 | 532, 532 | 531, 530 |
-| column signal, bounce and reference | 498.50, 498.36 mV | 498.40, 498.73 mV | 498.76, 498.46 mV |
-| code error, bounce and reference | 0.50, 0.64 LSB | 1.60, 1.27 LSB | 0.24, -0.46 LSB |
-| code_shift_lsb, the difference of the two errors (at most 1) | 0.14 | 0.33 | 0.71 |
-| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 40.5, 41.5 mV | | |
-| converting, VDDA and VSS_CORE peak-to-peak | 52.4, 51.2 mV | 35.3, 31.0 mV | 80.2, 85.4 mV |
-| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.8, 8.4 mV | 6.8, 7.4 mV | 8.6, 9.5 mV |
-| preamp input at the deciding edge, bounce and reference | 2.23, 1.80 mV | 2.46, 1.64 mV | 2.68, 1.29 mV |
+| code, transistor counter on the shared rails and reference | 532, 532 | 533, 534 | 531, 531 |
+| column signal, bounce and reference | 498.27, 498.09 mV | 498.27, 498.52 mV | 498.15, 498.16 mV |
+| code error, bounce and reference | 1.74, 1.91 LSB | 2.73, 3.48 LSB | 0.85, 0.84 LSB |
+| code_shift_lsb, the difference of the two errors (at most 1) | 0.18 | 0.75 | 0.01 |
+| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 39.7, 40.7 mV | | |
+| converting, VDDA and VSS_CORE peak-to-peak | 53.0, 50.5 mV | 35.3, 31.4 mV | 80.3, 85.4 mV |
+| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.8, 8.4 mV | 6.8, 7.4 mV | 8.6, 9.6 mV |
+| preamp input at the deciding edge, bounce and reference | 2.66, 2.26 mV | 2.26, 2.51 mV | 2.38, 1.68 mV |
 
-The bounce deck solves with KLU, which takes the converting pass at tt in about 8 minutes of one thread
-against 21 with the sparse solver. In the last CI run the bench took 10.6 min of CPU at tt, 7.2 at ss_cold
-and 5.7 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
+The bounce deck solves with KLU, which takes the converting pass at tt in about 9 minutes of one thread
+against 21 with the sparse solver. In the last CI run the bench took 12.9 min of CPU at tt, 9.3 at ss_cold
+and 7.2 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
 the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
 
-The preamp input at the deciding edge is up to 1.4 mV higher with the transistor counter, about one code of
-ramp at ff_hot. Part of it is not bounce: with the same photocurrent the two decks sample column signals a
+The preamp input at the deciding edge is 0.7 mV higher with the transistor counter at ff_hot, under one code
+of ramp, and 0.25 mV lower at ss_cold. Part of it is not bounce: with the same photocurrent the two decks sample column signals a
 few tenths of a millivolt apart, long before the counter switches, so the row takes each code error against
 its own column signal (design notes).
 
