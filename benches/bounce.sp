@@ -64,7 +64,7 @@ stop when time > $&sampling_start
 run
 
 * SAMPLING, TIGHTER TOLERANCES
-* The column is sampled on the 10 fF photodiode after each reset. With chgtol 1e-14 and reltol 1e-4 the
+* The column is sampled on the 11 fF photodiode node after each reset. With chgtol 1e-14 and reltol 1e-4 the
 * column signal moved by up to 5 mV with the time steps that the rails and the counter force.
 option reltol=$sampling_reltol chgtol=$sampling_chgtol
 delete all

@@ -43,6 +43,9 @@ of that run, on the schematic of each block. No bench reported an error and no b
 Pixel and column
 ----------------
 
+These rows come from a later run of benches/block/pixel_column.sp alone at the four crossings
+(``scripts/block_bench.sh``), on the pixel's present sizes, with no error.
+
 .. list-table::
    :header-rows: 1
 
@@ -52,25 +55,25 @@ Pixel and column
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - column reset level (V)
-     - 1.683
-     - 1.821
-     - 1.599
-     - 2.356
+     - 1.594
+     - 1.666
+     - 1.506
+     - 2.164
    * - column at the end of integration (V)
-     - 1.326
-     - 1.331
-     - 1.248
-     - 1.828
+     - 1.251
+     - 1.225
+     - 1.178
+     - 1.691
    * - photodiode after reset (V)
      - 3.000
      - 3.000
      - 3.000
      - 3.600
    * - CIN step when COL_EN falls (mV)
-     - -1.76
-     - -1.64
-     - -1.84
-     - -1.51
+     - -3.95
+     - -4.07
+     - -4.33
+     - -4.00
 
 The CIN step is the step that the pixel testbench reads on CIN when COL_EN falls, with the switch's
 injection dummy in place.

@@ -519,10 +519,10 @@ no KLayout DRC violation.
 Column offset by block
 ----------------------
 
-The column offset row takes its sigma from 30 mismatch samples at tt. ``make offset-attribution`` runs 100
-samples (seeds 1 to 100, the row's first 30 among them) of a dark pixel on the whole column, once with every
-block's mismatch and once with each block's mismatch alone, the others' switched off inside their own
-subcircuits so that the kept block draws exactly what it draws in the full sample. Each run reads the
+The column offset row takes its sigma from 30 mismatch samples at each corner. ``make offset-attribution``
+runs 100 samples (seeds 1 to 100, the row's first 30 among them) of a dark pixel on the whole column, once
+with every block's mismatch and once with each block's mismatch alone, the others' switched off inside their
+own subcircuits so that the kept block draws exactly what it draws in the full sample. Each run reads the
 clock-off trip against the column signal plus the pedestal, and the runs with every block and with the latch
 alone also convert through a clocked window, which is what the row reads. The extracted core is flat, so its
 ota, preamp and latch are told apart on the schematic only.
@@ -535,41 +535,41 @@ ota, preamp and latch are told apart on the schematic only.
      - Whole column extracted
      - Schematic
    * - every block, clocked code (the row's figure)
-     - 3.06 LSB
-     - 2.42 LSB
+     - 3.00 LSB
+     - 2.49 LSB
    * - every block, clock-off trip
-     - 2.42 LSB
-     - 2.18 LSB
+     - 2.29 LSB
+     - 2.40 LSB
    * - pixel3t
-     - 0.007 LSB
-     - 0.009 LSB
+     - 0.008 LSB
+     - 0.010 LSB
    * - colside
-     - 0.05 LSB
+     - 0.04 LSB
      - 0.06 LSB
    * - bias
      - 0.09 LSB
      - 0.09 LSB
    * - core, clock-off trip
-     - 2.42 LSB
+     - 2.31 LSB
      - (below)
    * - ota
      -
-     - 1.63 LSB
+     - 1.69 LSB
    * - preamp
      -
-     - 1.56 LSB
+     - 1.63 LSB
    * - AZ gate and the rest of the core
      -
      - 0.04 LSB
    * - latch, clocked code
-     - 1.73 LSB (clocked less clock-off)
-     - 1.16 LSB
+     - 1.78 LSB (clocked less clock-off)
+     - 1.03 LSB
 
-The first 30 of the 100 extracted samples give 3.52 LSB, the row's own figure, and all 100 give 3.06 LSB
+The first 30 of the 100 extracted samples give 2.68 LSB, the row's own figure at tt, and all 100 give 3.00 LSB
 against the limit of 4. The ota and the preamp input pairs carry the clock-off offset in about equal parts,
 and the latch adds its own offset when it is clocked, which a clock-off trip cannot show. The clocked code
 also carries the quantisation of a whole code (0.29 LSB). The digital mode removes all of these from the
-column's offset (0.006 LSB sigma at dark over the row's 30 seeds).
+column's offset (0.009 LSB sigma at dark over the row's 30 seeds).
 
 Curves
 ------

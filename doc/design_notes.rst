@@ -792,6 +792,9 @@ Pixel at the reset level
   the select's, the select drops 6 to 7 mV at the reset level, and the gain from PD to COL stays between
   0.78 and 0.82 from 100 mV above VDDPIX to 1 V below it. The column's reset level at ss_cold moves from
   1.60 to 1.51 V, and a 990 mV pixel at ss_cold still reads its integrated level at 0.35 V on the column.
+* The larger follower gate adds about 1.2 fF to PD, which the pixel testbench now reads as 11.2 fF at tt
+  (10.0 fF before) from its integration slope. The noise bench still takes kT/C of 10 fF for the
+  photodiode's reset noise, so that reported figure is about 6% high at tt.
 * The tile keeps its 10 um pitch. The two select halves face each other with their COL sides, which join
   in metal1 and leave on metal2, and the follower's source reaches the outer sides of both halves.
 * The dark bench on the whole column extracted now gives 0.17 / 0.27 / 0.39 LSB of pixel spread at tt /

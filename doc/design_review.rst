@@ -19,7 +19,7 @@ A second reading of the plan later added the cases R8 and R9.
        reset lag adds 15 to 33 mV at dark and the reset threshold's mismatch reaches the dark code.
      - high
      - pfet_g5v0d10v5 reset, driven 0 to VDDPIX, gives a hard reset with no extra rail. Select sized to drop
-       under 0.2 V (6 mV at tt).
+       under 0.2 V (5 mV at tt).
      - convert and gain5 at ss_cold; dark with resets inside the run; the pixel testbench prints the column
        reset level (1.51 V at ss_cold)
    * - R2
@@ -382,9 +382,9 @@ digital mode, added R32 to R37.
      - medium
      - ``make offset-attribution`` runs 100 samples with the mismatch of every block and of each block alone,
        the others' switched off inside their own subcircuits so that each block keeps its own draw. 100
-       samples give 3.06 LSB. The ota and the preamp give about 1.6 LSB each and the clocked latch about
-       1.2 to 1.7 LSB, while the pixel, colside and bias give under 0.1 LSB each (datasheet, Column offset by
-       block). Nothing in the analog path was changed for it, because the digital mode removes all three.
+       samples give 3.00 LSB at tt. The ota and the preamp give about 1.7 and 1.6 LSB and the clocked latch
+       about 1.0 to 1.8 LSB, while the pixel, colside and bias give under 0.1 LSB each (datasheet, Column
+       offset by block). Nothing in the analog path was changed for it, because the digital mode removes all three.
      - column_offset over 30 samples in CI; ``make offset-attribution`` outside CI
    * - R38
      - Dark pixel at 125 C: the select, gated at the reset level, left triode, so the leakage signal spread

@@ -127,7 +127,7 @@ sigma (the main trip alone against its pedestal), and the column gain of each sa
 400 mV, whose spread, the column gain FPN that double sampling cannot cancel, is 0.029% sigma (about 0.1 LSB
 at 400 mV). From the clear to the main window AOUT stays about 18 mV below VTRIP at every corner, and at
 least 15.9 mV below it over the 30 samples, so the clear cannot set DEC before the main ramp. Over 100
-mismatch samples (`make offset-attribution`, outside CI) the analog column offset is 3.06 LSB sigma, about
+mismatch samples (`make offset-attribution`, outside CI) the analog column offset is 3.00 LSB sigma, about
 equal parts from the ota's and the preamp's input pairs and the clocked latch; the datasheet gives it by
 block.
 
@@ -328,7 +328,7 @@ separate processes:
   the code row.
 
 The bounce deck runs from the pixel's reset to the counting window at a tenth of the sign-off's reltol and
-chgtol, because the column is sampled on the 10 fF photodiode, and the window at the sign-off's own.
+chgtol, because the column is sampled on the 11 fF photodiode node, and the window at the sign-off's own.
 
 The transistor counter's code must equal the preset plus the clock edges counted up to DEC, or the bench
 fails. code_shift_lsb is the difference of the two conversions' code errors, each the code less its own
