@@ -8,7 +8,7 @@ xfollow VDDPIX PD source VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.5
 
 * ROW SELECT
 * Its gate is at the reset level, so it stays in triode there only by the follower's higher threshold.
-* Two halves of 4 um drop 6 to 7 mV at 4 uA, and the gain from PD to COL holds near 0.8 up to the reset level.
+* Two halves of 4 um drop 5 to 7 mV at 4 uA, and the gain from PD to COL holds near 0.8 up to the reset level.
 xselect_a source SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xselect_b source SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

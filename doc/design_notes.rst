@@ -789,7 +789,7 @@ Pixel at the reset level
   1/0.5) left 2.4 to 3.9 mV sigma. A longer follower took it into tenths of a millivolt: 1/0.8 with a
   6 um select 0.12 to 0.19 mV, 1/1 with a 4 um select 0.12 to 0.19 mV, 2/1 with an 8 um select 0.04 to
   0.08 mV. The 2/1 follower with two 4/0.5 select halves was kept. Its threshold sits 0.12 to 0.20 V above
-  the select's, the select drops 6 to 7 mV at the reset level, and the gain from PD to COL stays between
+  the select's, the select drops 5 to 7 mV at the reset level, and the gain from PD to COL stays between
   0.78 and 0.82 from 100 mV above VDDPIX to 1 V below it. The column's reset level at ss_cold moves from
   1.60 to 1.51 V, and a 990 mV pixel at ss_cold still reads its integrated level at 0.35 V on the column.
 * The larger follower gate adds about 1.2 fF to PD, which the pixel testbench now reads as 11.2 fF at tt
@@ -802,8 +802,8 @@ Pixel at the reset level
   signals spread by only 0.5 mV, and the sign-off tolerances move single samples by up to 1 mV.
 * The pixel's new devices change the order in which the kit draws mismatch, so seeds 1 to 30 are new draws
   in every block. The column offset reads 2.68 / 2.29 / 3.51 LSB at tt / ss_cold / ff_hot, against 3.52 /
-  2.81 / 4.92 before, with no change in the comparator path. The clock-off trips of the same seed before
-  and after correlate by -0.42 at ff_hot.
+  2.81 / 4.92 before, with no change in the comparator path. The clock-off trips less the column signal
+  of the same seed before and after correlate by -0.42 at ff_hot.
 * The model's sampling table no longer reached past full scale (989 mV at tt and 955 mV at ff_hot for a
   1060 mV level). The old pixel's gain rose from the reset level downward and hid the photodiode junction's
   compression at the top of the range. A last level asks for 1200 mV. A negative photocurrent now lifts
@@ -811,7 +811,7 @@ Pixel at the reset level
 * The noise bench found two devices with the gate on SEL and stopped. It now takes the select halves in
   parallel for their on-resistance.
 * The 500 mV code error rose from 0.64 / 1.27 to 1.91 / 3.48 LSB at tt / ss_cold. At ss_cold the clock-off
-  trip less the column signal rose by 1.1 LSB (531.86 against 498.73 mV before, 533.00 against 498.52 mV
+  trip less the column signal rose by 1.35 LSB (531.86 against 498.73 mV before, 533.00 against 498.52 mV
   now). The model's sampling table at ss_cold accounts for about 0.7 mV of it: near 480 mV the difference
   on C1 now falls 0.4 mV short of the column's, against 1.1 mV before. That fits a reset level that now
   falls with the photocurrent at the follower's full gain while C1 samples it, which was not read on a
