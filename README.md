@@ -250,7 +250,7 @@ AOUT reaches VTRIP between the clear and the main window.
 | ripple | quiet VDDA, then 30 mV and 100 mV at 100 MHz at 0, 90, 180 and 270 deg of the clock, 1 ns steps | shift_30mv_lsb, shift_100mv_lsb, with the trip shift of each run |
 | ground | quiet ground, then 30 mV at 100 MHz through 1 ohm on VSS_CORE at the same four phases, 1 ns steps | shift_30mv_lsb, with the trip shift of each run |
 | bounce | the convert conversion, then the routed counter at transistor level on VDDA and VSS_CORE through the rail model, converting and counting alone | code_shift_lsb, counter_vdda_pp_mv, the bounce on both rails and the preamp input at the deciding edge |
-| dark | two dark pixels, 30 mismatch samples | column_trip_lsb, pixel_spread_lsb (from the clock-off trips) |
+| dark | two dark pixels, 30 mismatch samples at every corner, the clock-off pass 192 codes past the pedestal | column_trip_lsb, pixel_spread_lsb (from the clock-off trips) |
 | dds | digital mode: 500 mV through both clocked windows, and clock-off rows at dark and 990 mV | code_error_lsb (against P plus the column signal), the AOUT margin from the clear to the main window |
 | dds_dark | digital mode, clock-off passes of a dark and a lit pixel (about 400 mV), 30 mismatch samples | offset_lsb (main trip less zero trip), analog_offset_lsb, gain_code_per_mv |
 | latch | core in auto-zero, VTRIP 0.5 mV either side of the comparator's trip point | resolve_ns, offset_mv |
