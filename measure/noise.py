@@ -73,16 +73,17 @@ def roles(netlist):
     found = {}
     pixel = [(instance, [word for word in words if "=" not in word])
              for instance, words, _ in subcircuit_devices(netlist, "pixel3t")]
-    for role, gate in (("reset", "RST"), ("follower", "PD"), ("select", "SEL")):
-        matches = [instance for instance, terminals in pixel if len(terminals) >= 4 and terminals[1] == gate]
-        if role == "select":
-            if not matches:
-                raise MeasurementError(f"pixel3t in {netlist} has no device with the gate on {gate}")
-            found[role] = [f"{PIXEL}.{instance}." for instance in matches]
-            continue
+    def gated(gate):
+        return [f"{PIXEL}.{instance}." for instance, terminals in pixel if len(terminals) >= 4 and terminals[1] == gate]
+
+    for role, gate in (("reset", "RST"), ("follower", "PD")):
+        matches = gated(gate)
         if len(matches) != 1:
             raise MeasurementError(f"pixel3t in {netlist} has {len(matches)} devices with the gate on {gate}, not 1")
-        found[role] = f"{PIXEL}.{matches[0]}."
+        found[role] = matches[0]
+    found["select"] = gated("SEL")
+    if not found["select"]:
+        raise MeasurementError(f"pixel3t in {netlist} has no device with the gate on SEL")
     switches = []
     for instance, words, _ in subcircuit_devices(netlist, "colside"):
         terminals = [word for word in words if "=" not in word]
