@@ -1,11 +1,11 @@
 .subckt latch VDDA VSS CLK LOAD INP INN DEC
 
 * STRONGARM
-xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge of the pair sources
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow: it limits the pair's current, so the pair's lower overdrive divides the cross pair's mismatch by more
 xinp mid_p INP tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ WL = 5 um2 for 2 mV offset sigma
 xinn mid_n INN tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xinp
-xcross_np lat_p lat_n mid_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small regeneration caps
-xcross_nn lat_n lat_p mid_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcross_np
+xcross_np lat_p lat_n mid_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its mismatch leads the latch's offset; 0.6 um2 gives 5 mV sigma in all at ff_hot
+xcross_nn lat_n lat_p mid_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xcross_np
 xcross_pp lat_p lat_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the losing side high
 xcross_pn lat_n lat_p VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcross_pp
 

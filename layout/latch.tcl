@@ -64,7 +64,7 @@ proc bridge {a i b j y} {
 set width 29.4
 set height 22.6
 set vdda_y [expr {$height - 2.0}]
-set well_y 12.0
+set well_y 13.0
 set mid 10.0
 
 # StrongARM rows and lanes
@@ -80,10 +80,10 @@ set mid2 7.75
 set row_b 8.2
 set upper_y 10.3
 set row_c 10.45
-set lat1 11.9
-set lat2 12.45
-set row_arm 13.4
-set pre_y 14.8
+set lat1 12.9
+set lat2 13.45
+set row_arm 14.4
+set pre_y 15.8
 
 # logic rows and lanes
 set row2 9.3
@@ -152,8 +152,8 @@ set n sky130_fd_pr__nfet_01v8
 set p sky130_fd_pr__pfet_01v8
 
 # tail: two halves of one device, gates joined on the axis
-mos xtail_a $n [side -1 0.55] $tail_row w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-mos xtail_b $n [side 1 0.55] $tail_row w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+mos xtail_a $n [side -1 0.55] $tail_row w 0.5 l 0.15 nf 1 guard 0 topc 0 botc 1
+mos xtail_b $n [side 1 0.55] $tail_row w 0.5 l 0.15 nf 1 guard 0 topc 0 botc 1
 set left [gatebox xtail_a 0]
 set right [gatebox xtail_b 0]
 rect metal1 [lindex $left 0] [bot $left] [lindex $right 2] [top $left]
@@ -248,8 +248,8 @@ foreach {x lane pin} [list 1.0 $inp_y $inp_pin 1.6 $inn_y $inn_pin] {
 }
 
 # cross-coupled pair over precharge, nfet sources on the mid nodes
-mos xcross_np $n [side -1 2.5] $row_c w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
-mos xcross_nn $n [side 1 2.5] $row_c w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
+mos xcross_np $n [side -1 2.5] $row_c w 2 l 0.3 nf 1 guard 0 topc 0 botc 0
+mos xcross_nn $n [side 1 2.5] $row_c w 2 l 0.3 nf 1 guard 0 topc 0 botc 0
 mos xcross_pp $p [side -1 2.5] $row_arm w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
 mos xcross_pn $p [side 1 2.5] $row_arm w 1 l 0.15 nf 1 guard 0 topc 0 botc 0
 foreach {name x} [list xpre_mp [side -1 3.5] xpre_lp [side -1 1.5] xpre_ln [side 1 1.5] xpre_mn [side 1 3.5]] {
@@ -277,8 +277,14 @@ foreach {name i cross j} {xpre_mp 0 xcross_np 0 xpre_mn 1 xcross_nn 1} {
 }
 
 # latch nodes: nfet drain up to the pfet, onto the lower lat lane
+# The nfet is longer than the pfet, so its drain column sits 0.075 um further out: a plate spanning both
+# columns joins them without a notch.
 foreach {name i pfet} {xcross_np 1 xcross_pp xcross_nn 0 xcross_pn} {
     stretch $name $i [colbot $pfet $i]
+    set nb [lindex $col($name) $i]
+    set pcol [lindex $col($pfet) $i]
+    rect metal1 [expr {min([lindex $nb 0], [lindex $pcol 0])}] [expr {[colbot $pfet $i] - 0.4}] \
+        [expr {max([lindex $nb 2], [lindex $pcol 2])}] [expr {[colbot $pfet $i] + 0.2}]
     via1n [colx $name $i] $lat1
 }
 set pb [expr {$row_arm + 0.21}]
