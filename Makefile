@@ -151,7 +151,8 @@ bounce-convergence: build/counter/counter.spice rtl layout
 # COLUMN OFFSET OUTSIDE CI
 # 100 mismatch samples of a dark pixel, on the whole column extracted and on the schematic, where the core's
 # ota, preamp and latch are apart: clock-off trips with every block's mismatch and with each block's alone,
-# and the dark bench's clocked code with every block's and with the latch's alone
+# and the dark bench's clocked code with every block's and with the latch's alone. Both run at tt, and the
+# schematic again at ff_hot, where the preamp's gain is lowest.
 OFFSET := build/offset_attribution
 OFFSET_SAMPLES := 100
 OFFSET_JOBS ?= 2
@@ -162,4 +163,7 @@ offset-attribution: rtl layout
 	    > $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
 	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/schematic signoff/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) \
 	    --schematic >> $(OFFSET)/record.txt 2>&1; status=$$?; echo "exit status $$status" >> $(OFFSET)/record.txt
+	signoff sim -j $(OFFSET_JOBS) --out $(OFFSET)/schematic_ff_hot signoff/offset.toml offset --corner ff_hot \
+	    --samples $(OFFSET_SAMPLES) --schematic >> $(OFFSET)/record.txt 2>&1; status=$$?; \
+	    echo "exit status $$status" >> $(OFFSET)/record.txt
 	cat $(OFFSET)/record.txt; ! grep -q '^exit status [^0]' $(OFFSET)/record.txt

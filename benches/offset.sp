@@ -4,10 +4,11 @@ offset: a dark pixel on the whole column, clock off, trip against the column sig
 .model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 * The runner puts the header and a netlist in which only the block under study draws its mismatch ahead of
-* this deck. The pass ends 96 codes into the ramp, well past a dark trip.
+* this deck. The pass ends 192 codes into the ramp, past a dark trip at every corner: junction leakage gives
+* a dark pixel about 80 mV of column signal at 125 C.
 .control
 set num_threads=1
-let stop = t_ramp_v + 96 * period_v
+let stop = t_ramp_v + 192 * period_v
 alterparam iph_a = 0
 reset
 save v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)
