@@ -159,10 +159,10 @@ Ota, preamp and latch
      - 21.6
      - 11.3
    * - latch resolve time, 0.5 mV (ns)
-     - 0.583
-     - 0.420
-     - 0.520
-     - 0.305
+     - 0.821
+     - 0.596
+     - 0.759
+     - 0.437
    * - latch wrong-sign decisions
      - 0
      - 0

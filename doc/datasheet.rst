@@ -299,23 +299,23 @@ binds at tt.
    * - code error at 500 mV, typical alone and every corner
      - at most 8 LSB
      - 1.91
-     - 3.48
+     - 2.89
      - 0.84
    * - analog power, both supplies, counter excluded
      - at most 180 uW at tt
-     - 114.7 uW
-     - 91.5 uW
-     - 136.9 uW
+     - 116.3 uW
+     - 92.9 uW
+     - 139.6 uW
    * - INL, end-point, eight levels over 0.8 V
      - at most 2 LSB
-     - 0.93
-     - 0.70
-     - 0.73
+     - 0.89
+     - 0.48
+     - 1.14
    * - gain over five levels
      - 0.95 to 1.05 code/mV
      - 0.995
      - 0.996
-     - 0.994
+     - 0.993
    * - code shift, 30 mV ripple on VDDA at 100 MHz, four phases
      - at most 1 LSB
      - 0
@@ -323,19 +323,19 @@ binds at tt.
      - 0
    * - latch resolve, 0.5 mV at the preamp input
      - at most 4 ns
-     - 0.58 ns
-     - 0.89 ns
-     - 0.48 ns
+     - 0.76 ns
+     - 1.13 ns
+     - 0.66 ns
    * - pixel spread, sigma of 30 samples
      - at most 1 LSB
-     - 0.17
-     - 0.27
-     - 0.39
+     - 0.28
+     - 0.21
+     - 0.38
    * - column offset, sigma of 30 samples
      - at most 4 LSB
-     - 2.68
-     - 2.29
-     - 3.51
+     - 2.12
+     - 1.90
+     - 2.43
    * - readout noise, estimate from .noise plus kT/C
      - at most 600 uV rms
      - 394 uV
@@ -343,9 +343,9 @@ binds at tt.
      - 483 uV
    * - model against transistors, conversion gain
      - at most 2%
-     - 0.12%
-     - 0.09%
-     - 0.18%
+     - 0.13%
+     - 0.10%
+     - 0.23%
    * - ota phase margin, worse phase
      - at least 60 deg
      - 82.2 deg
@@ -354,18 +354,18 @@ binds at tt.
    * - bias start-up settling
      - at most 20 us
      - 1.99 us
-     - 5.57 us
+     - 5.56 us
      - 1.35 us
    * - code error at 950 mV (project row)
      - at most 8 LSB
      - 0.33
-     - 0.21
-     - 2.66
+     - 0.19
+     - 3.28
    * - code error at 990 mV, from the decision edge (project row)
      - at most 8 LSB
      - 0.16
-     - 0.21
-     - 4.21
+     - 0.20
+     - 3.29
    * - code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row)
      - at most 1 LSB
      - 1
@@ -373,18 +373,18 @@ binds at tt.
      - 0
    * - drawn comparator's offset (project row)
      - -0.5 to +0.5 mV
-     - -0.07 mV
+     - -0.09 mV
      - -0.04 mV
-     - -0.05 mV
+     - -0.06 mV
    * - code error shift, routed counter at transistor level on shared rails, each conversion against its
        own column signal (project row)
      - at most 1 LSB
-     - 0.18
-     - 0.75
-     - 0.01
+     - 0.36
+     - 0.30
+     - 0.12
    * - counter's own bounce on VDDA, peak-to-peak (project row)
      - at least 30 mV at tt
-     - 39.7 mV
+     - 39.8 mV
      - --
      - --
    * - model's code against the transistors', four levels (project row)
@@ -394,12 +394,12 @@ binds at tt.
      - 1
    * - digital mode: code error at 500 mV against P plus the column signal (project row)
      - at most 8 LSB
-     - 1.26
-     - 1.80
-     - 0.12
+     - 0.84
+     - 2.35
+     - 0.17
    * - digital mode: column offset at dark, sigma of 30 samples (project row)
      - at most 0.5 LSB
-     - 0.009
+     - 0.010
      - --
      - --
    * - digital mode: readout noise, estimate (project row)
@@ -436,16 +436,16 @@ binds at tt.
 The bounce rows run the routed counter, extracted at transistor level (1599 transistors, 1078 fF of
 extracted capacitance), beside the whole column extracted, on VDDA and VSS_CORE that reach the supply
 through 0.5 ohm and 1.5 nH each with only the on-chip capacitance of the netlists as decoupling. Converting
-at tt, the rails bounce by 53 and 50 mV peak-to-peak, and by 8 mV at the latch's deciding edge, and the code
-error moves by 0.18 LSB from the same conversion with the co-simulated counter on quiet rails, each taken
-against its own column signal (0.75 LSB at ss_cold and 0.01 LSB at ff_hot, where the rails bounce by 80 and
-85 mV). The counter alone makes 39.7 mV on VDDA.
+at tt, the rails bounce by 49 mV peak-to-peak each, and by 8 mV at the latch's deciding edge, and the code
+error moves by 0.36 LSB from the same conversion with the co-simulated counter on quiet rails, each taken
+against its own column signal (0.30 LSB at ss_cold, where the rails bounce by 33 and 29 mV, and 0.12 LSB at
+ff_hot, where they bounce by 75 and 79 mV). The counter alone makes 39.8 mV on VDDA.
 
-In the digital mode the 30 mismatch samples at dark give a column offset of 0.009 LSB sigma (main trip less
-zero trip and the column signal, from clock-off passes), against 2.13 LSB for the main trip alone, which is
-what the analog mode reads. The column gain up to a pixel near 400 mV spreads by 0.029% sigma (about 0.1 LSB
+In the digital mode the 30 mismatch samples at dark give a column offset of 0.010 LSB sigma (main trip less
+zero trip and the column signal, from clock-off passes), against 1.76 LSB for the main trip alone, which is
+what the analog mode reads. The column gain up to a pixel near 400 mV spreads by 0.033% sigma (about 0.1 LSB
 at 400 mV), which double sampling cannot cancel because it is the ratio C1/Cr. From the clear to the main
-window AOUT stays at least 15.9 mV below VTRIP in every sample.
+window AOUT stays at least 13.9 mV below VTRIP in every sample.
 
 The logic rows are corner-free: the counter's testbench and reset test in Icarus give 0 failures and 0
 unknown outputs, and the routed counter has no route violation, 1.01 ns of setup slack at ss_n40C_1v60 and
@@ -454,13 +454,13 @@ counter's add-or-subtract carry chain to its sign bit.
 
 The photodiode's hard-reset noise at the column line is 534 uV at tt, 467 uV at ss_cold and 618 uV at
 ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
-trip moves by at most 0.08 and 0.46 LSB, and the 1 LSB code shifts come from a quiet trip close to a clock
+trip moves by at most 0.08 and 0.42 LSB, and the 1 LSB code shifts come from a quiet trip close to a clock
 edge.
 
 Both mismatch rows run their 30 samples at every corner. A dark pixel at ff_hot gives about 80 mV of column
 signal from its junction leakage, and the gain from the photodiode to the column holds near 0.8 up to the
-reset level, so the pixel spread stays at 0.39 LSB sigma there (0.26 LSB with every tolerance ten times
-tighter).
+reset level, so the pixel spread stays at 0.38 LSB sigma there (0.26 LSB with every tolerance ten times
+tighter). The column offset is largest at ff_hot, 2.43 LSB, and the same with the tighter tolerances.
 
 The model at each corner:
 
@@ -478,27 +478,27 @@ The model at each corner:
      - Step-run ratio
    * - tt
      - 0.9962 code/mV
-     - 0.9950 code/mV
-     - 0.12%
+     - 0.9949 code/mV
+     - 0.13%
      - 2 LSB
      - 0.05 LSB
-     - 0.44 LSB
+     - 0.43 LSB
      - 0.9916
    * - ss_cold
      - 0.9966 code/mV
-     - 0.9957 code/mV
-     - 0.09%
+     - 0.9956 code/mV
+     - 0.10%
      - 2 LSB
      - 0.04 LSB
      - 1.67 LSB
      - 0.9893
    * - ff_hot
      - 0.9954 code/mV
-     - 0.9936 code/mV
-     - 0.18%
+     - 0.9931 code/mV
+     - 0.23%
      - 1 LSB
      - 0.05 LSB
-     - 0.14 LSB
+     - 0.13 LSB
      - 0.9914
 
 The transistors convert at four levels from 150 to 850 mV, and each code is compared with the model's at the
@@ -525,51 +525,64 @@ with every block's mismatch and once with each block's mismatch alone, the other
 own subcircuits so that the kept block draws exactly what it draws in the full sample. Each run reads the
 clock-off trip against the column signal plus the pedestal, and the runs with every block and with the latch
 alone also convert through a clocked window, which is what the row reads. The extracted core is flat, so its
-ota, preamp and latch are told apart on the schematic only.
+ota, preamp and latch are told apart on the schematic only. The target runs the whole column extracted and
+the schematic at tt, and the schematic at ff_hot, where the preamp's gain is lowest.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 18 18
+   :widths: 40 20 20 20
 
-   * - Mismatch on, sigma of 100 samples at tt
-     - Whole column extracted
-     - Schematic
+   * - Mismatch on, sigma of 100 samples
+     - Whole column extracted, tt
+     - Schematic, tt
+     - Schematic, ff_hot
    * - every block, clocked code (the row's figure)
-     - 3.00 LSB
+     - 2.28 LSB
+     - 2.35 LSB
      - 2.49 LSB
    * - every block, clock-off trip
-     - 2.29 LSB
+     - 2.22 LSB
      - 2.40 LSB
+     - 2.46 LSB
    * - pixel3t
-     - 0.008 LSB
+     - 0.007 LSB
      - 0.010 LSB
+     - 0.04 LSB
    * - colside
      - 0.04 LSB
      - 0.06 LSB
+     - 0.07 LSB
    * - bias
      - 0.09 LSB
      - 0.09 LSB
+     - 0.09 LSB
    * - core, clock-off trip
-     - 2.31 LSB
+     - 2.22 LSB
+     - (below)
      - (below)
    * - ota
      -
      - 1.69 LSB
+     - 1.75 LSB
    * - preamp
      -
      - 1.63 LSB
+     - 1.65 LSB
    * - AZ gate and the rest of the core
      -
      - 0.04 LSB
+     - 0.05 LSB
    * - latch, clocked code
-     - 1.78 LSB (clocked less clock-off)
-     - 1.03 LSB
+     - 0.52 LSB (clocked less clock-off)
+     - 0.47 LSB
+     - 0.90 LSB
 
-The first 30 of the 100 extracted samples give 2.68 LSB, the row's own figure at tt, and all 100 give 3.00 LSB
-against the limit of 4. The ota and the preamp input pairs carry the clock-off offset in about equal parts,
-and the latch adds its own offset when it is clocked, which a clock-off trip cannot show. The clocked code
-also carries the quantisation of a whole code (0.29 LSB). The digital mode removes all of these from the
-column's offset (0.009 LSB sigma at dark over the row's 30 seeds).
+The first 30 of the 100 extracted samples give 2.12 LSB, the row's own figure at tt, and all 100 give 2.28 LSB
+against the limit of 4. The ota and the preamp input pairs carry the clock-off offset in about equal parts.
+The latch adds its own offset when it is clocked, which a clock-off trip cannot show; it grows at ff_hot,
+where the preamp hands the latch a higher common mode and divides the latch's offset by a gain of 5.8
+against 7.9 at tt. The clocked code also carries the quantisation of a whole code (0.29 LSB). The digital
+mode removes all of these from the column's offset (0.010 LSB sigma at dark over the row's 30 seeds).
 
 Curves
 ------

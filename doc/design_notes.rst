@@ -818,6 +818,51 @@ Pixel at the reset level
   waveform. The new trip lies on a clock edge, so the code reads 534. The row's limit is 8 LSB, and
   nothing was changed for it.
 
+Latch offset at ff_hot
+----------------------
+
+* With the dark bench at every corner the column offset read 4.92 LSB sigma at ff_hot against 4 (3.52 at
+  tt), and 3.51 LSB once the mended pixel's devices had changed the kit's draws. The clock-off trip less
+  the column signal spread about as much at ff_hot as at tt; what grew was the share that the clocked latch
+  adds.
+* Cause. The preamp and the latch from the schematic, with AOUT ramped past VTRIP at 0.1 mV per clock and
+  only the latch's mismatch on, move the clocked trip by 0.94 mV sigma at tt and 2.17 mV at ff_hot over 30
+  seeds. The preamp's gain there is 7.9 and 5.8, so the latch's inputs see 7.4 and 12.6 mV. The latch
+  alone, with ideal inputs at the preamp's output level (1.29 V at tt, 1.54 V at ff_hot), gives 7.4 and
+  13.0 mV, and 8.0 mV at ff_hot with its inputs at 1.29 V. So it is the latch's own offset that grows, not
+  its kickback on the preamp, and it grows with the level at which the preamp hands over its outputs.
+* With one pair of devices' mismatch on at a time, the latch alone gives at ff_hot / tt: cross-coupled
+  nfets 12.8 / 7.1 mV, input pair 2.6 / 2.4 mV, precharge 0.6 / 0.6 mV, every other pair 0.4 mV or less.
+  The input pair discharges the mid nodes until the cross-coupled nfets turn on, and the difference it has
+  built by then is the input times about the nfet threshold over half the pair's overdrive. At ff_hot the
+  inputs sit 0.26 V higher and the threshold is lower, so the mismatch of the cross-coupled nfets, then
+  1/0.15 um, was divided by less.
+* Sizes tried on the latch alone at ff_hot with 1.54 V inputs, sigma of 30 seeds: cross-coupled nfets
+  2/0.3 um 6.3 mV, 2/0.5 7.2 mV, 4/0.5 6.6 mV, 2/1 17 mV with five seeds undecided; input pair 10/1 9.9 mV,
+  20/1 6.4 mV, 20/0.5 6.3 mV; a 1/0.15 tail alone 10.1 mV; the 1/0.15 tail with 2/0.3 nfets 4.9 mV (3.3 mV
+  at tt), with 4/0.3 nfets 3.9 mV; a 20/0.5 input pair with both 2.5 mV. The longer nfets regenerate more
+  slowly and gain little, and what stays is mostly the input pair's own 2.4 to 2.6 mV, which the preamp
+  divides by 5.8 or more.
+* Kept: cross-coupled nfets 2/0.3 um and a 1/0.15 tail, drawn as two 0.5 um halves. The input pair keeps
+  its 5/1 cross-quad. With the same seeds (the schematic's device order is unchanged) the preamp and latch
+  chain puts 0.46 mV of latch offset on AOUT at tt and 0.86 mV at ff_hot. On the schematic column at ff_hot,
+  100 samples of a dark pixel with the same draws give a clocked code of 2.49 LSB sigma against 3.25, and
+  0.90 against 2.36 LSB with the latch's mismatch alone, while the clock-off trip stays at 2.46 LSB.
+* The layout keeps its 29.4 x 22.6 um cell and its mirror halves. The nfets are 1 um taller, so the pfet
+  row, the two lat lanes, the precharge lane and the well's edge move up 1 um. The longer nfet's drain
+  column lies 0.075 um further out than the pfet's above it and is joined to it by a plate spanning both;
+  a bare stretch left a metal1 notch (met1.2). DRC, LVS and extraction pass. The drawn comparator's offset
+  is -0.09 / -0.04 / -0.06 mV and the resolve time 0.76 / 1.13 / 0.66 ns at tt / ss_cold / ff_hot (0.58 /
+  0.89 / 0.48 ns before). Power at tt rises from 114.7 to 116.3 uW with the larger gates switched at 100 MHz.
+* On the whole column extracted the dark bench gives 2.12 / 1.90 / 2.43 LSB of column offset and 0.28 /
+  0.21 / 0.38 LSB of pixel spread. Magic now lists the core's devices in another order, so these are new
+  draws again and are not compared sample by sample with the 2.68 / 2.29 / 3.51 LSB before. With every
+  tolerance ten times tighter the 30 samples at ff_hot give 2.43 LSB of column offset and 0.26 LSB of
+  pixel spread. Over 100 samples at tt the extracted column gives 2.28 LSB, of which the clocked latch adds
+  about 0.5 LSB in quadrature (1.78 LSB before, other draws).
+* The offset bench's clock-off pass ended 96 codes into the ramp and found no dark trip at ff_hot. It now
+  runs 192 codes, as the dark bench's does, so ``make offset-attribution`` can be run at any corner.
+
 CI time
 -------
 

@@ -382,13 +382,20 @@ digital mode, added R32 to R37.
      - medium
      - ``make offset-attribution`` runs 100 samples with the mismatch of every block and of each block alone,
        the others' switched off inside their own subcircuits so that each block keeps its own draw. 100
-       samples give 3.00 LSB at tt. The ota and the preamp give about 1.7 and 1.6 LSB and the clocked latch
-       about 1.0 to 1.8 LSB, while the pixel, colside and bias give under 0.1 LSB each (datasheet, Column
-       offset by block). Nothing in the analog path was changed for it, because the digital mode removes all three.
+       samples give 2.28 LSB at tt. The ota and the preamp give about 1.7 and 1.6 LSB and the clocked latch
+       about 0.5 LSB (0.9 LSB on the schematic at ff_hot), while the pixel, colside and bias give under 0.1 LSB each
+       (datasheet, Column offset by block). The ota and the preamp were not changed for it, because the
+       digital mode removes their offset; the latch was resized for R39.
      - column_offset over 30 samples in CI; ``make offset-attribution`` outside CI
    * - R38
      - Dark pixel at 125 C: the select, gated at the reset level, left triode, so the leakage signal spread
        2.98 LSB sigma.
      - high
-     - Follower 2/1 um and a select of two 4/0.5 halves. 0.39 LSB at ff_hot.
+     - Follower 2/1 um and a select of two 4/0.5 halves. 0.38 LSB at ff_hot.
      - pixel_spread at every corner, 30 samples
+   * - R39
+     - Column offset 4.92 LSB at ff_hot: the latch's 1/0.15 cross-coupled nfets gave it 13 mV of offset at
+       the preamp's 1.54 V output.
+     - high
+     - Cross-coupled nfets 2/0.3, tail 1/0.15: 4.9 mV; 2.43 LSB.
+     - column_offset at every corner

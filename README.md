@@ -90,54 +90,54 @@ ends in SIGNOFF PASS; signoff/pending holds only the stretch noise row and two p
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function: code error at 500 mV | at most 8 LSB | 1.91 | 3.48 | 0.84 | whole column |
-| power, both supplies, counter excluded | at most 180 uW at tt | 114.7 | | | whole column |
-| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.93 | 0.70 | 0.73 | whole column |
-| gain over five levels | 0.95 to 1.05 code/mV | 0.995 | 0.996 | 0.994 | whole column |
+| function: code error at 500 mV | at most 8 LSB | 1.91 | 2.89 | 0.84 | whole column |
+| power, both supplies, counter excluded | at most 180 uW at tt | 116.3 | | | whole column |
+| INL, end-point, eight levels over 0.8 V (tt binding, every corner a project row) | at most 2 LSB | 0.89 | 0.48 | 1.14 | whole column |
+| gain over five levels | 0.95 to 1.05 code/mV | 0.995 | 0.996 | 0.993 | whole column |
 | code shift, 30 mV ripple on VDDA at 100 MHz, four phases | at most 1 LSB | 0 | 0 | 0 | whole column |
-| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.58 | 0.89 | 0.48 | whole column |
-| pixel spread, sigma of 30 samples | at most 1 LSB | 0.17 | 0.27 | 0.39 | whole column |
-| column offset, sigma of 30 samples | at most 4 LSB | 2.68 | 2.29 | 3.51 | whole column |
+| latch resolve, 0.5 mV at the preamp input | at most 4 ns | 0.76 | 1.13 | 0.66 | whole column |
+| pixel spread, sigma of 30 samples | at most 1 LSB | 0.28 | 0.21 | 0.38 | whole column |
+| column offset, sigma of 30 samples | at most 4 LSB | 2.12 | 1.90 | 2.43 | whole column |
 | readout noise, estimate | at most 600 uV rms | 394 | 321 | 483 | whole column |
-| model against transistors, conversion gain | at most 2% | 0.12 | 0.09 | 0.18 | model and whole column |
+| model against transistors, conversion gain | at most 2% | 0.13 | 0.10 | 0.23 | model and whole column |
 | ota phase margin, worse phase | at least 60 deg | 82.2 | 67.7 | 82.8 | whole column |
-| bias start-up settling | at most 20 us | 1.99 | 5.57 | 1.35 | whole column |
+| bias start-up settling | at most 20 us | 1.99 | 5.56 | 1.35 | whole column |
 | counter testbench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus |
 | route violations, setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 1.01 ns, 0.212 ns | | | routed counter |
-| code error at 950 mV (project row) | at most 8 LSB | 0.33 | 0.21 | 2.66 | whole column |
-| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 0.16 | 0.21 | 4.21 | whole column |
+| code error at 950 mV (project row) | at most 8 LSB | 0.33 | 0.19 | 3.28 | whole column |
+| code error at 990 mV, from the decision edge (project row) | at most 8 LSB | 0.16 | 0.20 | 3.29 | whole column |
 | code shift, 30 mV at 100 MHz on VSS_CORE, four phases (project row) | at most 1 LSB | 1 | 0 | 0 | whole column |
-| code error shift, routed counter at transistor level on shared rails against the d_cosim counter, each against its own column signal (project row) | at most 1 LSB | 0.18 | 0.75 | 0.01 | whole column and extracted counter |
-| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 39.7 | | | whole column and extracted counter |
+| code error shift, routed counter at transistor level on shared rails against the d_cosim counter, each against its own column signal (project row) | at most 1 LSB | 0.36 | 0.30 | 0.12 | whole column and extracted counter |
+| counter's own bounce on VDDA, peak-to-peak (project row) | at least 30 mV at tt | 39.8 | | | whole column and extracted counter |
 | model's code against the transistors', four levels (project row) | at most 2 LSB | 2 | 2 | 1 | model and whole column |
-| digital mode: code error at 500 mV against P plus the column signal (project row) | at most 8 LSB | 1.26 | 1.80 | 0.12 | whole column |
-| digital mode: column offset at dark, main trip less zero trip, sigma of 30 samples (project row) | at most 0.5 LSB | 0.009 | | | whole column |
+| digital mode: code error at 500 mV against P plus the column signal (project row) | at most 8 LSB | 0.84 | 2.35 | 0.17 | whole column |
+| digital mode: column offset at dark, main trip less zero trip, sigma of 30 samples (project row) | at most 0.5 LSB | 0.010 | | | whole column |
 | digital mode: readout noise, estimate (project row) | at most 600 uV rms | 369 | 305 | 452 | whole column |
-| drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.07 | -0.04 | -0.05 | extracted core |
+| drawn comparator's offset (project row, core alone) | -0.5 to +0.5 mV | -0.09 | -0.04 | -0.06 | extracted core |
 | stretch: code shift, 100 mV ripple | at most 1 LSB | 1 | 0 | 0 | whole column |
 | stretch: readout noise | at most 400 uV rms | 394 | 321 | 483 (missed) | whole column |
 
 Both mismatch rows run their 30 samples at every corner. A dark pixel at ff_hot gives about 80 mV of column
-signal from its junction leakage, and its spread stays at 0.39 LSB sigma because the gain from the
+signal from its junction leakage, and its spread stays at 0.38 LSB sigma because the gain from the
 photodiode to the column holds near 0.8 up to the reset level. With every tolerance ten times tighter the
-same samples give 0.26 LSB (design notes).
+same samples give 0.26 LSB of pixel spread and 2.43 LSB of column offset (design notes).
 
-The digital-mode bench prints the analog-mode offset of the same 30 samples beside the digital one, 2.13 LSB
+The digital-mode bench prints the analog-mode offset of the same 30 samples beside the digital one, 1.76 LSB
 sigma (the main trip alone against its pedestal), and the column gain of each sample up to a pixel near
-400 mV, whose spread, the column gain FPN that double sampling cannot cancel, is 0.029% sigma (about 0.1 LSB
+400 mV, whose spread, the column gain FPN that double sampling cannot cancel, is 0.033% sigma (about 0.1 LSB
 at 400 mV). From the clear to the main window AOUT stays about 18 mV below VTRIP at every corner, and at
-least 15.9 mV below it over the 30 samples, so the clear cannot set DEC before the main ramp. Over 100
-mismatch samples (`make offset-attribution`, outside CI) the analog column offset is 3.00 LSB sigma, about
-equal parts from the ota's and the preamp's input pairs and the clocked latch; the datasheet gives it by
-block.
+least 13.9 mV below it over the 30 samples, so the clear cannot set DEC before the main ramp. Over 100
+mismatch samples (`make offset-attribution`, outside CI) the analog column offset is 2.28 LSB sigma at tt,
+mostly from the ota's and the preamp's input pairs in about equal parts; the clocked latch adds about 0.5 LSB
+at tt and 0.9 LSB on the schematic at ff_hot. The datasheet gives it by block.
 
 The ripple and ground benches print the shift of the sub-LSB trip, taken from the clock-off first passes,
-beside each code shift. The trip moved by at most 0.08 LSB with 30 mV on VDDA and 0.11 LSB with 100 mV, and
-by at most 0.46 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from a quiet
-trip close to a clock edge (531.03 LSB at tt).
+beside each code shift. The trip moved by at most 0.08 LSB with 30 mV on VDDA and 0.12 LSB with 100 mV, and
+by at most 0.42 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from a quiet
+trip close to a clock edge (531.06 LSB at tt).
 
 The model's full-ramp DNL is 0.04 to 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL
-is 0.44 LSB at tt, 1.67 at ss_cold and 0.14 at ff_hot, from the first whole code of its sweep to full scale.
+is 0.43 LSB at tt, 1.67 at ss_cold and 0.13 at ff_hot, from the first whole code of its sweep to full scale.
 The sweep starts a few codes below code 0, or at the lowest column signal of the sampling table where that is
 higher, and rests on no extrapolation of the table. The model's codes lie within 2, 2 and 1 LSB of the
 transistors' at tt, ss_cold and ff_hot, because it takes the signal's gain and its offset from a large-signal
@@ -338,22 +338,22 @@ deciding edge beside them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, transistor counter on the shared rails and reference | 532, 532 | 533, 534 | 531, 531 |
-| column signal, bounce and reference | 498.27, 498.09 mV | 498.27, 498.52 mV | 498.15, 498.16 mV |
-| code error, bounce and reference | 1.74, 1.91 LSB | 2.73, 3.48 LSB | 0.85, 0.84 LSB |
-| code_shift_lsb, the difference of the two errors (at most 1) | 0.18 | 0.75 | 0.01 |
-| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 39.7, 40.7 mV | | |
-| converting, VDDA and VSS_CORE peak-to-peak | 53.0, 50.5 mV | 35.3, 31.4 mV | 80.3, 85.4 mV |
-| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.8, 8.4 mV | 6.8, 7.4 mV | 8.6, 9.6 mV |
-| preamp input at the deciding edge, bounce and reference | 2.66, 2.26 mV | 2.26, 2.51 mV | 2.38, 1.68 mV |
+| code, transistor counter on the shared rails and reference | 532, 532 | 533, 533 | 531, 531 |
+| column signal, bounce and reference | 498.45, 498.09 mV | 498.42, 498.11 mV | 498.29, 498.16 mV |
+| code error, bounce and reference | 1.55, 1.91 LSB | 2.58, 2.89 LSB | 0.71, 0.84 LSB |
+| code_shift_lsb, the difference of the two errors (at most 1) | 0.36 | 0.30 | 0.12 |
+| counter alone, VDDA and VSS_CORE peak-to-peak (VDDA at least 30 mV at tt) | 39.8, 40.5 mV | | |
+| converting, VDDA and VSS_CORE peak-to-peak | 48.9, 48.6 mV | 33.4, 29.0 mV | 74.8, 79.3 mV |
+| converting, VDDA and VSS_CORE at the latch's deciding edge | 7.5, 8.0 mV | 6.5, 6.9 mV | 8.2, 8.9 mV |
+| preamp input at the deciding edge, bounce and reference | 2.44, 2.26 mV | 2.07, 1.91 mV | 2.19, 1.68 mV |
 
 The bounce deck solves with KLU, which takes the converting pass at tt in about 9 minutes of one thread
 against 21 with the sparse solver. In the last CI run the bench took 12.9 min of CPU at tt, 9.3 at ss_cold
 and 7.2 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
 the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
 
-The preamp input at the deciding edge is 0.7 mV higher with the transistor counter at ff_hot, under one code
-of ramp, and 0.25 mV lower at ss_cold. Part of it is not bounce: with the same photocurrent the two decks sample column signals a
+The preamp input at the deciding edge is 0.5 mV higher with the transistor counter at ff_hot, under one code
+of ramp, and 0.17 mV higher at ss_cold. Part of it is not bounce: with the same photocurrent the two decks sample column signals a
 few tenths of a millivolt apart, long before the counter switches, so the row takes each code error against
 its own column signal (design notes).
 
