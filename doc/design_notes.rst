@@ -840,9 +840,8 @@ Latch offset at ff_hot
 * Sizes tried on the latch alone at ff_hot with 1.54 V inputs, sigma of 30 seeds: cross-coupled nfets
   2/0.3 um 6.3 mV, 2/0.5 7.2 mV, 4/0.5 6.6 mV, 2/1 17 mV with five seeds undecided; input pair 10/1 9.9 mV,
   20/1 6.4 mV, 20/0.5 6.3 mV; a 1/0.15 tail alone 10.1 mV; the 1/0.15 tail with 2/0.3 nfets 4.9 mV (3.3 mV
-  at tt), with 4/0.3 nfets 3.9 mV; a 20/0.5 input pair with both 2.5 mV. The longer nfets regenerate more
-  slowly and gain little, and what stays is mostly the input pair's own 2.4 to 2.6 mV, which the preamp
-  divides by 5.8 or more.
+  at tt), with 4/0.3 nfets 3.9 mV; a 20/0.5 input pair with both 2.5 mV. Longer nfets gained nothing, and
+  what stays is mostly the input pair's own 2.4 to 2.6 mV, which the preamp divides by 5.8 or more.
 * Kept: cross-coupled nfets 2/0.3 um and a 1/0.15 tail, drawn as two 0.5 um halves. The input pair keeps
   its 5/1 cross-quad. With the same seeds (the schematic's device order is unchanged) the preamp and latch
   chain puts 0.46 mV of latch offset on AOUT at tt and 0.86 mV at ff_hot. On the schematic column at ff_hot,
@@ -853,7 +852,7 @@ Latch offset at ff_hot
   column lies 0.075 um further out than the pfet's above it and is joined to it by a plate spanning both;
   a bare stretch left a metal1 notch (met1.2). DRC, LVS and extraction pass. The drawn comparator's offset
   is -0.09 / -0.04 / -0.06 mV and the resolve time 0.76 / 1.13 / 0.66 ns at tt / ss_cold / ff_hot (0.58 /
-  0.89 / 0.48 ns before). Power at tt rises from 114.7 to 116.3 uW with the larger gates switched at 100 MHz.
+  0.89 / 0.48 ns before). Power at tt rises from 114.7 to 116.3 uW; the cause was not traced.
 * On the whole column extracted the dark bench gives 2.12 / 1.90 / 2.43 LSB of column offset and 0.28 /
   0.21 / 0.38 LSB of pixel spread. Magic now lists the core's devices in another order, so these are new
   draws again and are not compared sample by sample with the 2.68 / 2.29 / 3.51 LSB before. With every
