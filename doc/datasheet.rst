@@ -454,7 +454,7 @@ counter's add-or-subtract carry chain to its sign bit.
 
 The photodiode's hard-reset noise at the column line is 534 uV at tt, 467 uV at ss_cold and 618 uV at
 ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
-trip moves by at most 0.08 and 0.42 LSB, and the 1 LSB code shifts come from a quiet trip close to a clock
+trip moves by at most 0.08 and 0.43 LSB, and the 1 LSB code shifts come from a quiet trip close to a clock
 edge.
 
 Both mismatch rows run their 30 samples at every corner. A dark pixel at ff_hot gives about 80 mV of column

@@ -869,44 +869,48 @@ CI time
   with an empty HOME and CI=true, alone on 8 cores. The user and system time of every process that ran in
   the bench's own run folder are added up (sampled every 0.5 s, so each process may lose up to half a
   second). Figures are minutes of CPU, and the mismatch benches (dark, dds_dark) give the sum of their 30
-  samples at each corner. The first columns are the CI run with the digital mode and the old pixel, the
-  second the last CI run, in which the dark bench runs at every corner. The logic bench takes under 0.1 min.
+  samples at each corner. The first columns are the CI run with the mended pixel, in which the dark bench
+  first ran at every corner, the second the last CI run, with the resized latch and the ground bench on
+  KLU. The logic bench takes under 0.1 min.
 
   ============== ======= ======= ======= ======== ======= ======= ======= ========
-                 Digital mode, old pixel          Mended pixel, dark at every corner
+                 Mended pixel (run before)        Resized latch, ground on KLU
                  -------------------------------- --------------------------------
   Bench          tt      ss_cold ff_hot  total    tt      ss_cold ff_hot  total
   ============== ======= ======= ======= ======== ======= ======= ======= ========
-  ripple         12.3    14.2    12.7    39.2     15.0    17.3    15.3    47.6
-  bounce         10.6    7.2     5.7     23.5     12.9    9.3     7.2     29.4
-  dark           8.0     --      --      8.0      9.6     9.7     8.7     28.0
-  ground         8.3     8.3     8.0     24.6     9.0     9.2     9.4     27.6
-  model          1.4     1.7     1.4     4.5      1.5     2.0     1.4     5.0
-  inl8           1.5     1.5     1.4     4.5      1.9     1.6     1.5     5.0
-  latch          1.1     1.1     1.2     3.4      1.3     1.4     1.4     4.2
-  gain5          1.0     1.0     0.9     2.9      1.1     1.2     1.1     3.4
-  dds_dark       1.5     --      --      1.5      1.8     --      --      1.8
-  dds            0.4     0.4     0.4     1.1      0.5     0.5     0.5     1.5
-  flow           1.2     --      --      1.2      1.3     --      --      1.3
-  faults         0.7     --      --      0.7      0.7     --      --      0.7
-  convert        0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.7
-  convert990     0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.6
-  convert950     0.2     0.2     0.2     0.5      0.2     0.2     0.2     0.6
-  noise          0.1     0.2     0.1     0.4      0.1     0.3     0.1     0.5
-  startup        0.1     0.1     0.2     0.4      0.1     0.1     0.2     0.4
-  stability      0.1     0.2     0.1     0.4      0.1     0.2     0.1     0.4
-  all benches                            118.0                            161.0
+  ripple         15.0    17.3    15.3    47.6     13.9    16.1    14.6    44.5
+  bounce         12.9    9.3     7.2     29.4     13.3    8.8     7.1     29.2
+  ground         9.0     9.2     9.4     27.6     9.6     9.7     9.0     28.4
+  dark           9.6     9.7     8.7     28.0     9.5     8.9     8.3     26.7
+  model          1.5     2.0     1.4     5.0      1.9     2.2     1.8     5.8
+  inl8           1.9     1.6     1.5     5.0      1.8     1.9     1.8     5.4
+  latch          1.3     1.4     1.4     4.2      1.2     1.2     1.2     3.7
+  gain5          1.1     1.2     1.1     3.4      1.1     1.2     1.1     3.4
+  dds_dark       1.8     --      --      1.8      1.8     --      --      1.8
+  dds            0.5     0.5     0.5     1.5      0.4     0.5     0.4     1.3
+  flow           1.3     --      --      1.3      1.5     --      --      1.5
+  faults         0.7     --      --      0.7      0.9     --      --      0.9
+  convert        0.2     0.2     0.2     0.7      0.2     0.2     0.2     0.6
+  convert990     0.2     0.2     0.2     0.6      0.2     0.3     0.2     0.7
+  convert950     0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.7
+  noise          0.1     0.3     0.1     0.5      0.1     0.2     0.1     0.4
+  startup        0.1     0.1     0.2     0.4      0.1     0.1     0.3     0.5
+  stability      0.1     0.2     0.1     0.4      0.1     0.3     0.1     0.6
+  all benches                            161.0                            156.3
   ============== ======= ======= ======= ======== ======= ======= ======= ========
 
-* The last CI run took 30.7 min of wall time and 170.4 min of CPU (168.5 user and 1.9 sys), against 23.4 and
-  128.2 min in the run before. The column's sign-off ran 1488 s and its benches 161.0 min of CPU. The
-  flow's two builds of the counter took 3.2 min of CPU together, the core's latch bench 3.2 min, the
-  extractions and DRC of the five configurations 0.5 min, and the tests with the rest of the script 2.9 min.
-* The dark bench at ss_cold and ff_hot adds 18.4 min, and its clock-off pass is longer. The other column
-  benches took about 20% more CPU than in the run before. The gain5 bench at tt, run alone on one thread
-  with the old and the new pixel, took 65.0 and 65.2 s, so that growth does not come from the pixel. It was
-  not traced further.
-* Ripple and ground set the length of the column's sign-off. Together they take 75 of the 161 CPU minutes,
+* The last CI run took 30.3 min of wall time and 168.8 min of CPU (166.9 user and 2.0 sys), against 30.7 and
+  170.4 min in the run before. The column's sign-off ran 1452 s and its benches 156.3 min of CPU. The
+  flow's two builds of the counter took 3.1 min of CPU together, the core's latch bench 3.6 min, and the
+  extractions, DRC, tests and the rest of the script the remainder.
+* A CI run of the resized latch before the ground bench took KLU came to 32.9 min and 183.0 min of CPU
+  (181.0 user and 2.0 sys), over the 180-minute budget. Its ground bench took 11.5 / 11.1 / 11.0 min. Run
+  alone at tt, the ground bench took 9.2 min of CPU with the old latch and 10.3 min with the resized one,
+  and 8.4 min with KLU, with the same codes and trip shifts within 0.03 LSB. The ripple bench at tt with
+  KLU took 12.9 min against 14.4 in that CI run, with the same codes and trip shifts within 0.04 LSB, which
+  was too little to keep. Between the two CI runs the benches that did not change (bounce, dark, gain5)
+  also moved by up to 3.5 min, so a single run's total carries a few minutes of scatter.
+* Ripple and ground set the length of the column's sign-off. Together they take 73 of the 156 CPU minutes,
   because their conversions step at 1 ns or less through the whole run, and they are the first place to
-  look for more room. On a 2-core machine the same CPU time would take at least 85 min of wall time (CPU
+  look for more room. On a 2-core machine the same CPU time would take at least 84 min of wall time (CPU
   time over two cores). CI was not run on such a machine.

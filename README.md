@@ -133,7 +133,7 @@ at tt and 0.9 LSB on the schematic at ff_hot. The datasheet gives it by block.
 
 The ripple and ground benches print the shift of the sub-LSB trip, taken from the clock-off first passes,
 beside each code shift. The trip moved by at most 0.08 LSB with 30 mV on VDDA and 0.12 LSB with 100 mV, and
-by at most 0.42 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from a quiet
+by at most 0.43 LSB with 30 mV on VSS_CORE, at any phase and corner. The 1 LSB code shifts come from a quiet
 trip close to a clock edge (531.06 LSB at tt).
 
 The model's full-ramp DNL is 0.04 to 0.05 LSB at every corner (its sweep's resolution) and its full-ramp INL
@@ -348,8 +348,8 @@ deciding edge beside them.
 | preamp input at the deciding edge, bounce and reference | 2.44, 2.26 mV | 2.07, 1.91 mV | 2.19, 1.68 mV |
 
 The bounce deck solves with KLU, which takes the converting pass at tt in about 9 minutes of one thread
-against 21 with the sparse solver. In the last CI run the bench took 12.9 min of CPU at tt, 9.3 at ss_cold
-and 7.2 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
+against 21 with the sparse solver. In the last CI run the bench took 13.3 min of CPU at tt, 8.8 at ss_cold
+and 7.1 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
 the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
 
 The preamp input at the deciding edge is 0.5 mV higher with the transistor counter at ff_hot, under one code
