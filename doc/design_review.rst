@@ -383,9 +383,9 @@ digital mode, added R32 to R37.
      - ``make offset-attribution`` runs 100 samples with the mismatch of every block and of each block alone,
        the others' switched off inside their own subcircuits so that each block keeps its own draw. 100
        samples give 2.28 LSB at tt. The ota and the preamp give about 1.7 and 1.6 LSB and the clocked latch
-       about 0.5 LSB (0.9 LSB on the schematic at ff_hot), while the pixel, colside and bias give under 0.1 LSB each
-       (datasheet, Column offset by block). The ota and the preamp were not changed for it, because the
-       digital mode removes their offset; the latch was resized for R39.
+       about 0.5 LSB (0.9 LSB on the schematic at ff_hot), while the pixel, colside and bias give under
+       0.1 LSB each (datasheet, Column offset by block). The ota and the preamp were not changed for it,
+       because the digital mode removes their offset; the latch was resized for R39.
      - column_offset over 30 samples in CI; ``make offset-attribution`` outside CI
    * - R38
      - Dark pixel at 125 C: the select, gated at the reset level, left triode, so the leakage signal spread
