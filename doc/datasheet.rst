@@ -407,7 +407,7 @@ binds at tt.
      - 369 uV
      - 305 uV
      - 452 uV
-   * - pixel follower gain (pixel alone)
+   * - pixel follower gain, secant over the top volt of PD below the reset level (pixel alone)
      - at least 0.75 V/V
      - 0.809
      - 0.799
@@ -452,10 +452,21 @@ unknown outputs, and the routed counter has no route violation, 1.01 ns of setup
 0.212 ns of hold slack at ff_n40C_1v95 with a 5% derate. The slowest path runs from up through the
 counter's add-or-subtract carry chain to its sign bit.
 
-The photodiode's hard-reset noise at the column line is 534 uV at tt, 467 uV at ss_cold and 618 uV at
-ff_hot, reported beside the readout noise and not in it. With 30 mV on VDDA or on VSS_CORE the clock-off
-trip moves by at most 0.08 and 0.43 LSB, and the 1 LSB code shifts come from a quiet trip close to a clock
-edge.
+The pixel follower gain row is a secant, the drop of COL over the top volt of PD below the reset level, taken
+from the pixel's own sign-off on the extracted pixel with a colside load of 4 uA and 2 pF. Near the reset
+level the small-signal gain from PD to COL is 0.78 to 0.82 in DC sweeps of the pixel alone with 12 mismatch
+seeds at each corner (design notes, "Pixel at the reset level"). The follower's higher threshold keeps the
+select in triode there.
+
+The photodiode's hard-reset noise at the column line is 534 uV at tt, 467 uV at ss_cold and 618 uV at ff_hot,
+reported beside the readout noise and not in it. It is kT/C of 10 fF times the follower's gain to its own
+source, gm/(gm+gmbs) (0.830, 0.823 and 0.834). The select device is left out, so near the reset level the
+figure overstates the reset noise at the column line. With a gain from PD to COL of 0.78 to 0.82 there and a
+photodiode node of 11.2 fF at tt in the pixel testbench, the figure at tt is about 6% high from the
+capacitance and up to about 6% more from the gain.
+
+With 30 mV on VDDA or on VSS_CORE the clock-off trip moves by at most 0.08 and 0.43 LSB, and the 1 LSB code
+shifts come from a quiet trip close to a clock edge.
 
 Both mismatch rows run their 30 samples at every corner. A dark pixel at ff_hot gives about 80 mV of column
 signal from its junction leakage, and the gain from the photodiode to the column holds near 0.8 up to the

@@ -90,8 +90,9 @@ Benches
   transient fallback, so signoff notes it for those benches. The operating point that the analyses use,
   taken after the search, converges directly (checked in the ss_cold log).
 * The kit's fully-on reset pfet reads far below kT/C in .noise (13 uV at the column against about 570 uV
-  expected), like the fully-on nfet_g5v0d10v5. The photodiode reset noise is therefore kT/C of the
-  photodiode node through the follower gain.
+  expected), like the fully-on nfet_g5v0d10v5. The photodiode reset noise is therefore kT/C of 10 fF
+  times the follower's gain to its own source, gm/(gm+gmbs). The select device is left out, so near the
+  reset level the figure overstates the reset noise at the column line (see "Pixel at the reset level").
 
 Ota and the conversion at 950 mV
 --------------------------------

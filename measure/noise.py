@@ -11,7 +11,7 @@ from .waveform import MeasurementError, read_values
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAPACITOR = 0.995e-12    # each of C1, C2 and Cr
 COLUMN_CAPACITANCE = 3e-12        # column wire and C1 behind the closed switch
-PHOTODIODE_CAPACITANCE = 10e-15   # photodiode node at tt, from the pixel testbench
+PHOTODIODE_CAPACITANCE = 10e-15   # photodiode node taken for the reset noise; the pixel testbench reads 11.2 fF at tt
 PIXEL = "xpix"                   # instance names in benches/small_signal.spice
 COLSIDE = "xcolside"
 SUFFIXES = ("_thermal", "_1overf", "_id", "_rs", "_shot")
@@ -200,10 +200,12 @@ def estimate(folder, netlist=None):
     ktc_uv = 1e6 * math.sqrt(BOLTZMANN * kelvin * 3 * SAMPLING_CAPACITOR) / SAMPLING_CAPACITOR
 
     # The kit's fully-on reset pfet reads far below kT/C in .noise, so the hard-reset noise is kT/C of the
-    # photodiode node carried through the follower's gain.
+    # photodiode node times the follower's gain to its own source, gm/(gm+gmbs). The select device is left
+    # out, so near the reset level this overstates the reset noise at the column line.
     follower_gain = gm / (gm + values.get("gmbs_follower", 0.0))
     reset = math.sqrt(BOLTZMANN * kelvin / PHOTODIODE_CAPACITANCE) * follower_gain
-    notes.append(f"photodiode reset noise is kT/C of {PHOTODIODE_CAPACITANCE * 1e15:g} fF times the follower gain {follower_gain:.3f}")
+    notes.append(f"photodiode reset noise is kT/C of {PHOTODIODE_CAPACITANCE * 1e15:g} fF times the follower's gain "
+                 f"to its own source {follower_gain:.3f}, without the select device")
     terms = {"ktc_uv": ktc_uv, "frozen_uv": frozen_uv, "decision_uv": decision_uv, "column_uv": column_uv}
     readout = math.sqrt(sum(term * term for term in terms.values()))
     if math.isnan(readout) or readout <= 0:

@@ -72,7 +72,7 @@ short wires between the blocks of the strip are not drawn yet.
 
 | Block | Width x height | Area | Own row (signoff/NAME.toml), worst corner |
 |---|---|---|---|
-| pixel3t, a tile that abuts in both directions | 10.0 x 10.0 um | 100 um2 | follower gain 0.799 V/V at ss_cold (at least 0.75) |
+| pixel3t, a tile that abuts in both directions | 10.0 x 10.0 um | 100 um2 | follower gain, secant over the top volt of PD below the reset level, 0.799 V/V at ss_cold (at least 0.75) |
 | pixel_array, 2 x 2 tiles | 20.0 x 20.0 um | 400 um2 | DRC and LVS of the abutted tiles |
 | colside | 40.0 x 30.1 um | 1,204 um2 | CIN step when COL_EN falls -5.69 mV at ff_hot (within 8 mV) |
 | bias | 33.7 x 54.7 um | 1,845 um2 | start-up settling 5.57 us at ss_cold (at most 10 us) |
@@ -147,9 +147,9 @@ the model's figures at each corner and the main curves.
 
 The drawn comparator trips within 0.07 mV of AOUT at every corner. Its two halves are mirror images about
 the clock's axis, the latch's input pair is a cross-quad, the preamp's loads are interleaved and a grounded
-track runs between AOUT and VTRIP. Beside the readout noise the noise bench reports the photodiode's
-hard-reset noise at the column line (kT/C of 10 fF through the follower gain): 534 uV at tt, 467 uV at
-ss_cold and 618 uV at ff_hot.
+track runs between AOUT and VTRIP. Beside the readout noise the noise bench reports an estimate of the
+photodiode's hard-reset noise at the column line, 534 uV at tt, 467 uV at ss_cold and 618 uV at ff_hot, which
+overstates it near the reset level (see the noise bench under Conversion benches).
 
 ![Drawn column strip](doc/column_strip.png)
 
@@ -258,13 +258,14 @@ AOUT reaches VTRIP between the clear and the main window.
 | stability | closed-loop response at VREF in both phases | phase_margin_deg |
 | startup | VDDA ramps of 1 us and 1 ms, both power-up orders | settle_us |
 
-The readout noise is an estimate. ngspice has no periodic noise analysis, so it adds the .noise of each
-phase, integrated from 10 kHz to 1 GHz, to the kT/C of the auto-zero sample. The latch's own noise is not in
-it. The column switches' noise is replaced by 4kT/Ron from their operating point, and the photodiode reset
-noise is kT/C of 10 fF through the follower gain, because the kit gives its fully-on g5v0d10v5 devices
-negative, NaN or far too low noise. The bench prints which values it replaced or left out. The follower, the
-two select halves and the column switches are found in the netlist by their terminals, because an extracted
-cell numbers its devices.
+The readout noise is an estimate. ngspice has no periodic noise analysis, so it adds the .noise of each phase,
+integrated from 10 kHz to 1 GHz, to the kT/C of the auto-zero sample. The latch's own noise is not in it. The
+kit gives its fully-on g5v0d10v5 devices negative, NaN or far too low noise, so the column switches' noise is
+replaced by 4kT/Ron from their operating point, and the photodiode's reset noise is not read from .noise. It
+is kT/C of 10 fF times the follower's gain to its own source, gm/(gm+gmbs). The select device is left out, so
+near the reset level the figure overstates the reset noise at the column line, and the datasheet gives by how
+much. The bench prints which values it replaced or left out. The follower, the two select halves and the
+column switches are found in the netlist by their terminals, because an extracted cell numbers its devices.
 
 ## Model, logic and flow
 
