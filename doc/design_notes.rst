@@ -911,6 +911,11 @@ CI time
   KLU took 12.9 min against 14.4 in that CI run, with the same codes and trip shifts within 0.04 LSB, which
   was too little to keep. Between the two CI runs the benches that did not change (bounce, dark, gain5)
   also moved by up to 3.5 min, so a single run's total carries a few minutes of scatter.
+* A later CI run of the same decks, on a commit that changed only documents and the noise bench's printed
+  note, took 32.2 min of wall time and 175.9 min of CPU (173.8 user and 2.1 sys). Its column sign-off ran
+  1528 s and its benches 161.7 min (ripple 45.3, bounce 32.4, ground 29.0, dark 28.3), and its column
+  offset, pixel spread and reset noise read as before. The same decks therefore scatter by about 7 min of
+  CPU from run to run, and the 180-minute budget had 4 min to spare in that run.
 * Ripple and ground set the length of the column's sign-off. Together they take 73 of the 156 CPU minutes,
   because their conversions step at 1 ns or less through the whole run, and they are the first place to
   look for more room. On a 2-core machine the same CPU time would take at least 84 min of wall time (CPU
