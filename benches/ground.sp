@@ -4,8 +4,7 @@ ground: whole column at 500 mV, quiet ground, then 30 mV at 100 MHz on the core'
 
 * TOLERANCES
 * The same as the ripple bench's, for the same reason: the bounced runs need reltol=1e-5 and steps of 1 ns
-* or less, ten points a bounce period. KLU took the bench at tt in 8.4 min of CPU against 10.3 with the
-* sparse solver, with the same codes and trip shifts within 0.03 LSB.
+* or less, ten points a bounce period. KLU solves them faster than the sparse solver, with the same codes.
 .options reltol=1e-5 klu
 .model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 

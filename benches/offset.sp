@@ -4,11 +4,10 @@ offset: a dark pixel on the whole column, clock off, trip against the column sig
 .model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 * The runner puts the header and a netlist in which only the block under study draws its mismatch ahead of
-* this deck. The pass ends 192 codes into the ramp, past a dark trip at every corner: junction leakage gives
-* a dark pixel about 80 mV of column signal at 125 C.
+* this deck. The pass ends dark_pass_codes into the ramp.
 .control
 set num_threads=1
-let stop = t_ramp_v + 192 * period_v
+let stop = t_ramp_v + dark_pass_codes * period_v
 alterparam iph_a = 0
 reset
 save v(col) v(az) v(col_en) v(xcol.xcore.outp) v(xcol.xcore.outn)

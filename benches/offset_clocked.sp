@@ -4,8 +4,7 @@ offset clocked: a dark pixel on the whole column, converted through its clocked 
 .model counter d_cosim simulation="$ROOT/build/rtl/counter_cosim.so" delay=50p
 
 .control
-* The clock-off pass runs as far as the dark bench's, so it finds a dark trip at 125 C.
-set first_pass_codes = 192
+set first_pass_codes = $&dark_pass_codes
 compose levels values 0 0
 compose rows values 0 0
 compose ripples values 0 0

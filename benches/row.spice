@@ -20,6 +20,11 @@
 .csparam period_v=period
 .csparam pedestal_v={1000*(vtrip_level-vref_level)}
 
+* DARK PIXEL'S CLOCK-OFF PASS
+* Junction leakage gives a dark pixel about 80 mV of column signal at 125 C, so its pass runs this many
+* codes further than the level asks for.
+.csparam dark_pass_codes=192
+
 * SETTINGS CHANGED BETWEEN PASSES
 .param iph_a=0 iph_b=0 sel_a=1 sel_b=0 ripple_pp=0 ripple_phase=0
 .param ripple_on_ground=0 $ 1 moves the ripple from VDDA to the core's VSS
