@@ -861,7 +861,8 @@ Latch offset at ff_hot
   pixel spread. Over 100 samples at tt the extracted column gives 2.28 LSB, of which the clocked latch adds
   about 0.5 LSB in quadrature (1.78 LSB before, other draws).
 * The offset bench's clock-off pass ended 96 codes into the ramp and found no dark trip at ff_hot. It now
-  runs 192 codes, as the dark bench's does, so ``make offset-attribution`` can be run at any corner.
+  runs as far as the dark bench's (dark_pass_codes in the row's timing, 192 codes), so
+  ``make offset-attribution`` can be run at any corner.
 
 CI time
 -------
@@ -870,53 +871,53 @@ CI time
   with an empty HOME and CI=true, alone on 8 cores. The user and system time of every process that ran in
   the bench's own run folder are added up (sampled every 0.5 s, so each process may lose up to half a
   second). Figures are minutes of CPU, and the mismatch benches (dark, dds_dark) give the sum of their 30
-  samples at each corner. The first columns are the CI run with the mended pixel, in which the dark bench
-  first ran at every corner, the second the last CI run, with the resized latch and the ground bench on
-  KLU. The logic bench takes under 0.1 min.
+  samples at each corner. The first columns are the CI run with the resized latch and the ground bench on
+  KLU, the second the last CI run, whose benches run the same simulations and in which the blocks' own
+  sign-offs and the second build of the counter's netlist run beside the column's sign-off. The logic
+  bench takes under 0.1 min.
 
   ============== ======= ======= ======= ======== ======= ======= ======= ========
-                 Mended pixel (run before)        Resized latch, ground on KLU
+                 Resized latch, ground on KLU     Last CI run
                  -------------------------------- --------------------------------
   Bench          tt      ss_cold ff_hot  total    tt      ss_cold ff_hot  total
   ============== ======= ======= ======= ======== ======= ======= ======= ========
-  ripple         15.0    17.3    15.3    47.6     13.9    16.1    14.6    44.5
-  bounce         12.9    9.3     7.2     29.4     13.3    8.8     7.1     29.2
-  ground         9.0     9.2     9.4     27.6     9.6     9.7     9.0     28.4
-  dark           9.6     9.7     8.7     28.0     9.5     8.9     8.3     26.7
-  model          1.5     2.0     1.4     5.0      1.9     2.2     1.8     5.8
-  inl8           1.9     1.6     1.5     5.0      1.8     1.9     1.8     5.4
-  latch          1.3     1.4     1.4     4.2      1.2     1.2     1.2     3.7
-  gain5          1.1     1.2     1.1     3.4      1.1     1.2     1.1     3.4
-  dds_dark       1.8     --      --      1.8      1.8     --      --      1.8
-  dds            0.5     0.5     0.5     1.5      0.4     0.5     0.4     1.3
-  flow           1.3     --      --      1.3      1.5     --      --      1.5
-  faults         0.7     --      --      0.7      0.9     --      --      0.9
-  convert        0.2     0.2     0.2     0.7      0.2     0.2     0.2     0.6
-  convert990     0.2     0.2     0.2     0.6      0.2     0.3     0.2     0.7
-  convert950     0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.7
-  noise          0.1     0.3     0.1     0.5      0.1     0.2     0.1     0.4
-  startup        0.1     0.1     0.2     0.4      0.1     0.1     0.3     0.5
-  stability      0.1     0.2     0.1     0.4      0.1     0.3     0.1     0.6
-  all benches                            161.0                            156.3
+  ripple         13.9    16.1    14.6    44.5     15.3    17.5    15.9    48.7
+  bounce         13.3    8.8     7.1     29.2     13.3    9.1     7.5     29.9
+  dark           9.5     8.9     8.3     26.7     10.6    9.4     8.7     28.7
+  ground         9.6     9.7     9.0     28.4     9.1     9.1     9.2     27.4
+  model          1.9     2.2     1.8     5.8      1.6     1.9     1.5     5.0
+  inl8           1.8     1.9     1.8     5.4      1.9     1.8     1.7     5.3
+  latch          1.2     1.2     1.2     3.7      1.3     1.4     1.4     4.1
+  gain5          1.1     1.2     1.1     3.4      1.1     1.1     1.1     3.4
+  dds_dark       1.8     --      --      1.8      1.9     --      --      1.9
+  dds            0.4     0.5     0.4     1.3      0.5     0.5     0.5     1.4
+  flow           1.5     --      --      1.5      1.4     --      --      1.4
+  faults         0.9     --      --      0.9      0.7     --      --      0.7
+  convert        0.2     0.2     0.2     0.6      0.2     0.2     0.2     0.7
+  convert990     0.2     0.3     0.2     0.7      0.2     0.2     0.2     0.6
+  convert950     0.2     0.2     0.2     0.7      0.2     0.2     0.2     0.7
+  noise          0.1     0.2     0.1     0.4      0.1     0.2     0.1     0.4
+  startup        0.1     0.1     0.3     0.5      0.1     0.1     0.2     0.4
+  stability      0.1     0.3     0.1     0.6      0.1     0.3     0.1     0.5
+  all benches                            156.3                            160.5
   ============== ======= ======= ======= ======== ======= ======= ======= ========
 
-* The last CI run took 30.3 min of wall time and 168.8 min of CPU (166.9 user and 2.0 sys), against 30.7 and
-  170.4 min in the run before. The column's sign-off ran 1452 s and its benches 156.3 min of CPU. The
-  flow's two builds of the counter took 3.1 min of CPU together, the core's latch bench 3.6 min, and the
-  extractions, DRC, tests and the rest of the script the remainder.
+* The last CI run took 28.5 min of wall time and 173.8 min of CPU (171.9 user and 1.9 sys). The column's
+  sign-off ran 1538 s and its benches 160.5 min of CPU. The flow's two builds of the counter took 3.3 min
+  of CPU together, the core's latch bench 3.5 min, and the extractions, DRC, tests and the rest of the
+  script the remainder.
+* The run before, with the blocks' sign-offs and the second counter build after the column's, took 30.3
+  min of wall time and 168.8 min of CPU, and a repeat of it on a commit that changed only documents 32.2
+  and 175.9 min (column benches 161.7 min). The second counter build took 2.1 min and the blocks' sign-offs
+  2 min of wall time, one after the other, with no work beside them. The same decks scatter by about 7 min
+  of CPU from run to run, so the 180-minute budget has only a few minutes to spare.
 * A CI run of the resized latch before the ground bench took KLU came to 32.9 min and 183.0 min of CPU
   (181.0 user and 2.0 sys), over the 180-minute budget. Its ground bench took 11.5 / 11.1 / 11.0 min. Run
   alone at tt, the ground bench took 9.2 min of CPU with the old latch and 10.3 min with the resized one,
   and 8.4 min with KLU, with the same codes and trip shifts within 0.03 LSB. The ripple bench at tt with
   KLU took 12.9 min against 14.4 in that CI run, with the same codes and trip shifts within 0.04 LSB, which
-  was too little to keep. Between the two CI runs the benches that did not change (bounce, dark, gain5)
-  also moved by up to 3.5 min, so a single run's total carries a few minutes of scatter.
-* A later CI run of the same decks, on a commit that changed only documents and the noise bench's printed
-  note, took 32.2 min of wall time and 175.9 min of CPU (173.8 user and 2.1 sys). Its column sign-off ran
-  1528 s and its benches 161.7 min (ripple 45.3, bounce 32.4, ground 29.0, dark 28.3), and its column
-  offset, pixel spread and reset noise read as before. The same decks therefore scatter by about 7 min of
-  CPU from run to run, and the 180-minute budget had 4 min to spare in that run.
-* Ripple and ground set the length of the column's sign-off. Together they take 73 of the 156 CPU minutes,
+  was too little to keep.
+* Ripple and ground set the length of the column's sign-off. Together they take 76 of the 161 CPU minutes,
   because their conversions step at 1 ns or less through the whole run, and they are the first place to
-  look for more room. On a 2-core machine the same CPU time would take at least 84 min of wall time (CPU
+  look for more room. On a 2-core machine the same CPU time would take at least 87 min of wall time (CPU
   time over two cores). CI was not run on such a machine.

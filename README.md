@@ -173,7 +173,8 @@ counter from source and draw every block, from any folder. CI runs the second on
 counter through the flow to its transistor netlist (`make counter-spice`) and once more into
 build/counter_again, where the two netlists must come out alike, builds the counter's library a second time
 under `make -s` from a copy in a folder whose name holds capitals, and fails when any configuration ends in
-SIGNOFF FAIL. The last CI run took 30.7 minutes on 8 cores and 170 minutes of CPU (design notes, CI time).
+SIGNOFF FAIL. The second counter build and the blocks' own sign-offs run beside the column's. The last CI run
+took 28.5 minutes on 8 cores and 174 minutes of CPU (design notes, CI time).
 
 The project needs these tools on the machine:
 
@@ -349,9 +350,9 @@ deciding edge beside them.
 | preamp input at the deciding edge, bounce and reference | 2.44, 2.26 mV | 2.07, 1.91 mV | 2.19, 1.68 mV |
 
 The bounce deck solves with KLU, which takes the converting pass at tt in about 9 minutes of one thread
-against 21 with the sparse solver. In the last CI run the bench took 13.3 min of CPU at tt, 8.8 at ss_cold
-and 7.1 at ff_hot. Each clock of the transistor counter still costs tens of seconds of one thread, because
-the package inductance rings with the on-chip capacitance at about 3 GHz after every edge.
+against 21 with the sparse solver. The design notes give its CPU time in CI at each corner (CI time). Each
+clock of the transistor counter still costs tens of seconds of one thread, because the package inductance
+rings with the on-chip capacitance at about 3 GHz after every edge.
 
 The preamp input at the deciding edge is 0.5 mV higher with the transistor counter at ff_hot, under one code
 of ramp, and 0.17 mV higher at ss_cold. Part of it is not bounce: with the same photocurrent the two decks sample column signals a
